@@ -1,0 +1,43 @@
+# maasigmadelta build and verification
+
+PYTHON ?= python3
+CORNER ?= slow
+GBW ?= 150e6
+CL ?= 1e-12
+GAIN ?= 60
+CONFIG := signoff/modulator.toml
+
+BLOCK_BENCHES := ota_ac loop ota_offset int1_settle startup comp_offset
+MACRO_BENCHES := mod_dc wake powerdown
+
+export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
+
+.PHONY: all check test sim convert signoff clean
+
+all: gmid cosim
+
+include mk/*.mk
+
+# The test command: unit tests, then the whole sign-off, then what is still open
+check: all
+	$(MAKE) size SIZE_OUT=build/size/ota_params.spice
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG)
+	@echo "Open items (signoff/pending):"
+	@grep -v '^#' signoff/pending | grep -v '^$$'
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+sim: all
+	signoff sim $(CONFIG) $(BLOCK_BENCHES) $(MACRO_BENCHES) --corner $(CORNER) --samples 0
+
+# The whole macro converting +0.25 of full scale at typical
+convert: all
+	signoff sim $(CONFIG) mod_dc --corner typical
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

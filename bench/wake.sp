@@ -1,0 +1,65 @@
+* Whole macro waking from power-down: ready time and bias accuracy at ready
+* KLU and a 1 TOhm shunt on every node give the operating point: the default solver fails on the
+* clock generator, and the switched-capacitor CMFB leaves nodes with no DC path. The shunt draws pA.
+.option klu rshunt=1e12
+* Looser time-step control cuts the run time by four. Over 19 cycles at typical both these and the
+* default tolerances followed the loop equations within 0.3 mV on x1 and 1.3 mV on x2 in every cycle.
+.option reltol=1e-3 chgtol=1e-12 trtol=15
+.include ../spice/macro.spice
+
+.param vcm=0.55 vcmi=0.5 vref=0.5 vin_fs=0.25
+.param period=62.5n release=100n clock_stop=2.5u
+.param ib1_design=10u
+
+Vdd vdd 0 {vdd}
+Vdrv drv 0 {vdd}
+
+Vrp vrp_src 0 {vcm+vref/2}
+Rrp vrp_src vrefp 50
+Vrn vrn_src 0 {vcm-vref/2}
+Rrn vrn_src vrefn 50
+Vcm vcm_src 0 {vcm}
+Rcm vcm_src vcm 50
+Vcmi vcmi_src 0 {vcmi}
+Rcmi vcmi_src vcmi 50
+Vinp inp_src 0 {vcm+vin_fs*0.25}
+Rinp inp_src inp 100
+Vinn inn_src 0 {vcm-vin_fs*0.25}
+Rinn inn_src inn 100
+
+* Clock stops a few cycles after ready, so the 20 us that the final bias value waits for run quickly
+Vclk clk_raw 0 pulse(0 {vdd} 0 100p 100p {period/2-100p} {period})
+Vgate clk_gate 0 pwl(0 {vdd} {clock_stop} {vdd} {clock_stop+100p} 0)
+Xclkgate clk_src clk_raw clk_gate drv 0 sg13g2_and2_1
+Xclkbuf clk clk_src drv 0 sg13g2_buf_4
+Vpd pd_src 0 pwl(0 {vdd} {release} {vdd} {release+100p} 0)
+Xpdbuf pd pd_src drv 0 sg13g2_buf_1
+
+Xdut inp inn vrefp vrefn vcm vcmi clk pd bit ready vdd 0 macro
+Xcapture captured clk bit drv drv 0 sg13g2_dfrbpq_1
+
+* The step may grow to 5 ns, because the 20 us after the clock stops carry no edges
+.tran 1n 23u 0 5n
+.save v(pd) v(ready) @n.xdut.xmod.xbias.xout1.nsg13_lv_pmos[ids]
+
+.meas tran pd_fall when v(pd)='vdd/2' fall=1
+.meas tran ready_rise when v(ready)='vdd/2' rise=1
+.meas tran ready_us param='(ready_rise-pd_fall)*1e6'
+.meas tran half_supply param='vdd/2'
+.meas tran half_design param='ib1_design/2'
+
+.control
+run
+let ib1 = abs(@n.xdut.xmod.xbias.xout1.nsg13_lv_pmos[ids])
+meas tran ib1_ready find ib1 when v(ready)=$&half_supply rise=1
+let final_time = ready_rise + 20u
+meas tran ib1_final find ib1 at=$&final_time
+let stuck = (ib1_ready < half_design) | (ib1_final < half_design)
+if stuck
+  let bias_error_pct = 100
+else
+  let bias_error_pct = 100 * abs(ib1_ready - ib1_final) / ib1_final
+end
+print bias_error_pct
+.endc
+.end

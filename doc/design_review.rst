@@ -1,0 +1,114 @@
+Design review findings
+======================
+
+The plan was reviewed twice before design work, by reviewers who had only the
+specification and the plan. The first review found R1 to R11 and the plan was
+changed for each. The second review, again by reading alone, sent three more
+cases (S1 to S3), and each was run here against the first-cut circuits. This
+table keeps every case with its fix and the test or run that covers it today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The phi2 charge path (DAC gate plus virtual-ground gate) was missing
+       from the settling budget. At slow an NMOS-only virtual-ground switch
+       runs in saturation and the step takes 26 to 35 ns.
+     - Serious
+     - Every switch is an sg13_lv transmission gate. The virtual-ground gates
+       are NMOS-heavy because they sit at vcmi (0.5 V). The plan's 500 Ohm
+       for the two gates together is not reachable at slow, so the settling
+       row holds the switches to account instead.
+     - ``int1_settle`` at every corner. ``tgate_ron`` at slow gives each gate
+       over its signal range (see the datasheet).
+   * - R2
+     - Slew and tail current too small for the 0.4 V step at slow.
+     - Serious
+     - Tail of 200 uA at typical from ``make size``, which adds a slew term.
+       The second OTA is the same cell at half the bias current.
+     - ``int1_settle`` at slow; ``make size`` and its tests.
+   * - R3
+     - The settling bench could not make its step and had no valid final
+       value.
+     - Serious
+     - ``int1_settle`` drives its own references at vcm +- 0.4 V, forces the
+       bit, stretches one phi2 to 300 ns and times to the last exit from
+       +-0.4 mV of the value at the end of that phase.
+     - ``int1_settle``; the settling measurement's tests, one of which leaves
+       the band late.
+   * - R4
+     - ``ota_ac`` and ``loop`` had no valid operating point with a
+       switched-capacitor CMFB.
+     - Serious
+     - Both benches settle the clocked core in transient first, then hold cmc
+       and the inputs through large inductors for .op and .ac.
+     - ``ota_ac`` and ``loop`` at every corner.
+   * - R5
+     - Closed-loop model against transistors fails on the first flipped bit.
+     - Serious
+     - The model's first integrator is driven open loop with the
+       transistor run's input and bits.
+     - Not built yet: the model row is pending.
+   * - R6
+     - The start-up rows could not fail on a bias stuck at zero current.
+     - Serious
+     - Final value taken 20 us later in the same run, and a current below
+       half of its design value counts as 100% error.
+     - ``startup`` and ``wake``; the planted fault ``bias_no_startup``.
+   * - R7
+     - CI time budget too low by a factor of two or more.
+     - Serious
+     - Whole-macro benches set ``minutes``. The cost of 10 whole-macro
+       cycles at slow is measured and kept in the README.
+     - The README's timing table.
+   * - R8
+     - vcm sat 50 mV below the centre of the slow output window.
+     - Minor
+     - vcm is 0.55 V, the centre of the output window at slow.
+     - ``ota_ac`` judges gain at the output extremes of -6 dBFS.
+   * - R9
+     - Power-down current left out the sequencer.
+     - Minor
+     - The sequencer's clock is gated by pd through sg13g2_lgcp_1 in
+       synthesis. The sequencer still draws nothing in ngspice because it
+       runs through d_cosim.
+     - ``powerdown`` at fast; the stdcell netlist in that bench is pending.
+   * - R10
+     - The first decision after reset was a tie.
+     - Minor
+     - rst sets the comparator's SR latch to a known state.
+     - ``mod_dc`` at 0 of full scale.
+   * - R11
+     - Cr was called the smallest cap_cmim, which it is not.
+     - Minor
+     - Cr is one 12 fF unit, and the other capacitors are sized in
+       whole units.
+     - ``spice/modulator.spice``.
+   * - S1
+     - ``ota_ac`` judged gain only at +-0.17 V differential, half of the
+       x1 swing at -6 dBFS.
+     - Serious
+     - ``ota_ac`` judges gain at 0 and at +-0.34 V differential output
+       (+-0.17 V on each side).
+     - ``ota_ac`` at every corner.
+   * - S2
+     - With pd low at power-up nothing cleared the sequencer, so ready could
+       be high at once.
+     - Serious
+     - The sequencer has a power-on reset input that clears it exactly as pd
+       does, and its bench starts from random flip-flop states.
+     - ``seq_bench``. The analog power-on pulse that drives it is not built
+       yet and is pending.
+   * - S3
+     - Loop stability was checked only in phi2, while the second
+       integrator's loop is much faster in phi1.
+     - Serious
+     - ``loop`` runs each integrator in phi1, in phi2 and in reset, each with
+       its real load, and every margin is judged.
+     - ``loop`` at every corner.

@@ -1,0 +1,92 @@
+* Two-phase non-overlapping clock generator
+
+* Phase driver pair from an active-low node. The true side has one more small
+* inverter, so yb leads y by one inv_1 delay.
+.subckt clockgen_driver an y yb vdd vss
+xtrue1 at an vdd vss sg13g2_inv_1
+xtrue2 ad at vdd vss sg13g2_inv_4 $ fanout of about 4 into inv_16
+xtrue3 y ad vdd vss sg13g2_inv_16 $ 0.4 pF in about 0.2 ns at slow
+xcomp1 bd an vdd vss sg13g2_inv_4
+xcomp2 yb bd vdd vss sg13g2_inv_16
+xwire1 at vss cparasitic c=1f
+xwire2 ad vss cparasitic c=3f
+xwire3 bd vss cparasitic c=3f
+.ends clockgen_driver
+
+.subckt clockgen clk en bit rst ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db dacp dacpb dacn dacnb cmp rsti rstib vdd vss
+
+* clock input, gated by en
+* en low holds both phase gates off, so every phase, cmp and the DAC phases
+* stay low, the complements stay high and clk no longer toggles anything.
+xclkn clkn clk en vdd vss sg13g2_nand2_1
+xclkp clkp clkn vdd vss sg13g2_inv_1
+
+* phase 1 while clk is high, phase 2 while it is low
+xs1 s1n clkp en f1 vdd vss sg13g2_nand3_1
+xs2 s2n clkn en f2 vdd vss sg13g2_nand3_1
+
+* non-overlap feedback
+* Each phase waits for the other side's delayed phase to fall, sensed at the
+* loaded output net so that the real edge is waited for. The two delay cells
+* set the gap to about 1 ns at typical.
+xf1a g1a ph2d vdd vss sg13g2_inv_1
+xf1b g1b g1a vdd vss sg13g2_dlygate4sd2_1 $ about 0.2 ns
+xf1c f1 g1b vdd vss sg13g2_dlygate4sd3_1 $ about 0.35 ns
+xf2a g2a ph1d vdd vss sg13g2_inv_1
+xf2b g2b g2a vdd vss sg13g2_dlygate4sd2_1
+xf2c f2 g2b vdd vss sg13g2_dlygate4sd3_1
+
+* bottom-plate delay
+* The delayed phases and the DAC phases all pass one nand2, so dacp and dacn
+* keep the timing of ph2d.
+xe1 e1 s1n vdd vss sg13g2_inv_1
+xe2 e2 s2n vdd vss sg13g2_inv_1
+xd1 d1 e1 vdd vss sg13g2_dlygate4sd3_1 $ ph1d trails ph1 by 0.37 to 0.6 ns over the corners
+xd2 d2 e2 vdd vss sg13g2_dlygate4sd3_1
+xq1 q1n d1 vdd vdd vss sg13g2_nand2_1
+xq2 q2n d2 vdd vdd vss sg13g2_nand2_1
+
+* DAC select
+* bit moves only in phase 1, while d2 is low, so the DAC phases cannot glitch.
+xbitn bitn bit vdd vss sg13g2_inv_1
+xbitp bitp bitn vdd vss sg13g2_inv_1
+xqp qpn d2 bitp vdd vss sg13g2_nand2_1
+xqn qnn d2 bitn vdd vss sg13g2_nand2_1
+
+* phase drivers
+xph1 s1n ph1 ph1b vdd vss clockgen_driver
+xph2 s2n ph2 ph2b vdd vss clockgen_driver
+xph1d q1n ph1d ph1db vdd vss clockgen_driver
+xph2d q2n ph2d ph2db vdd vss clockgen_driver
+xdacp qpn dacp dacpb vdd vss clockgen_driver
+xdacn qnn dacn dacnb vdd vss clockgen_driver
+
+* comparator strobe, aligned with ph1
+xcmp1 c1 s1n vdd vss sg13g2_inv_1
+xcmp2 c2 c1 vdd vss sg13g2_inv_2
+xcmp3 cmp c2 vdd vss sg13g2_inv_4 $ drives only the comparator clock input
+
+* integrator reset, also held while en is low
+* The phases keep running while rst is high. The shorted integrators then take
+* the normal sampling charge, and the first cycle after rst starts in step.
+xrstn rstn rst vdd vss sg13g2_inv_1
+xrq rq rstn en vdd vss sg13g2_nand2_1
+xrt1 rt1 rq vdd vss sg13g2_inv_2
+xrt2 rsti rt1 vdd vss sg13g2_inv_8 $ reset switches are smaller than the phase switches
+xrb1 rb1 rq vdd vss sg13g2_inv_1
+xrb2 rb2 rb1 vdd vss sg13g2_inv_2
+xrb3 rstib rb2 vdd vss sg13g2_inv_8
+
+* wire loads
+xw1 clkn vss cparasitic c=2f
+xw2 clkp vss cparasitic c=2f
+xw3 s1n vss cparasitic c=3f
+xw4 s2n vss cparasitic c=3f
+xw5 d2 vss cparasitic c=3f
+xw6 bitn vss cparasitic c=2f
+xw7 bitp vss cparasitic c=2f
+xw8 f1 vss cparasitic c=2f
+xw9 f2 vss cparasitic c=2f
+xw10 rq vss cparasitic c=2f
+
+.ends clockgen

@@ -1,0 +1,41 @@
+* Switched-capacitor common-mode feedback
+.subckt cmfb outp outn cmc vbcm vcm ph1 ph1b ph2 ph2b vdd vss
+
+* sense capacitors, about 1.5 pF each, are also the OTA's compensation load
+* Each sits behind about 300 Ohm, whose zero near 350 MHz buys phase in the lightly loaded phases.
+Xsense_p sensep cmc cap_cmim w=31.5u l=31.5u
+Xsense_n sensen cmc cap_cmim w=31.5u l=31.5u
+Xzero_p outp sensep vss rppd w=2u l=2.2u
+Xzero_n outn sensen vss rppd w=2u l=2.2u
+
+* refresh capacitors, about 150 fF each, a tenth of the sense capacitors
+Xrefresh_p topp botp cap_cmim w=9.8u l=9.8u
+Xrefresh_n topn botn cap_cmim w=9.8u l=9.8u
+
+* phase 1: charge to vcm - vbcm, small gates since the refresh only trims the charge
+Xs1_tpn topp ph1 vcm vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
+Xs1_tpp topp ph1b vcm vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+Xs1_bpn botp ph1 vbcm vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
+Xs1_bpp botp ph1b vbcm vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+Xs1_tnn topn ph1 vcm vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
+Xs1_tnp topn ph1b vcm vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+Xs1_bnn botn ph1 vbcm vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
+Xs1_bnp botn ph1b vbcm vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+
+* phase 2: in parallel with the sense capacitors
+* The output-side gates are 8/16 um: smaller ones, in their mid-rail dead zone at slow, left a 30 ns tail
+* on the integrator's settling.
+Xs2_tpn topp ph2 outp vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+Xs2_tpp topp ph2b outp vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+Xs2_bpn botp ph2 cmc vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
+Xs2_bpp botp ph2b cmc vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+Xs2_tnn topn ph2 outn vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+Xs2_tnp topn ph2b outn vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+Xs2_bnn botn ph2 cmc vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
+Xs2_bnp botn ph2b cmc vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+
+* wiring estimates
+Xwire_cmc cmc vss cparasitic c=5f
+Xwire_botp botp vss cparasitic c=2f
+Xwire_botn botn vss cparasitic c=2f
+.ends cmfb

@@ -1,0 +1,1 @@
+"""Design code of the maasigmadelta modulator: sizing, measurements and model."""

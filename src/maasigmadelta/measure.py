@@ -1,0 +1,218 @@
+"""Measurements on simulated waveforms: settling time, ones-fraction and SNDR."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    """The input can't give the figure asked for."""
+
+
+# Waveform files
+
+def read_wrdata(path, vectors):
+    """Read an ngspice wrdata file of `vectors` signals: time and value columns for each, in order."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such waveform file")
+    rows = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: not a row of numbers: {line[:60]!r}") from None
+        if len(values) != 2 * vectors:
+            raise MeasurementError(f"{path}:{number}: {len(values)} columns where {2 * vectors} were expected")
+        rows.append(values)
+    if len(rows) < 2:
+        raise MeasurementError(f"{path}: fewer than two rows")
+    table = np.array(rows)
+    time = table[:, 0]
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path}: holds a value that is not finite")
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+    return time, [table[:, 2 * index + 1] for index in range(vectors)]
+
+
+def _check_trace(time, value):
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.ndim != 1 or time.shape != value.shape or len(time) < 2:
+        raise MeasurementError("time and value must be equal, one-dimensional and at least two long")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasurementError("the waveform holds a value that is not finite")
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("time runs backwards")
+    return time, value
+
+
+# Settling
+
+def settle_time(time, value, start, end, band):
+    """Time from `start` to the last exit from +-band around the value at `end`.
+
+    A trace that never leaves the band after `start` settles in zero time.
+    """
+    time, value = _check_trace(time, value)
+    if not (time[0] <= start < end <= time[-1]):
+        raise MeasurementError(f"window {start:g} to {end:g} s is not inside the trace ({time[0]:g} to {time[-1]:g} s)")
+    if band <= 0:
+        raise MeasurementError("the band must be positive")
+    final = np.interp(end, time, value)
+    inside = (time >= start) & (time <= end)
+    window_time, window_error = time[inside], value[inside] - final
+    outside = np.abs(window_error) > band
+    if not outside.any():
+        return 0.0
+    last = np.flatnonzero(outside)[-1]
+    if last + 1 >= len(window_time):
+        raise MeasurementError("the trace is still outside the band at the end of the window")
+
+    # Interpolate the crossing back into the band
+    edge = band if window_error[last] > 0 else -band
+    before, after = window_error[last], window_error[last + 1]
+    share = (before - edge) / (before - after) if before != after else 0.0
+    crossing = window_time[last] + share * (window_time[last + 1] - window_time[last])
+    return crossing - start
+
+
+# Ones-fraction
+
+def edges(time, value, threshold, rising=True):
+    """Times at which the trace crosses `threshold` upwards (or downwards)."""
+    time, value = _check_trace(time, value)
+    above = value > threshold
+    index = np.flatnonzero(above[1:] != above[:-1])
+    index = index[above[index + 1] == rising]
+    share = (threshold - value[index]) / (value[index + 1] - value[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def ones_fraction(time, bit, clock, ready, threshold, count):
+    """Share of ones in the `count` bits taken at the falling clock edges after ready rises.
+
+    The bit is read at each falling edge of the clock, half a period after the comparator fired.
+    """
+    if count < 1:
+        raise MeasurementError("count must be at least one")
+    risen = edges(time, ready, threshold)
+    if len(risen) == 0:
+        raise MeasurementError("ready never rises")
+    strobes = edges(time, clock, threshold, rising=False)
+    strobes = strobes[strobes > risen[0]]
+    if len(strobes) < count:
+        raise MeasurementError(f"only {len(strobes)} clock cycles after ready, where {count} were asked for")
+    bits = np.interp(strobes[:count], time, bit) > threshold
+    return float(bits.mean())
+
+
+def ideal_ones_fraction(input_fs):
+    """Ones-fraction of an ideal single-bit loop for a DC input of `input_fs` of full scale (-1 to 1)."""
+    if not -1 <= input_fs <= 1:
+        raise MeasurementError(f"input {input_fs} lies outside full scale")
+    return (1 + input_fs) / 2
+
+
+# SNDR
+
+def sndr_db(samples, sample_rate, bandwidth, tone, signal_bins=3, dc_bins=3):
+    """SNDR in dB of a sampled record with one tone, over 0 to `bandwidth`.
+
+    A Hann window is applied. The tone takes the bins within signal_bins of its own, and DC the first dc_bins.
+    """
+    samples = np.asarray(samples, float)
+    if samples.ndim != 1 or len(samples) < 64:
+        raise MeasurementError("the record must be one-dimensional and at least 64 samples long")
+    if not np.all(np.isfinite(samples)):
+        raise MeasurementError("the record holds a value that is not finite")
+    length = len(samples)
+    resolution = sample_rate / length
+    if not 0 < tone < bandwidth <= sample_rate / 2:
+        raise MeasurementError("the tone must lie inside the band, and the band below half the sample rate")
+    spectrum = np.abs(np.fft.rfft((samples - samples.mean()) * np.hanning(length))) ** 2
+    tone_bin = int(round(tone / resolution))
+    last_bin = int(math.floor(bandwidth / resolution))
+    if tone_bin - signal_bins <= dc_bins:
+        raise MeasurementError("the tone lies too close to DC for this record length")
+    signal = spectrum[tone_bin - signal_bins:tone_bin + signal_bins + 1].sum()
+    band = spectrum[dc_bins:last_bin + 1].sum()
+    noise = band - signal
+    if signal <= 0 or noise <= 0:
+        raise MeasurementError("no tone or no noise in the band")
+    return 10 * math.log10(signal / noise)
+
+
+# Command line for bench post scripts
+
+def _log_value(folder, name):
+    """A figure that the deck itself printed as `name = value` in its run.log."""
+    path = Path(folder) / "run.log"
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no run log")
+    found = None
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[0] == name and words[1] == "=":
+            try:
+                found = float(words[2])
+            except ValueError:
+                raise MeasurementError(f"{path}: {name} is not a number: {line.strip()!r}") from None
+    if found is None:
+        raise MeasurementError(f"{path}: the deck printed no {name}")
+    return found
+
+
+def _folder(arguments):
+    folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("no run folder: give --folder or set SIGNOFF_DIR")
+    return Path(folder)
+
+
+def _settle(arguments):
+    folder = _folder(arguments)
+    time, (differential,) = read_wrdata(folder / arguments.file, 1)
+    start = _log_value(folder, "dac_edge_s")
+    end = _log_value(folder, "phase_end_s")
+    print(f"settle_ns = {settle_time(time, differential, start, end, arguments.band) * 1e9:.4f}")
+
+
+def _ones(arguments):
+    folder = _folder(arguments)
+    time, (bit, clock, ready) = read_wrdata(folder / arguments.file, 3)
+    supply = _log_value(folder, "supply_v")
+    input_fs = _log_value(folder, "vin_fs_used")
+    fraction = ones_fraction(time, bit, clock, ready, supply / 2, arguments.count)
+    print(f"ones_fraction = {fraction:.6f}")
+    print(f"ones_error = {abs(fraction - ideal_ones_fraction(input_fs)):.6f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m maasigmadelta.measure")
+    parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR)")
+    commands = parser.add_subparsers(dest="command", required=True)
+    settle = commands.add_parser("settle", help="settling time of a differential output step")
+    settle.add_argument("file")
+    settle.add_argument("--band", type=float, default=0.4e-3, help="volts either side of the final value")
+    ones = commands.add_parser("ones", help="ones-fraction of the bitstream after ready")
+    ones.add_argument("file")
+    ones.add_argument("--count", type=int, default=128)
+    arguments = parser.parse_args(argv)
+    try:
+        {"settle": _settle, "ones": _ones}[arguments.command](arguments)
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

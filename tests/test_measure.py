@@ -1,0 +1,201 @@
+import math
+
+import numpy as np
+import pytest
+
+from maasigmadelta import measure
+from maasigmadelta.measure import MeasurementError
+
+
+# Settling
+
+def step(tau, final=0.4, start=10e-9, stop=300e-9, points=30001):
+    time = np.linspace(0, stop, points)
+    value = np.where(time < start, 0.0, final * (1 - np.exp(-(time - start) / tau)))
+    return time, value
+
+
+def test_settle_exponential_known_answer():
+    time, value = step(2e-9)
+    expected = 2e-9 * math.log(0.4 / 0.4e-3)
+    assert measure.settle_time(time, value, 10e-9, 300e-9, 0.4e-3) == pytest.approx(expected, abs=0.05e-9)
+
+
+def test_settle_catches_factor_of_two():
+    fast = measure.settle_time(*step(2e-9), 10e-9, 300e-9, 0.4e-3)
+    slow = measure.settle_time(*step(4e-9), 10e-9, 300e-9, 0.4e-3)
+    assert slow == pytest.approx(2 * fast, rel=0.01)
+
+
+def test_settle_falling_step_same_as_rising():
+    time, value = step(2e-9)
+    rising = measure.settle_time(time, value, 10e-9, 300e-9, 0.4e-3)
+    falling = measure.settle_time(time, -value, 10e-9, 300e-9, 0.4e-3)
+    assert falling == pytest.approx(rising, rel=1e-6)
+
+
+def test_settle_times_from_the_given_edge():
+    time, value = step(2e-9)
+    from_edge = measure.settle_time(time, value, 10e-9, 300e-9, 0.4e-3)
+    from_zero = measure.settle_time(time, value, 0.0, 300e-9, 0.4e-3)
+    assert from_zero == pytest.approx(from_edge + 10e-9, abs=0.01e-9)
+
+
+def test_settle_late_exit_counts():
+    time, value = step(2e-9)
+    glitch = (time > 60e-9) & (time < 61e-9)
+    value = value + np.where(glitch, 2e-3, 0.0)
+    assert measure.settle_time(time, value, 10e-9, 300e-9, 0.4e-3) == pytest.approx(51e-9, abs=0.05e-9)
+
+
+def test_settle_measures_against_value_at_end_not_ideal():
+    time, value = step(2e-9, final=0.399)
+    expected = 2e-9 * math.log(0.399 / 0.4e-3)
+    assert measure.settle_time(time, value, 10e-9, 300e-9, 0.4e-3) == pytest.approx(expected, abs=0.05e-9)
+
+
+def test_settle_rejects_bad_window_and_input():
+    time, value = step(2e-9)
+    with pytest.raises(MeasurementError):
+        measure.settle_time(time, value, 10e-9, 400e-9, 0.4e-3)
+    with pytest.raises(MeasurementError):
+        measure.settle_time(time, value, 20e-9, 10e-9, 0.4e-3)
+    with pytest.raises(MeasurementError):
+        measure.settle_time(time, np.full_like(value, np.nan), 10e-9, 300e-9, 0.4e-3)
+    with pytest.raises(MeasurementError):
+        measure.settle_time(time[::-1], value, 10e-9, 300e-9, 0.4e-3)
+
+
+# Ones-fraction
+
+PERIOD = 62.5e-9
+
+
+def bitstream(bits, ready_cycle=3, settle=5e-9, points_per_cycle=100):
+    """Clock high in the first half of each cycle. Each bit appears `settle` after the rising edge."""
+    cycles = ready_cycle + len(bits) + 2
+    time = np.arange(cycles * points_per_cycle) * PERIOD / points_per_cycle
+    phase = (time % PERIOD) / PERIOD
+    clock = np.where(phase < 0.5, 1.2, 0.0)
+    ready = np.where(time >= ready_cycle * PERIOD - 10e-9, 1.2, 0.0)
+    bit = np.zeros_like(time)
+    for index, value in enumerate(bits):
+        begin = (ready_cycle + index) * PERIOD + settle
+        bit[(time >= begin) & (time < begin + PERIOD)] = 1.2 * value
+    return time, bit, clock, ready
+
+
+def test_ones_fraction_known_answer():
+    pattern = [1, 1, 0, 1, 0, 1, 1, 0] * 16
+    time, bit, clock, ready = bitstream(pattern)
+    assert measure.ones_fraction(time, bit, clock, ready, 0.6, 128) == pytest.approx(80 / 128)
+
+
+def test_ones_fraction_reads_after_ready_only():
+    pattern = [0] * 8 + [1] * 8
+    time, bit, clock, ready = bitstream(pattern, ready_cycle=3)
+    late = np.where(time >= 11 * PERIOD - 10e-9, 1.2, 0.0)
+    assert measure.ones_fraction(time, bit, clock, late, 0.6, 8) == 1.0
+    assert measure.ones_fraction(time, bit, clock, ready, 0.6, 8) == 0.0
+
+
+def test_ones_fraction_uses_falling_edge():
+    # Bits change 5 ns after each rising edge, so a rising-edge read would take the previous bit
+    pattern = [1, 0] * 8
+    time, bit, clock, ready = bitstream(pattern)
+    assert measure.ones_fraction(time, bit, clock, ready, 0.6, 1) == 1.0
+    inverted_clock = 1.2 - clock
+    assert measure.ones_fraction(time, bit, inverted_clock, ready, 0.6, 1) == 0.0
+
+
+def test_ones_fraction_too_few_cycles_or_no_ready():
+    time, bit, clock, ready = bitstream([1, 0, 1])
+    with pytest.raises(MeasurementError):
+        measure.ones_fraction(time, bit, clock, ready, 0.6, 128)
+    with pytest.raises(MeasurementError):
+        measure.ones_fraction(time, bit, clock, np.zeros_like(ready), 0.6, 2)
+
+
+def test_ideal_ones_fraction_sign():
+    assert measure.ideal_ones_fraction(0.25) == 0.625
+    assert measure.ideal_ones_fraction(-0.25) == 0.375
+    with pytest.raises(MeasurementError):
+        measure.ideal_ones_fraction(1.5)
+
+
+# SNDR
+
+def tone_with_noise(noise_rms, length=1 << 14, rate=16e6, amplitude=0.5, seed=7):
+    resolution = rate / length
+    tone = 37 * resolution
+    time = np.arange(length) / rate
+    noise = np.random.default_rng(seed).normal(0, noise_rms, length)
+    return amplitude * np.sin(2 * np.pi * tone * time) + noise, rate, tone
+
+
+def expected_sndr(noise_rms, rate=16e6, band=250e3, amplitude=0.5):
+    return 10 * math.log10((amplitude ** 2 / 2) / (noise_rms ** 2 * band / (rate / 2)))
+
+
+def test_sndr_white_noise_known_answer():
+    samples, rate, tone = tone_with_noise(1e-3)
+    assert measure.sndr_db(samples, rate, 250e3, tone) == pytest.approx(expected_sndr(1e-3), abs=0.6)
+
+
+def test_sndr_noise_doubling_costs_six_db():
+    quiet = measure.sndr_db(*tone_with_noise(1e-3)[:2], 250e3, tone_with_noise(1e-3)[2])
+    loud = measure.sndr_db(*tone_with_noise(2e-3)[:2], 250e3, tone_with_noise(2e-3)[2])
+    assert quiet - loud == pytest.approx(6.02, abs=0.6)
+
+
+def test_sndr_counts_in_band_distortion():
+    samples, rate, tone = tone_with_noise(1e-4)
+    time = np.arange(len(samples)) / rate
+    distorted = samples + 5e-3 * np.sin(2 * np.pi * 3 * tone * time)
+    assert measure.sndr_db(distorted, rate, 250e3, tone) == pytest.approx(20 * math.log10(0.5 / 5e-3), abs=0.5)
+
+
+def test_sndr_rejects_bad_input():
+    samples, rate, tone = tone_with_noise(1e-3)
+    with pytest.raises(MeasurementError):
+        measure.sndr_db(samples[:10], rate, 250e3, tone)
+    with pytest.raises(MeasurementError):
+        measure.sndr_db(samples, rate, 250e3, 300e3)
+    bad = samples.copy()
+    bad[5] = np.nan
+    with pytest.raises(MeasurementError):
+        measure.sndr_db(bad, rate, 250e3, tone)
+
+
+# Files from the benches
+
+def test_read_wrdata_and_garbled(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" 0.0 1.0\n 1e-9 2.0\n 2e-9 3.0\n")
+    time, (value,) = measure.read_wrdata(good, 1)
+    assert list(value) == [1.0, 2.0, 3.0]
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(" 0.0 1.0\n 1e-9 nonsense\n")
+    with pytest.raises(MeasurementError):
+        measure.read_wrdata(garbled, 1)
+    with pytest.raises(MeasurementError):
+        measure.read_wrdata(good, 2)
+    with pytest.raises(MeasurementError):
+        measure.read_wrdata(tmp_path / "missing.txt", 1)
+
+
+def test_ones_command_prints_both_figures(tmp_path, capsys):
+    pattern = ([1] * 5 + [0] * 3) * 16
+    time, bit, clock, ready = bitstream(pattern)
+    rows = "\n".join(f"{t:.6e} {b:.4f} {t:.6e} {c:.4f} {t:.6e} {r:.4f}" for t, b, c, r in zip(time, bit, clock, ready))
+    (tmp_path / "bits.txt").write_text(rows + "\n")
+    (tmp_path / "run.log").write_text("supply_v = 1.2\nvin_fs_used = 0.25\n")
+    assert measure.main(["--folder", str(tmp_path), "ones", "bits.txt"]) == 0
+    printed = capsys.readouterr().out
+    assert "ones_fraction = 0.625000" in printed
+    assert "ones_error = 0.000000" in printed
+
+
+def test_ones_command_fails_without_log(tmp_path):
+    (tmp_path / "bits.txt").write_text("0 0 0 0 0 0\n1 1 1 1 1 1\n")
+    assert measure.main(["--folder", str(tmp_path), "ones", "bits.txt"]) == 1
