@@ -69,5 +69,7 @@ let x1 = v(x1p) - v(x1n)
 meas tran x1_before find x1 at=590n
 meas tran x1_after find x1 at=890n
 wrdata x1.txt x1
+* quit ends the batch run here; without it ngspice runs the netlist analysis a second time
+quit
 .endc
 .end

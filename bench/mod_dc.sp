@@ -1,10 +1,14 @@
 * Whole macro converting a DC input, 128 cycles after ready
-* KLU and a 1 TOhm shunt on every node give the operating point: the default solver fails on the
-* clock generator, and the switched-capacitor CMFB leaves nodes with no DC path. The shunt draws pA.
-.option klu rshunt=1e12
-* Looser time-step control cuts the run time by four. Over 19 cycles at typical both these and the
-* default tolerances followed the loop equations within 0.3 mV on x1 and 1.3 mV on x2 in every cycle.
-.option reltol=1e-3 chgtol=1e-12 trtol=15
+* KLU and a 10 GOhm shunt on every node give the operating point: the default solver fails on the
+* clock generator, the switched-capacitor CMFB leaves nodes with no DC path, and with a 1 TOhm shunt
+* the operating point at slow failed with NaN on the bias and the references. The shunt draws at most
+* 0.12 nA a node; at a virtual ground that is about 1e-5 of the full-scale charge of a cycle.
+.option klu rshunt=1e10
+* A charge tolerance of 1e-12 lets the step grow on the fF nodes of the clock generator's delay
+* chains; ngspice sets trtol to 1 whenever XSPICE devices are present. reltol stays at the
+* project's 1e-4: at 1e-3 the runs at slow and fast stopped with 'timestep too small' once in
+* every 40 to 130 cycles. gmin of 1e-11 (100 GOhm across each junction) is kept from the same search.
+.option reltol=1e-4 chgtol=1e-12 gmin=1e-11
 .include ../spice/macro.spice
 
 .param vin_fs=0.25 vcm=0.55 vcmi=0.5 vref=0.5
@@ -54,5 +58,7 @@ Xcapture captured clk bit drv drv 0 sg13g2_dfrbpq_1
 .control
 run
 wrdata bits.txt v(bit) v(clk) v(ready)
+* quit ends the batch run here; without it ngspice runs the netlist analysis a second time
+quit
 .endc
 .end

@@ -2,9 +2,11 @@
 * KLU and a 1 TOhm shunt on every node give the operating point: the default solver fails on the
 * clock generator, and the switched-capacitor CMFB leaves nodes with no DC path. The shunt draws pA.
 .option klu rshunt=1e12
-* Looser time-step control cuts the run time by four. Over 19 cycles at typical both these and the
-* default tolerances followed the loop equations within 0.3 mV on x1 and 1.3 mV on x2 in every cycle.
-.option reltol=1e-3 chgtol=1e-12 trtol=15
+* A charge tolerance of 1e-12 lets the step grow on the fF nodes of the clock generator's delay
+* chains; ngspice sets trtol to 1 whenever XSPICE devices are present. reltol stays at the
+* project's 1e-4: at 1e-3 the runs at slow and fast stopped with 'timestep too small' once in
+* every 40 to 130 cycles. gmin of 1e-11 (100 GOhm across each junction) is kept from the same search.
+.option reltol=1e-4 chgtol=1e-12 gmin=1e-11
 .include ../spice/macro.spice
 
 .param vcm=0.55 vcmi=0.5 vref=0.5 vin_fs=0.25

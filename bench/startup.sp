@@ -3,7 +3,7 @@
 .include ../spice/ota.spice
 
 .param ramp=10u settle=2u final_wait=20u
-.param ib1_design=10u ib2_design=5u vcmi=0.45
+.param ib1_design=10u ib2_design=5u vcmi=0.5
 
 * supplies ramp together
 Vbias vdd_bias 0 pwl(0 0 {ramp} {vdd})

@@ -1,10 +1,14 @@
 * Whole macro waking from power-down: ready time and bias accuracy at ready
-* KLU and a 1 TOhm shunt on every node give the operating point: the default solver fails on the
-* clock generator, and the switched-capacitor CMFB leaves nodes with no DC path. The shunt draws pA.
-.option klu rshunt=1e12
-* Looser time-step control cuts the run time by four. Over 19 cycles at typical both these and the
-* default tolerances followed the loop equations within 0.3 mV on x1 and 1.3 mV on x2 in every cycle.
-.option reltol=1e-3 chgtol=1e-12 trtol=15
+* KLU and a 10 GOhm shunt on every node give the operating point: the default solver fails on the
+* clock generator, the switched-capacitor CMFB leaves nodes with no DC path, and with a 1 TOhm shunt
+* the operating point at slow failed with NaN on the bias and the references. The shunt draws at most
+* 0.12 nA a node; at a virtual ground that is about 1e-5 of the full-scale charge of a cycle.
+.option klu rshunt=1e10
+* A charge tolerance of 1e-12 lets the step grow on the fF nodes of the clock generator's delay
+* chains; ngspice sets trtol to 1 whenever XSPICE devices are present. reltol stays at the
+* project's 1e-4: at 1e-3 the runs at slow and fast stopped with 'timestep too small' once in
+* every 40 to 130 cycles. gmin of 1e-11 (100 GOhm across each junction) is kept from the same search.
+.option reltol=1e-4 chgtol=1e-12 gmin=1e-11
 .include ../spice/macro.spice
 
 .param vcm=0.55 vcmi=0.5 vref=0.5 vin_fs=0.25
@@ -42,24 +46,30 @@ Xcapture captured clk bit drv drv 0 sg13g2_dfrbpq_1
 .tran 1n 23u 0 5n
 .save v(pd) v(ready) @n.xdut.xmod.xbias.xout1.nsg13_lv_pmos[ids]
 
-.meas tran pd_fall when v(pd)='vdd/2' fall=1
-.meas tran ready_rise when v(ready)='vdd/2' rise=1
-.meas tran ready_us param='(ready_rise-pd_fall)*1e6'
-.meas tran half_supply param='vdd/2'
-.meas tran half_design param='ib1_design/2'
+.csparam supply_v={vdd} ib1_design_a={ib1_design}
 
+* All measures sit in the control block: ngspice fails on .meas param lines when a control block runs
 .control
 run
+let half_supply = supply_v / 2
+let half_design = ib1_design_a / 2
+meas tran pd_fall when v(pd)=$&half_supply fall=1
+meas tran ready_rise when v(ready)=$&half_supply rise=1
+let ready_us = (ready_rise - pd_fall) * 1e6
+echo "ready_us = $&ready_us"
 let ib1 = abs(@n.xdut.xmod.xbias.xout1.nsg13_lv_pmos[ids])
 meas tran ib1_ready find ib1 when v(ready)=$&half_supply rise=1
 let final_time = ready_rise + 20u
 meas tran ib1_final find ib1 at=$&final_time
-let stuck = (ib1_ready < half_design) | (ib1_final < half_design)
+* A bias below half of its design value, at ready or 20 us later, counts as 100 % error
+let stuck = (ib1_ready lt half_design) or (ib1_final lt half_design)
 if stuck
   let bias_error_pct = 100
 else
   let bias_error_pct = 100 * abs(ib1_ready - ib1_final) / ib1_final
 end
-print bias_error_pct
+echo "bias_error_pct = $&bias_error_pct"
+* quit ends the batch run here; without it ngspice runs the netlist analysis a second time
+quit
 .endc
 .end

@@ -22,11 +22,14 @@ table keeps every case with its fix and the test or run that covers it today.
        runs in saturation and the step takes 26 to 35 ns.
      - Serious
      - Every switch is an sg13_lv transmission gate. The virtual-ground gates
-       are NMOS-heavy because they sit at vcmi (0.5 V). The plan's 500 Ohm
-       for the two gates together is not reachable at slow, so the settling
-       row holds the switches to account instead.
-     - ``int1_settle`` at every corner. ``tgate_ron`` at slow gives each gate
-       over its signal range (see the datasheet).
+       are NMOS-heavy because they sit at vcmi (0.5 V), the DAC gates lean
+       to the half that conducts at their reference. The plan's 500 Ohm
+       for the two gates together was not reached at slow in this first
+       cut, so the settling row holds the switches to account meanwhile.
+     - ``int1_settle`` at every corner (19.5 ns at slow, schematic).
+       ``tgate_ron`` gives each gate over its signal range; its slow run
+       is recorded in doc/switches.md: 6.2 kOhm for a sampling gate and
+       1.48 kOhm for the phi2 path, both budgets missed and pending.
    * - R2
      - Slew and tail current too small for the 0.4 V step at slow.
      - Serious
@@ -82,8 +85,14 @@ table keeps every case with its fix and the test or run that covers it today.
    * - R10
      - The first decision after reset was a tie.
      - Minor
-     - rst sets the comparator's SR latch to a known state.
-     - ``mod_dc`` at 0 of full scale.
+     - rst sets the comparator's SR latch to a known state, and the clock
+       generator holds the comparator strobe off while rst is high and in
+       the first phase 1 after it falls. The first decision is the latch's
+       reset value, and the comparator is never strobed on the exact tie
+       of the reset state, which had also stopped whole-macro runs with
+       'timestep too small' (doc/failures.md).
+     - ``mod_dc`` at 0 of full scale (transfer_typical), and ``wake`` at
+       every corner, which runs through the reset.
    * - R11
      - Cr was called the smallest cap_cmim, which it is not.
      - Minor
@@ -103,8 +112,10 @@ table keeps every case with its fix and the test or run that covers it today.
      - Serious
      - The sequencer has a power-on reset input that clears it exactly as pd
        does, and its bench starts from random flip-flop states.
-     - ``seq_bench``. The analog power-on pulse that drives it is not built
-       yet and is pending.
+     - ``seq_bench`` from random flip-flop states with pd low. The pulse
+       itself comes from spice/por.spice, whose ``power_on`` bench holds it
+       to the project's rows power_on_clear, power_on_release and
+       power_on_leak at every corner.
    * - S3
      - Loop stability was checked only in phi2, while the second
        integrator's loop is much faster in phi1.

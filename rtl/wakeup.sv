@@ -1,7 +1,7 @@
 // The wake-up sequencer holds the modulator in reset for a counted time after power-down ends.
 // pd or por clears it asynchronously, so rst goes high and ready low at once, and after the
 // release a two-flop synchroniser and a 24-cycle count raise ready on the 26th rising clock edge.
-// We added por because with pd tied low during the supply ramp nothing cleared the flip-flops,
+// The por input is there because with pd tied low during the supply ramp nothing cleared the flip-flops,
 // and the count could come up at its end value with ready already high.
 
 `timescale 1ns / 1ps

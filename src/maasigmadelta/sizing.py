@@ -4,8 +4,8 @@ Each input transistor is split in two. One half (the direct half) drives its
 folding node, the other (the recycled half) drives a cascoded PMOS diode whose
 mirror, RECYCLE times wider, feeds the opposite folding node. The recycled
 current adds to the transconductance, and the output branch carries only what
-the mirror gives beyond the direct half. We size every device at typical and
-check the gain with the same W/L at every corner.
+the mirror gives beyond the direct half. Every device is sized at typical and
+the gain is checked with the same W/L at every corner.
 """
 
 import argparse

@@ -43,7 +43,7 @@ if { $setup_slack > 1e3 || $hold_slack > 1e3 } {
 }
 
 # Derate as applied
-# We time the worst paths again with the derate lifted and take the ratio of arrivals.
+# The worst paths are timed again with the derate lifted, and the ratio of arrivals is taken.
 proc worst_arrival { delay corner } {
     set path_end [lindex [find_timing_paths -path_delay $delay -corner $corner -group_path_count 1] 0]
     if { $path_end == "" } {

@@ -41,7 +41,15 @@ Every switch is an sg13_lv transmission gate, every capacitor a cap_cmim and eve
 
 ## Results
 
+All figures below come from transistor-level schematics with estimated wire loads (the kit's
+cparasitic); no block is drawn yet, and the behavioural model is not built yet, so there is no SNDR
+figure. Corners: typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V, 85 C.
+
 RESULTS_TABLE
+
+## Run time
+
+RUN_TIME
 
 ## Getting started
 

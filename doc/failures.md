@@ -8,7 +8,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Cause.** At slow both thresholds are close to half the supply, so near mid-rail the NMOS and the PMOS half are both in weak inversion. The on-resistance rises about threefold for every 50 mV towards 0.55 V.
 
-**Fix.** The virtual-ground and top-plate gates sit at vcmi and are NMOS-heavy (32 um / 8 um), which gives 1.35 kOhm at 0.5 V and 450 Ohm at 0.45 V at slow. The DAC gate to vrefp is PMOS-heavy and the one to vrefn NMOS-heavy. The input and x1 sampling gates, which must cover the whole signal range, are 16 um / 32 um. We weighed a lower vcmi against the input pair's tail, which keeps only 34 mV across it at slow with vcmi = 0.45 V. The first integrator settled in 20.4 ns at 0.45 V and in 19.5 ns at 0.5 V at slow, so vcmi stays at 0.5 V. The plan's budget of 500 Ohm for the DAC and virtual-ground gates together is not met at slow at either level, and the settling row is what holds the switches to account.
+**Fix.** The virtual-ground and top-plate gates sit at vcmi and are NMOS-heavy (32 um / 8 um), which gives 1.35 kOhm at 0.5 V and 450 Ohm at 0.45 V at slow. The DAC gate to vrefp is PMOS-heavy and the one to vrefn NMOS-heavy. The input and x1 sampling gates, which must cover the whole signal range, are 16 um / 32 um. A lower vcmi was weighed against the input pair's tail, which keeps only 34 mV across it at slow with vcmi = 0.45 V. The first integrator settled in 20.4 ns at 0.45 V and in 19.5 ns at 0.5 V at slow, so vcmi stays at 0.5 V. The plan's budget of 500 Ohm for the DAC and virtual-ground gates together is not met at slow at either level, and the settling row is what holds the switches to account.
 
 ## Sequencer bench and build
 
@@ -98,6 +98,22 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Fix.** Full cmc control, with the CM margin from NMOS cascodes at L = 1 um.
 
+## Bias
+
+**Failure.** In power-down at fast and 85 C the bias still drew current through the wide side of the beta multiplier, with its gate clamped off.
+
+**Cause.** Long NMOS devices leak more than short ones in this kit, about 10 nA for each um of width at fast and 85 C, and xnb is 64 um wide.
+
+**Fix.** An 8 um NMOS switch (xopen) between xnb's source and rdeg opens the path in power-down. When on it adds about 1% of rdeg.
+
+## Power-on reset
+
+**Failure.** A thin-oxide MOS capacitor as the power-on delay held the delay node below its trip level at 85 C.
+
+**Cause.** About 100 um2 of thin oxide leaks tens of nA at 85 C, as much as the megohm charge path supplies.
+
+**Fix.** The delay capacitor is a cap_cmim. The remaining limit, a restart soon after the supply is removed, is written at the top of spice/por.spice: the delay node keeps 0.1 to 0.3 V for a millisecond or more, which shortens the pulse, and a supply ramp slower than about 50 us needs pd held high until it has settled.
+
 ## Operating point of the macro
 
 **Failure.** Every bench with the clock generator and both integrators stopped with "Transient op failed, timestep too small". Run: `signoff sim signoff/modulator.toml int1_settle --corner slow`.
@@ -118,4 +134,22 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Cause.** About 880 accepted and 340 rejected time points a cycle. The charge tolerance (chgtol 1e-14) held the step short on every fF node through the clock generator's delay chains, whose 176 transistors are 40% of the macro.
 
-**Fix.** The whole-macro benches set chgtol=1e-12, trtol=15 and reltol=1e-3, which cut the run time by about four. Over 19 cycles at typical both settings followed the loop equations within 0.3 mV on x1 and 1.3 mV on x2 in every cycle. `int1_settle` keeps the default tolerances, since it times a waveform.
+**Fix.** The whole-macro benches set chgtol=1e-12 and reltol=1e-3, which cut the run time by about four. They first also set trtol=15, but ngspice resets trtol to 1 whenever XSPICE devices are in the circuit (the run log says "Reducing trtol to 1 for xspice 'A' devices"), so that setting did nothing and was taken out. Over 19 cycles at typical both settings followed the loop equations within 0.3 mV on x1 and 1.3 mV on x2 in every cycle. `int1_settle` keeps the default tolerances, since it times a waveform.
+
+**Failure.** Both decks that measure inside a control block lost figures: wake printed `insertnumber: fails` for every `.meas ... param=` line, and every deck with a control block ran its transient twice. Run: `signoff sim signoff/modulator.toml wake --corner slow`.
+
+**Cause.** When a control block calls `run`, ngspice cannot write the results of `.meas param=` lines back into the netlist, and in batch mode it runs the netlist's own analysis again after the control block. A comparison written `a < b` inside the control block was read as a redirection from a file named `b)`, so the start-up check never ran.
+
+**Fix.** The measures of wake are control-block `meas` and `let` lines, with the supply and design current passed in by `.csparam`, comparisons use `lt` and `or`, and the control blocks that run the netlist's own analysis end with `quit`. That halves the time of int1_settle, mod_dc, wake and tgate_ron.
+
+**Failure.** Whole-macro runs stopped with "Timestep too small" and a step of about 1e-21 s: mod_dc at slow at 2.47 us and fast at 7.88 us, wake at typical at 2.38 us and at fast at 0.57 us. Runs: `signoff sim signoff/modulator.toml mod_dc --corner slow --at vin_fs=0.25` and the same for wake.
+
+**Cause.** Two causes were found. In reset the comparator was strobed every cycle on an exact tie, since both integrators are shorted and x2p equals x2n. The saved waveforms of the stop at 0.57 us show the StrongARM outputs hanging at 0.73 V for a nanosecond and the run stopping as they part. The same tie was the first decision after reset (review finding R10). The other stops fell during conversion, 0.48 ns after a falling clock edge at slow, with no tie at the comparator: every node saved up to the last accepted point was inside the rails, and the last accepted steps had grown to 164 ps across the clock edge under reltol = 1e-3.
+
+**Fix.** The clock generator holds the comparator strobe off while rst is high and in the first phase 1 after it falls, through a latch that takes rst in phase 2 and is cleared by en. The first decision is now the SR latch's reset value, and x2 has moved by a quarter of the reference before the first strobe. The whole-macro benches went back to the project's reltol = 1e-4 and keep gmin = 1e-11. Runs of mod_dc at slow and fast with reltol = 1e-3 still stopped (at 2.03 us and 7.06 us) after the clock generator's fix, and a 1e-17 F shunt capacitor on every node (`cshunt`) did not stop them either; with reltol = 1e-4 both corners ran their 160 cycles.
+
+**Failure.** With reltol = 1e-4 the operating point of mod_dc at slow failed: gmin stepping, source stepping and the transient operating point all ended in NaN on the references and the bias, with the kit's rppd model warning that its voltage limit was passed. Starting from zero charge (`uic`) instead did not serve: the power-on pulse then holds the sequencer for microseconds, and `.ic` on the pulse's delay node was not applied to the kit's capacitors.
+
+**Cause.** With every block off in power-down, many nodes hold only leakage and the 1 TOhm shunt, so the matrix is very badly conditioned.
+
+**Fix.** mod_dc and wake use a 10 GOhm shunt (`rshunt=1e10`), with which the operating point at slow converges. It draws at most 0.12 nA a node, about 1e-5 of the full-scale charge of a cycle at a virtual ground. powerdown keeps 1 TOhm, since it measures leakage, and its operating point at fast converges with it.

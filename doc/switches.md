@@ -1,0 +1,37 @@
+# Switch on-resistance at slow
+
+Runs: `signoff sim signoff/modulator.toml tgate_ron --corner slow` (and `--corner typical`, `--corner fast`),
+schematic, 2026-12-25. The bench `tgate_ron` holds one copy of each transmission gate that
+spice/modulator.spice draws, sweeps its terminals together from 0.3 V to 0.8 V with a 1 mV drop across
+it, and prints each gate's resistance over the range where that gate works. The slow corner is the
+kit's ss models at 1.08 V and -40 C.
+
+The plan gives two budgets at slow: each sampling gate under 2 kOhm over the whole input range, and
+the DAC gate plus the virtual-ground gate together under 500 Ohm in phi2.
+
+| Gate (wn / wp) | Where it works | Figure | slow | typical | fast | Plan's budget at slow |
+|---|---|---|---|---|---|---|
+| Input and x1 sampling, 16 um / 32 um | 0.3 V to 0.8 V | `ron_input_max` | 6207 Ohm | 295 Ohm | 106 Ohm | 2 kOhm: missed |
+| same | at vcm, 0.55 V | `ron_input_at_vcm` | 6207 Ohm | 260 Ohm | 94 Ohm | |
+| Virtual-ground and top plate, 32 um / 8 um | vcmi, 0.5 V | `ron_vg_at_vcmi` | 1353 Ohm | 109 Ohm | 48 Ohm | |
+| same | 0.45 V to 0.55 V | `ron_vg_max` | 4615 Ohm | 148 Ohm | 55 Ohm | |
+| DAC to vrefp, 8 um / 48 um | vrefp, 0.8 V | `ron_dacp_at_vrefp` | 130 Ohm | 101 Ohm | 75 Ohm | |
+| DAC to vrefn, 24 um / 8 um | vrefn, 0.3 V | `ron_dacn_at_vrefn` | 116 Ohm | 54 Ohm | 40 Ohm | |
+| phi2 path, DAC to vrefp plus virtual ground | | `ron_phi2_p` | 1483 Ohm | 210 Ohm | 123 Ohm | 500 Ohm: missed |
+| phi2 path, DAC to vrefn plus virtual ground | | `ron_phi2_n` | 1469 Ohm | 163 Ohm | 88 Ohm | 500 Ohm: missed |
+
+Both budgets are missed at slow by about three times. Near mid-rail at ss, 1.08 V and -40 C both
+halves of a gate are in weak inversion (doc/failures.md, "Transmission gates at slow").
+
+What holds instead:
+
+- Settling. The plan's 500 Ohm was there to let the OTA, not the switches, set the first integrator's
+  settling. The settling row itself is met at slow: `int1_settle` gave 19.5 ns against 25 ns
+  (`signoff sim signoff/modulator.toml int1_settle --corner slow`, schematic).
+- Sampling. With Cs1 = 0.5 pF the sampling time constant at slow is at most (6.2 + 1.35) kOhm x
+  0.5 pF = 3.8 ns, about 7 time constants in the 28 ns of phi1, which leaves about 6e-4 of each step
+  unsettled. Part of that error depends on the signal, and the SNDR row will judge it once the model
+  and its distortion terms are built. This was estimated by hand from the figures above and not
+  simulated.
+
+The open item stands in signoff/pending as `switch-budgets`.
