@@ -7,12 +7,12 @@ CL ?= 1e-12
 GAIN ?= 60
 CONFIG := signoff/modulator.toml
 
-BLOCK_BENCHES := ota_ac loop ota_offset int1_settle startup comp_offset
+BLOCK_BENCHES := ota_ac loop ota_offset int1_settle startup comp_offset power_on tgate_ron
 MACRO_BENCHES := mod_dc wake powerdown
 
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all check test sim convert signoff clean
+.PHONY: all install check test sim convert signoff clean
 
 all: gmid cosim
 
@@ -32,8 +32,13 @@ test:
 sim: all
 	signoff sim $(CONFIG) $(BLOCK_BENCHES) $(MACRO_BENCHES) --corner $(CORNER) --samples 0
 
-# The whole macro converting +0.25 of full scale at typical
-convert: all
+# The Python package and its test tools, as CI installs them
+install:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -e '.[test,plot]'
+
+# The whole macro converting -0.5, 0, +0.25 and +0.5 of full scale at typical
+convert: install
+	$(MAKE) all
 	signoff sim $(CONFIG) mod_dc --corner typical
 
 signoff: all

@@ -1,11 +1,16 @@
-* First integrator settling of a 0.4 V differential step, with one phi2 stretched to 300 ns
-* KLU and a 1 TOhm shunt on every node give the operating point: the default solver fails on the
-* clock generator, and the switched-capacitor CMFB leaves nodes with no DC path. The shunt draws pA.
-.option klu rshunt=1e12
+* First integrator settling of a 0.4 V differential step, with one phi2 stretched to 344 ns
+* 48 cycles of reset come first. The switched-capacitor CMFB moves the output common mode by only
+* about a tenth of its error each cycle, and from the operating point at slow it starts near 0.97 V;
+* after 8 cycles it was still 0.4 V high and the step came out 5% short.
+* KLU and a 10 GOhm shunt on every node give the operating point: the default solver fails on the
+* clock generator, the switched-capacitor CMFB leaves nodes with no DC path, and with a 1 TOhm shunt
+* the operating point at slow failed with NaN. The shunt draws at most 0.12 nA a node, which moves
+* x1 by under 1 uV in the 344 ns of the stretched phase.
+.option klu rshunt=1e10
 .include ../spice/modulator.spice
 
 .param vcm=0.55 vcmi=0.5 vstep=0.4
-.param period=62.5n stretch=300n
+.param period=62.5n t0=2.5u
 
 * Supplies and references
 * The bench reference sits at vcm +- 0.4 V so that Cs1/Ci1 = 0.25 makes a 0.4 V output step.
@@ -20,30 +25,30 @@ Vcmi vcmi_src 0 {vcmi}
 Rcmi vcmi_src vcmi 50
 
 * Input: zero in cycle A, +0.8 V differential in cycle B
-Vinp inp_src 0 pwl(0 {vcm} 540n {vcm} 541n {vcm+vstep})
+Vinp inp_src 0 pwl(0 {vcm} {t0+540n} {vcm} {t0+541n} {vcm+vstep})
 Rinp inp_src inp 100
-Vinn inn_src 0 pwl(0 {vcm} 540n {vcm} 541n {vcm-vstep})
+Vinn inn_src 0 pwl(0 {vcm} {t0+540n} {vcm} {t0+541n} {vcm-vstep})
 Rinn inn_src inn 100
 
-* Clock: eight cycles in reset, cycle A, then cycle B whose low half lasts the stretch
-Vclk clk_src 0 pwl(
-+ 0 0 0.1n {vdd} 31.25n {vdd} 31.35n 0 62.5n 0 62.6n {vdd} 93.75n {vdd} 93.85n 0
-+ 125n 0 125.1n {vdd} 156.25n {vdd} 156.35n 0 187.5n 0 187.6n {vdd} 218.75n {vdd} 218.85n 0
-+ 250n 0 250.1n {vdd} 281.25n {vdd} 281.35n 0 312.5n 0 312.6n {vdd} 343.75n {vdd} 343.85n 0
-+ 375n 0 375.1n {vdd} 406.25n {vdd} 406.35n 0 437.5n 0 437.6n {vdd} 468.75n {vdd} 468.85n 0
-+ 500n 0 500.1n {vdd} 531.25n {vdd} 531.35n 0
-+ 562.5n 0 562.6n {vdd} 593.75n {vdd} 593.85n 0
-+ 893.75n 0 893.85n {vdd} 925n {vdd} 925.1n 0)
+* Clock: 48 cycles in reset, cycle A from t0 + 500 ns, then cycle B whose phase 2 is held from
+* t0 + 593.75 ns to t0 + 937.5 ns, where the running clock next rises. The hold passes a kit and2.
+Vclk clk_run 0 pulse(0 {vdd} 0 0.1n 0.1n {period/2-0.1n} {period})
+Vhold hold 0 pwl(0 {vdd} {t0+600n} {vdd} {t0+600.1n} 0 {t0+930n} 0 {t0+930.1n} {vdd})
+Xhold clk_src clk_run hold vdd 0 sg13g2_and2_1
 Xclkbuf clk clk_src vdd 0 sg13g2_buf_2
 
 * Reset released early in phi1 of cycle A, bit forced high in A and low in B
-Vrst rst_src 0 pwl(0 {vdd} 505n {vdd} 505.1n 0)
+Vrst rst_src 0 pwl(0 {vdd} {t0+505n} {vdd} {t0+505.1n} 0)
 Xrstbuf rst rst_src vdd 0 sg13g2_buf_1
-Vbit bit_src 0 pwl(0 {vdd} 570n {vdd} 570.1n 0)
+Vbit bit_src 0 pwl(0 {vdd} {t0+570n} {vdd} {t0+570.1n} 0)
 Xbitbuf bit bit_src vdd 0 sg13g2_buf_1
-Ven en_src 0 {vdd}
+* Power-down ends and the clock generator is enabled 10 ns in, so that the operating point sees the
+* macro's defined power-down state and not the non-overlap loop, which is bistable while both phases
+* are enabled. The bias then has the 48 reset cycles to start.
+Ven en_src 0 pwl(0 0 10n 0 10.1n {vdd})
 Xenbuf en en_src vdd 0 sg13g2_buf_1
-Vpd pd 0 0
+Vpd pd_src 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
+Xpdbuf pd pd_src vdd 0 sg13g2_buf_1
 
 * First integrator, with the second as its load
 Xbias pd ib1 ib2 vdd 0 bias
@@ -54,20 +59,25 @@ Xint2 x1p x1n vrefp vrefn vcm vcmi ib2 x2p x2n
 + ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db dacp dacpb dacn dacnb rsti rstib vdd 0 int2
 Xcomp x2p x2n cmp rst q qb vdd 0 comparator
 
-.tran 0.5n 900n
+.tran 0.5n {t0+945n}
+.csparam t0c={t0}
 .save v(x1p) v(x1n) v(dacn) v(ph2) v(vdd)
 
 * Step window: from the DAC edge of cycle B to just before its phi2 ends
 .control
 run
 let half = 0.5 * v(vdd)[0]
-meas tran dac_edge_s when v(dacn)=$&half rise=1 td=580n
-meas tran ph2_end when v(ph2)=$&half fall=1 td=850n
+let t_dac = t0c + 580n
+let t_end = t0c + 900n
+let t_before = t0c + 590n
+let t_after = t0c + 935n
+meas tran dac_edge_s when v(dacn)=$&half rise=1 td=$&t_dac
+meas tran ph2_end when v(ph2)=$&half fall=1 td=$&t_end
 let phase_end_s = ph2_end - 1n
-print phase_end_s
+echo "phase_end_s = $&phase_end_s"
 let x1 = v(x1p) - v(x1n)
-meas tran x1_before find x1 at=590n
-meas tran x1_after find x1 at=890n
+meas tran x1_before find x1 at=$&t_before
+meas tran x1_after find x1 at=$&t_after
 wrdata x1.txt x1
 * quit ends the batch run here; without it ngspice runs the netlist analysis a second time
 quit

@@ -26,10 +26,11 @@ table keeps every case with its fix and the test or run that covers it today.
        to the half that conducts at their reference. The plan's 500 Ohm
        for the two gates together was not reached at slow in this first
        cut, so the settling row holds the switches to account meanwhile.
-     - ``int1_settle`` at every corner (19.5 ns at slow, schematic).
+     - ``int1_settle`` at every corner (23.0 ns at slow, schematic, with
+       the first integrator's virtual-ground gates at 64 um / 32 um).
        ``tgate_ron`` gives each gate over its signal range; its slow run
        is recorded in doc/switches.md: 6.2 kOhm for a sampling gate and
-       1.48 kOhm for the phi2 path, both budgets missed and pending.
+       0.80 kOhm for the phi2 path, both budgets missed and pending.
    * - R2
      - Slew and tail current too small for the 0.4 V step at slow.
      - Serious

@@ -15,11 +15,11 @@ XCra tra bra cap_cmim w=2.8u l=2.8u $ Cr one 12 fF unit, 0.006 of Ci1
 XSxa bra x2n ph1d ph1db vdd vss tgate wn=1u wp=2u $ 12 fF settles in under 2 ns even at 100 kOhm
 XScra bra vcm ph2d ph2db vdd vss tgate wn=1u wp=2u
 XSta ta vcmi ph1 ph1b vdd vss tgate wn=32u wp=8u $ at vcmi, NMOS-heavy, 1.35 kOhm at slow
-XSva ta suma ph2 ph2b vdd vss tgate wn=32u wp=8u $ virtual-ground gate, in series with the DAC gate in the settling path
+XSva ta suma ph2 ph2b vdd vss tgate wn=64u wp=32u $ virtual-ground gate, in series with the DAC gate in the settling path; the PMOS half carries the side that the DAC edge kicks up, and with 32u/8u the step took 30 ns at slow
 XStra tra vcmi ph1 ph1b vdd vss tgate wn=1u wp=1u
 XSvra tra suma ph2 ph2b vdd vss tgate wn=1u wp=1u
 XCia suma x1p cap_cmim w=36.46u l=36.46u $ Ci1 2 pF
-XSresa suma x1p rsti rstib vdd vss tgate wn=4u wp=8u $ reset only, so speed is not needed
+XSresa suma x1p rsti rstib vdd vss tgate wn=16u wp=32u $ 6 kOhm at slow near vcm, 12 ns with Ci1: the DAC still pumps Ci1 every cycle of the reset, and 4u/8u (25 kOhm) left x1 47 mV off
 
 * b side, feeds x1n
 XCsb tb bb cap_cmim w=18.2u l=18.2u
@@ -30,11 +30,11 @@ XCrb trb brb cap_cmim w=2.8u l=2.8u
 XSxb brb x2p ph1d ph1db vdd vss tgate wn=1u wp=2u
 XScrb brb vcm ph2d ph2db vdd vss tgate wn=1u wp=2u
 XStb tb vcmi ph1 ph1b vdd vss tgate wn=32u wp=8u
-XSvb tb sumb ph2 ph2b vdd vss tgate wn=32u wp=8u
+XSvb tb sumb ph2 ph2b vdd vss tgate wn=64u wp=32u
 XStrb trb vcmi ph1 ph1b vdd vss tgate wn=1u wp=1u
 XSvrb trb sumb ph2 ph2b vdd vss tgate wn=1u wp=1u
 XCib sumb x1n cap_cmim w=36.46u l=36.46u
-XSresb sumb x1n rsti rstib vdd vss tgate wn=4u wp=8u
+XSresb sumb x1n rsti rstib vdd vss tgate wn=16u wp=32u
 
 * Amplifier, inverting input on the a side
 Xota sumb suma x1p x1n vcm ib ph1 ph1b ph2 ph2b vdd vss ota_core
@@ -64,7 +64,7 @@ XSrna da vrefn dacn dacnb vdd vss tgate wn=12u wp=4u $ half of the first integra
 XSta ta vcmi ph1 ph1b vdd vss tgate wn=32u wp=8u $ at vcmi, NMOS-heavy, 1.35 kOhm at slow
 XSva ta suma ph2 ph2b vdd vss tgate wn=32u wp=8u $ virtual-ground gate, in series with the DAC gate in the settling path
 XCia suma x2p cap_cmim w=25.77u l=25.77u $ Ci2 1 pF
-XSresa suma x2p rsti rstib vdd vss tgate wn=4u wp=8u
+XSresa suma x2p rsti rstib vdd vss tgate wn=8u wp=16u $ 12 kOhm at slow, 12 ns with Ci2
 
 * b side, feeds x2n
 XCsxb tb bb cap_cmim w=18.2u l=18.2u
@@ -77,7 +77,7 @@ XSrnb db vrefp dacn dacnb vdd vss tgate wn=4u wp=24u
 XStb tb vcmi ph1 ph1b vdd vss tgate wn=32u wp=8u
 XSvb tb sumb ph2 ph2b vdd vss tgate wn=32u wp=8u
 XCib sumb x2n cap_cmim w=25.77u l=25.77u
-XSresb sumb x2n rsti rstib vdd vss tgate wn=4u wp=8u
+XSresb sumb x2n rsti rstib vdd vss tgate wn=8u wp=16u
 
 Xota sumb suma x2p x2n vcm ib ph1 ph1b ph2 ph2b vdd vss ota_core
 

@@ -53,7 +53,7 @@ RUN_TIME
 
 ## Getting started
 
-Two commands set everything up on a fresh machine and run it. The first converts a DC input of +0.25 of full scale at typical with the whole macro on transistors and prints the ones-fraction, its error and the supply power. The second is the test command: it builds everything from source, runs the unit tests and the whole sign-off, and prints the open items.
+Two commands set everything up on a fresh machine with the design tools installed (ngspice, Verilator, Icarus, the IHP kit and `signoff`). The first is the main job: it installs the Python package, builds the gm/ID tables and the sequencer's Verilator model, and runs the whole macro on transistors at typical converting DC inputs of -0.5, 0, +0.25 and +0.5 of full scale, printing the ones-fraction, its error and the supply power of each. The second is the test command: it builds everything from source, runs the unit tests and the whole sign-off, and prints the open items.
 
     make convert
     bash .ci/run
@@ -62,11 +62,12 @@ Two commands set everything up on a fresh machine and run it. The first converts
 
 | Target | What it does |
 |---|---|
+| `make install` | installs the Python package and its test tools |
 | `make gmid` | sweeps sg13_lv_nmos and sg13_lv_pmos at each corner into gm/ID, ID/(W/L) and intrinsic-gain tables in build/gmid/ |
 | `make size GBW=150e6 CL=1e-12 GAIN=60` | writes the OTA parameter file spice/ota_params.spice from those tables |
 | `make cosim` | builds the sequencer's Verilator library for ngspice's d_cosim |
 | `make sim CORNER=slow` | runs the block and whole-macro benches at one corner |
-| `make convert` | the whole macro converting at typical |
+| `make convert` | the whole macro converting four DC inputs at typical |
 | `make test` | the Python unit tests |
 | `make check` | everything that CI runs |
 
@@ -84,4 +85,4 @@ The project needs the `signoff` command, which is installed on the design machin
 | src/maasigmadelta/ | sizing, measurements and (later) the behavioural model |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | tests/ | unit tests, logic benches, planted faults |
-| doc/ | design review findings and design failures |
+| doc/ | the design review's findings and their tests (design_review.rst), design failures (failures.md), switch on-resistance at slow (switches.md) |

@@ -8,7 +8,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Cause.** At slow both thresholds are close to half the supply, so near mid-rail the NMOS and the PMOS half are both in weak inversion. The on-resistance rises about threefold for every 50 mV towards 0.55 V.
 
-**Fix.** The virtual-ground and top-plate gates sit at vcmi and are NMOS-heavy (32 um / 8 um), which gives 1.35 kOhm at 0.5 V and 450 Ohm at 0.45 V at slow. The DAC gate to vrefp is PMOS-heavy and the one to vrefn NMOS-heavy. The input and x1 sampling gates, which must cover the whole signal range, are 16 um / 32 um. A lower vcmi was weighed against the input pair's tail, which keeps only 34 mV across it at slow with vcmi = 0.45 V. The first integrator settled in 20.4 ns at 0.45 V and in 19.5 ns at 0.5 V at slow, so vcmi stays at 0.5 V. The plan's budget of 500 Ohm for the DAC and virtual-ground gates together is not met at slow at either level, and the settling row is what holds the switches to account.
+**Fix.** The virtual-ground and top-plate gates sit at vcmi and are NMOS-heavy (32 um / 8 um), which gives 1.35 kOhm at 0.5 V and 450 Ohm at 0.45 V at slow. The DAC gate to vrefp is PMOS-heavy and the one to vrefn NMOS-heavy. The input and x1 sampling gates, which must cover the whole signal range, are 16 um / 32 um. A lower vcmi was weighed against the input pair's tail, which keeps only 34 mV across it at slow with vcmi = 0.45 V. The first integrator settled in 20.4 ns at 0.45 V and in 19.5 ns at 0.5 V at slow, so vcmi stays at 0.5 V. (Both settling figures were later found to come from a wrong output common mode and are void, see "Common mode after power-down"; the choice of vcmi has not been run again since.) The plan's budget of 500 Ohm for the DAC and virtual-ground gates together is not met at slow at either level, and the settling row is what holds the switches to account.
 
 ## Sequencer bench and build
 
@@ -136,6 +136,12 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Fix.** The whole-macro benches set chgtol=1e-12 and reltol=1e-3, which cut the run time by about four. They first also set trtol=15, but ngspice resets trtol to 1 whenever XSPICE devices are in the circuit (the run log says "Reducing trtol to 1 for xspice 'A' devices"), so that setting did nothing and was taken out. Over 19 cycles at typical both settings followed the loop equations within 0.3 mV on x1 and 1.3 mV on x2 in every cycle. `int1_settle` keeps the default tolerances, since it times a waveform.
 
+**Failure.** The whole macro runs at 3.5 s a cycle at slow, 17% over the plan's 3 s. Runs on an otherwise idle machine, 2026-12-25, schematic: `signoff sim signoff/modulator.toml mod_dc --corner slow -j 1 --at vin_fs=0.25 --at count_to=T` took 3.9 s for T = 0.1 us (netlisting, operating point and the 100 ns of power-down), 39.0 s for T = 0.725 us (10 cycles) and 74.8 s for T = 1.35 us (20 cycles). The 160-cycle mod_dc run at slow took 10 min 11 s with five other whole-macro runs beside it, 3.8 s a cycle.
+
+**Cause.** reltol had to go back from 1e-3 to 1e-4, because the looser setting stopped runs at slow and fast with 'timestep too small' (entry above); at 1e-3 the run at slow that stopped at 2.47 us had gone at about 2.4 s a cycle beside seven other runs. The clock generator's delay chains and drivers are still 40% of the macro's transistors, and each clock edge passes through all of them.
+
+**Fix.** None yet. `minutes` is 30 for mod_dc, 15 for wake and 10 for powerdown, about three times the longest run seen, so that nothing hangs. Cutting the clock generator, whose stdcell delay cells each hold a dozen devices, is the next step.
+
 **Failure.** Both decks that measure inside a control block lost figures: wake printed `insertnumber: fails` for every `.meas ... param=` line, and every deck with a control block ran its transient twice. Run: `signoff sim signoff/modulator.toml wake --corner slow`.
 
 **Cause.** When a control block calls `run`, ngspice cannot write the results of `.meas param=` lines back into the netlist, and in batch mode it runs the netlist's own analysis again after the control block. A comparison written `a < b` inside the control block was read as a redirection from a file named `b)`, so the start-up check never ran.
@@ -153,3 +159,24 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 **Cause.** With every block off in power-down, many nodes hold only leakage and the 1 TOhm shunt, so the matrix is very badly conditioned.
 
 **Fix.** mod_dc and wake use a 10 GOhm shunt (`rshunt=1e10`), with which the operating point at slow converges. It draws at most 0.12 nA a node, about 1e-5 of the full-scale charge of a cycle at a virtual ground. powerdown keeps 1 TOhm, since it measures leakage, and its operating point at fast converges with it.
+
+## Common mode after power-down
+
+**Failure.** int1_settle at slow measured an output step of 0.378 V where 0.4 V was driven, and settled in 18.0 ns against 19.5 ns before. Run: `signoff sim signoff/modulator.toml int1_settle --corner slow`, with the clock generator enabled 10 ns into the run.
+
+**Cause.** The operating point put the first OTA's output common mode at 0.97 V at slow, and the switched-capacitor CMFB, whose refresh capacitors are a tenth of its sense capacitors, corrects only about a tenth of the error each cycle. After the bench's 8 reset cycles the common mode was still 0.4 V high and one output ran out of headroom. The whole macro shows the same slow recovery: out of power-down at slow the common mode starts near 0.8 V and is still 70 mV above vcm when ready rises (saved waveforms of mod_dc at slow, typical and fast, first 2.2 us).
+
+**Fix.** int1_settle runs 48 reset cycles before its step, and starts in power-down like the macro: pd and the clock generator's enable rise 10 ns in.
+
+**Failure.** With the common mode settled, x1 stood 47 mV off zero at the end of the reset at slow, and the step started from -0.271 V instead of -0.2 V.
+
+**Cause.** The integrators' reset gates were 4 um / 8 um, about 25 kOhm near vcm at slow. The DAC still moves its charge into Ci1 every cycle of the reset, and 25 kOhm with 2 pF (50 ns) could not take it away within the 62.5 ns cycle.
+
+**Fix.** 16 um / 32 um reset gates in the first integrator and 8 um / 16 um in the second, about 12 ns with their Ci. x1 is within 2 mV of zero at the end of the reset.
+
+**Failure.** With both fixes in, the first integrator settled in 30.3 ns at slow against 25 ns. The figures of 19.5 ns and 18.0 ns before had been measured from the wrong common mode and are void.
+
+**Cause.** The side of the summing node that the DAC edge kicks up is carried by the PMOS half of the virtual-ground gate, which was only 8 um; the tail after 12 ns decayed with about 5.4 ns, four times the OTA's own time constant.
+
+**Fix.** Attempts at slow, each a whole int1_settle run with only the first integrator's virtual-ground gates changed: 32 um / 24 um gave 25.7 ns, 48 um / 24 um 24.3 ns, and 96 um / 96 um, as a bound on what the switch can give, 21.8 ns. The gates are 64 um / 32 um, which gives 23.0 ns at slow, 12.2 ns at typical and 9.0 ns at fast (`signoff sim signoff/modulator.toml int1_settle --corner C`, schematic).
+ The macro's recovery stays open (`cm-at-ready` in signoff/pending): a reset-time precharge of the sense capacitors, or larger refresh capacitors while rst is high, would settle it within the wake-up count.

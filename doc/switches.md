@@ -11,27 +11,29 @@ the DAC gate plus the virtual-ground gate together under 500 Ohm in phi2.
 
 | Gate (wn / wp) | Where it works | Figure | slow | typical | fast | Plan's budget at slow |
 |---|---|---|---|---|---|---|
-| Input and x1 sampling, 16 um / 32 um | 0.3 V to 0.8 V | `ron_input_max` | 6207 Ohm | 295 Ohm | 106 Ohm | 2 kOhm: missed |
+| Input and x1 sampling, first integrator's reset, 16 um / 32 um | 0.3 V to 0.8 V | `ron_input_max` | 6207 Ohm | 295 Ohm | 106 Ohm | 2 kOhm: missed |
 | same | at vcm, 0.55 V | `ron_input_at_vcm` | 6207 Ohm | 260 Ohm | 94 Ohm | |
-| Virtual-ground and top plate, 32 um / 8 um | vcmi, 0.5 V | `ron_vg_at_vcmi` | 1353 Ohm | 109 Ohm | 48 Ohm | |
+| First integrator's virtual ground, 64 um / 32 um | vcmi, 0.5 V | `ron_vg1_at_vcmi` | 673 Ohm | 54 Ohm | 24 Ohm | |
+| same | 0.45 V to 0.55 V | `ron_vg1_max` | 2150 Ohm | 72 Ohm | 27 Ohm | |
+| Top plates, second integrator's virtual ground, 32 um / 8 um | vcmi, 0.5 V | `ron_vg_at_vcmi` | 1353 Ohm | 109 Ohm | 48 Ohm | |
 | same | 0.45 V to 0.55 V | `ron_vg_max` | 4615 Ohm | 148 Ohm | 55 Ohm | |
 | DAC to vrefp, 8 um / 48 um | vrefp, 0.8 V | `ron_dacp_at_vrefp` | 130 Ohm | 101 Ohm | 75 Ohm | |
 | DAC to vrefn, 24 um / 8 um | vrefn, 0.3 V | `ron_dacn_at_vrefn` | 116 Ohm | 54 Ohm | 40 Ohm | |
-| phi2 path, DAC to vrefp plus virtual ground | | `ron_phi2_p` | 1483 Ohm | 210 Ohm | 123 Ohm | 500 Ohm: missed |
-| phi2 path, DAC to vrefn plus virtual ground | | `ron_phi2_n` | 1469 Ohm | 163 Ohm | 88 Ohm | 500 Ohm: missed |
+| First integrator's phi2 path, DAC to vrefp plus virtual ground | | `ron_phi2_p` | 804 Ohm | 155 Ohm | 99 Ohm | 500 Ohm: missed |
+| same, DAC to vrefn plus virtual ground | | `ron_phi2_n` | 790 Ohm | 108 Ohm | 64 Ohm | 500 Ohm: missed |
 
-Both budgets are missed at slow by about three times. Near mid-rail at ss, 1.08 V and -40 C both
+Both budgets are missed at slow: the sampling gate by about three times, the phi2 path by 60%. Near mid-rail at ss, 1.08 V and -40 C both
 halves of a gate are in weak inversion (doc/failures.md, "Transmission gates at slow").
 
 What holds instead:
 
 - Settling. The plan's 500 Ohm was there to let the OTA, not the switches, set the first integrator's
-  settling. The settling row itself is met at slow: `int1_settle` gave 19.5 ns against 25 ns
-  (`signoff sim signoff/modulator.toml int1_settle --corner slow`, schematic).
-- Sampling. With Cs1 = 0.5 pF the sampling time constant at slow is at most (6.2 + 1.35) kOhm x
-  0.5 pF = 3.8 ns, about 7 time constants in the 28 ns of phi1, which leaves about 6e-4 of each step
+  settling. With 32 um / 8 um virtual-ground gates (1.48 kOhm for the phi2 path) the step took 30.3 ns
+  at slow; with 64 um / 32 um it takes 23.0 ns against the row's 25 ns
+  (`signoff sim signoff/modulator.toml int1_settle --corner slow`, schematic, doc/failures.md).
+- Sampling. With Cs1 = 0.5 pF the sampling time constant at slow is at most (6.2 + 1.35) kOhm (the input gate and a top-plate gate)
+  x 0.5 pF = 3.8 ns, about 7 time constants in the 28 ns of phi1, which leaves about 6e-4 of each step
   unsettled. Part of that error depends on the signal, and the SNDR row will judge it once the model
-  and its distortion terms are built. This was estimated by hand from the figures above and not
-  simulated.
+  and its distortion terms are built. This is an estimate from the figures above, not a simulation.
 
 The open item stands in signoff/pending as `switch-budgets`.
