@@ -4,11 +4,8 @@
 .param vcm=0.55 vcmi=0.5 iref1=10u iref2=5u
 .param period=62.5n edge=150p
 
-* sg13_lv transmission gate, two fingers a side
-.subckt switch_tg a b en enb vdd vss wn=1u wp=2u
-XN a en b vss sg13_lv_nmos w={wn} l=0.13u ng=2 as={wn*0.34u} ad={wn*0.19u} ps={2*(wn+0.68u)} pd={wn+0.76u}
-XP a enb b vdd sg13_lv_pmos w={wp} l=0.13u ng=2 as={wp*0.34u} ad={wp*0.19u} ps={2*(wp+0.68u)} pd={wp+0.76u}
-.ends switch_tg
+* Every switch is the project's transmission gate at the size that spice/modulator.spice draws for its role
+.include ../spice/tgate.spice
 
 * supplies and references
 Vdd vdd 0 {vdd}
@@ -48,38 +45,38 @@ XCi1p x1p sum1n cap_cmim w=36.5u l=36.5u
 XCi1n x1n sum1p cap_cmim w=36.5u l=36.5u
 XCs1p top1p bot1p cap_cmim w=18.2u l=18.2u
 XCs1n top1n bot1n cap_cmim w=18.2u l=18.2u
-XS1p_top top1p vcmi ph1 ph1b vdd 0 switch_tg wn=4u wp=8u
-XS1n_top top1n vcmi ph1 ph1b vdd 0 switch_tg wn=4u wp=8u
-XS1p_bot bot1p vcm ph1 ph1b vdd 0 switch_tg wn=4u wp=8u
-XS1n_bot bot1n vcm ph1 ph1b vdd 0 switch_tg wn=4u wp=8u
-XS1p_sum top1p sum1p ph2 ph2b vdd 0 switch_tg wn=8u wp=16u
-XS1n_sum top1n sum1n ph2 ph2b vdd 0 switch_tg wn=8u wp=16u
-XS1p_dac bot1p vcm ph2 ph2b vdd 0 switch_tg wn=8u wp=16u
-XS1n_dac bot1n vcm ph2 ph2b vdd 0 switch_tg wn=8u wp=16u
+XS1p_top top1p vcmi ph1 ph1b vdd 0 tgate wn=32u wp=8u
+XS1n_top top1n vcmi ph1 ph1b vdd 0 tgate wn=32u wp=8u
+XS1p_bot bot1p vcm ph1 ph1b vdd 0 tgate wn=16u wp=32u
+XS1n_bot bot1n vcm ph1 ph1b vdd 0 tgate wn=16u wp=32u
+XS1p_sum top1p sum1p ph2 ph2b vdd 0 tgate wn=64u wp=32u
+XS1n_sum top1n sum1n ph2 ph2b vdd 0 tgate wn=64u wp=32u
+XS1p_dac bot1p vcm ph2 ph2b vdd 0 tgate wn=8u wp=48u
+XS1n_dac bot1n vcm ph2 ph2b vdd 0 tgate wn=8u wp=48u
 XCr1p topr1p botr1p cap_cmim w=2.8u l=2.8u
 XCr1n topr1n botr1n cap_cmim w=2.8u l=2.8u
-XSr1p_top topr1p vcmi ph1 ph1b vdd 0 switch_tg
-XSr1n_top topr1n vcmi ph1 ph1b vdd 0 switch_tg
-XSr1p_bot botr1p vcm ph1 ph1b vdd 0 switch_tg
-XSr1n_bot botr1n vcm ph1 ph1b vdd 0 switch_tg
-XSr1p_sum topr1p sum1n ph2 ph2b vdd 0 switch_tg
-XSr1n_sum topr1n sum1p ph2 ph2b vdd 0 switch_tg
-XSr1p_ref botr1p vcm ph2 ph2b vdd 0 switch_tg
-XSr1n_ref botr1n vcm ph2 ph2b vdd 0 switch_tg
-XSrst1p x1p sum1n rst rstb vdd 0 switch_tg wn=4u wp=8u
-XSrst1n x1n sum1p rst rstb vdd 0 switch_tg wn=4u wp=8u
+XSr1p_top topr1p vcmi ph1 ph1b vdd 0 tgate wn=1u wp=1u
+XSr1n_top topr1n vcmi ph1 ph1b vdd 0 tgate wn=1u wp=1u
+XSr1p_bot botr1p vcm ph1 ph1b vdd 0 tgate wn=1u wp=2u
+XSr1n_bot botr1n vcm ph1 ph1b vdd 0 tgate wn=1u wp=2u
+XSr1p_sum topr1p sum1n ph2 ph2b vdd 0 tgate wn=1u wp=1u
+XSr1n_sum topr1n sum1p ph2 ph2b vdd 0 tgate wn=1u wp=1u
+XSr1p_ref botr1p vcm ph2 ph2b vdd 0 tgate wn=1u wp=2u
+XSr1n_ref botr1n vcm ph2 ph2b vdd 0 tgate wn=1u wp=2u
+XSrst1p x1p sum1n rst rstb vdd 0 tgate wn=16u wp=32u
+XSrst1n x1n sum1p rst rstb vdd 0 tgate wn=16u wp=32u
 
 * the second integrator's Cs2a samples x1 in phase 1
 XCs2ap in2ap top2ap cap_cmim w=18.2u l=18.2u
 XCs2an in2an top2an cap_cmim w=18.2u l=18.2u
-XS2ap_in in2ap x1p ph1 ph1b vdd 0 switch_tg wn=4u wp=8u
-XS2an_in in2an x1n ph1 ph1b vdd 0 switch_tg wn=4u wp=8u
-XS2ap_top top2ap vcmi ph1 ph1b vdd 0 switch_tg wn=4u wp=8u
-XS2an_top top2an vcmi ph1 ph1b vdd 0 switch_tg wn=4u wp=8u
-XS2ap_ref in2ap vcm ph2 ph2b vdd 0 switch_tg wn=4u wp=8u
-XS2an_ref in2an vcm ph2 ph2b vdd 0 switch_tg wn=4u wp=8u
-XS2ap_sum top2ap vcmi ph2 ph2b vdd 0 switch_tg wn=4u wp=8u
-XS2an_sum top2an vcmi ph2 ph2b vdd 0 switch_tg wn=4u wp=8u
+XS2ap_in in2ap x1p ph1 ph1b vdd 0 tgate wn=16u wp=32u
+XS2an_in in2an x1n ph1 ph1b vdd 0 tgate wn=16u wp=32u
+XS2ap_top top2ap vcmi ph1 ph1b vdd 0 tgate wn=32u wp=8u
+XS2an_top top2an vcmi ph1 ph1b vdd 0 tgate wn=32u wp=8u
+XS2ap_ref in2ap vcm ph2 ph2b vdd 0 tgate wn=16u wp=32u
+XS2an_ref in2an vcm ph2 ph2b vdd 0 tgate wn=16u wp=32u
+XS2ap_sum top2ap vcmi ph2 ph2b vdd 0 tgate wn=32u wp=8u
+XS2an_sum top2an vcmi ph2 ph2b vdd 0 tgate wn=32u wp=8u
 
 * second integrator at half the current
 Xota2 sum2p sum2n o2p o2n cmc2 vbcm2 ib2 vdd 0 ota
@@ -94,38 +91,51 @@ XCs2bp in2bp top2bp cap_cmim w=12.9u l=12.9u
 XCs2bn in2bn top2bn cap_cmim w=12.9u l=12.9u
 XCs2ip in2ip top2ip cap_cmim w=18.2u l=18.2u
 XCs2in in2in top2in cap_cmim w=18.2u l=18.2u
-XS2ip_in in2ip vcm ph1 ph1b vdd 0 switch_tg wn=4u wp=8u
-XS2in_in in2in vcm ph1 ph1b vdd 0 switch_tg wn=4u wp=8u
-XS2ip_top top2ip vcmi ph1 ph1b vdd 0 switch_tg wn=4u wp=8u
-XS2in_top top2in vcmi ph1 ph1b vdd 0 switch_tg wn=4u wp=8u
-XS2ip_ref in2ip vcm ph2 ph2b vdd 0 switch_tg wn=4u wp=8u
-XS2in_ref in2in vcm ph2 ph2b vdd 0 switch_tg wn=4u wp=8u
-XS2ip_sum top2ip sum2p ph2 ph2b vdd 0 switch_tg wn=4u wp=8u
-XS2in_sum top2in sum2n ph2 ph2b vdd 0 switch_tg wn=4u wp=8u
-XS2bp_in in2bp vcm ph1 ph1b vdd 0 switch_tg wn=2u wp=4u
-XS2bn_in in2bn vcm ph1 ph1b vdd 0 switch_tg wn=2u wp=4u
-XS2bp_top top2bp vcmi ph1 ph1b vdd 0 switch_tg wn=2u wp=4u
-XS2bn_top top2bn vcmi ph1 ph1b vdd 0 switch_tg wn=2u wp=4u
-XS2bp_dac in2bp vcm ph2 ph2b vdd 0 switch_tg wn=4u wp=8u
-XS2bn_dac in2bn vcm ph2 ph2b vdd 0 switch_tg wn=4u wp=8u
-XS2bp_sum top2bp sum2p ph2 ph2b vdd 0 switch_tg wn=4u wp=8u
-XS2bn_sum top2bn sum2n ph2 ph2b vdd 0 switch_tg wn=4u wp=8u
-XSrst2p x2p sum2n rst rstb vdd 0 switch_tg wn=4u wp=8u
-XSrst2n x2n sum2p rst rstb vdd 0 switch_tg wn=4u wp=8u
+XS2ip_in in2ip vcm ph1 ph1b vdd 0 tgate wn=16u wp=32u
+XS2in_in in2in vcm ph1 ph1b vdd 0 tgate wn=16u wp=32u
+XS2ip_top top2ip vcmi ph1 ph1b vdd 0 tgate wn=32u wp=8u
+XS2in_top top2in vcmi ph1 ph1b vdd 0 tgate wn=32u wp=8u
+XS2ip_ref in2ip vcm ph2 ph2b vdd 0 tgate wn=16u wp=32u
+XS2in_ref in2in vcm ph2 ph2b vdd 0 tgate wn=16u wp=32u
+XS2ip_sum top2ip sum2p ph2 ph2b vdd 0 tgate wn=32u wp=8u
+XS2in_sum top2in sum2n ph2 ph2b vdd 0 tgate wn=32u wp=8u
+XS2bp_in in2bp vcm ph1 ph1b vdd 0 tgate wn=8u wp=16u
+XS2bn_in in2bn vcm ph1 ph1b vdd 0 tgate wn=8u wp=16u
+* Cs2b has top-plate gates of its own here, where the modulator shares Cs2a's; they stay small
+XS2bp_top top2bp vcmi ph1 ph1b vdd 0 tgate wn=2u wp=4u
+XS2bn_top top2bn vcmi ph1 ph1b vdd 0 tgate wn=2u wp=4u
+XS2bp_dac in2bp vcm ph2 ph2b vdd 0 tgate wn=4u wp=24u
+XS2bn_dac in2bn vcm ph2 ph2b vdd 0 tgate wn=4u wp=24u
+XS2bp_sum top2bp sum2p ph2 ph2b vdd 0 tgate wn=4u wp=8u
+XS2bn_sum top2bn sum2n ph2 ph2b vdd 0 tgate wn=4u wp=8u
+XSrst2p x2p sum2n rst rstb vdd 0 tgate wn=8u wp=16u
+XSrst2n x2n sum2p rst rstb vdd 0 tgate wn=8u wp=16u
 
 * x2 loads: the comparator's input gate and Cr, which samples x2 in phase 1
-Xcomparator_p 0 x2p 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-Xcomparator_n 0 x2n 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+Xcomparator_p 0 x2p 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+Xcomparator_n 0 x2n 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XCrxp inrp toprp cap_cmim w=2.8u l=2.8u
 XCrxn inrn toprn cap_cmim w=2.8u l=2.8u
-XSrxp_in inrp x2p ph1 ph1b vdd 0 switch_tg
-XSrxn_in inrn x2n ph1 ph1b vdd 0 switch_tg
-XSrxp_top toprp vcmi ph1 ph1b vdd 0 switch_tg
-XSrxn_top toprn vcmi ph1 ph1b vdd 0 switch_tg
-XSrxp_ref inrp vcm ph2 ph2b vdd 0 switch_tg
-XSrxn_ref inrn vcm ph2 ph2b vdd 0 switch_tg
-XSrxp_sum toprp vcmi ph2 ph2b vdd 0 switch_tg
-XSrxn_sum toprn vcmi ph2 ph2b vdd 0 switch_tg
+XSrxp_in inrp x2p ph1 ph1b vdd 0 tgate wn=1u wp=2u
+XSrxn_in inrn x2n ph1 ph1b vdd 0 tgate wn=1u wp=2u
+XSrxp_top toprp vcmi ph1 ph1b vdd 0 tgate wn=1u wp=1u
+XSrxn_top toprn vcmi ph1 ph1b vdd 0 tgate wn=1u wp=1u
+XSrxp_ref inrp vcm ph2 ph2b vdd 0 tgate wn=1u wp=2u
+XSrxn_ref inrn vcm ph2 ph2b vdd 0 tgate wn=1u wp=2u
+XSrxp_sum toprp vcmi ph2 ph2b vdd 0 tgate wn=1u wp=1u
+XSrxn_sum toprn vcmi ph2 ph2b vdd 0 tgate wn=1u wp=1u
+
+* Wire loads, as spice/modulator.spice estimates them
+XWs1p sum1p 0 cparasitic c=15f
+XWs1n sum1n 0 cparasitic c=15f
+XWb1p bot1p 0 cparasitic c=10f
+XWb1n bot1n 0 cparasitic c=10f
+XWo1p x1p 0 cparasitic c=25f
+XWo1n x1n 0 cparasitic c=25f
+XWs2p sum2p 0 cparasitic c=15f
+XWs2n sum2n 0 cparasitic c=15f
+XWo2p x2p 0 cparasitic c=25f
+XWo2n x2n 0 cparasitic c=25f
 
 * Each settled charge (Ci and the sense capacitors) is held by a battery behind a large resistor, and each
 * summing node and output also by its own settled voltage. Without the absolute holds the operating point

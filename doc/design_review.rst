@@ -42,8 +42,10 @@ table keeps every case with its fix and the test or run that covers it today.
        value.
      - Serious
      - ``int1_settle`` drives its own references at vcm +- 0.4 V, forces the
-       bit, stretches one phi2 to 300 ns and times to the last exit from
-       +-0.4 mV of the value at the end of that phase.
+       bit, runs 48 reset cycles so that the output common mode has
+       settled, stretches one phi2 to 344 ns and times to the last exit
+       from +-0.4 mV of the value at the end of that phase. It prints the
+       x1 before and after the step, which show the 0.4 V step made.
      - ``int1_settle``; the settling measurement's tests, one of which leaves
        the band late.
    * - R4
@@ -70,7 +72,9 @@ table keeps every case with its fix and the test or run that covers it today.
      - Serious
      - Whole-macro benches set ``minutes``. The cost of 10 whole-macro
        cycles at slow is measured and kept in the README.
-     - The README's timing table.
+     - The README's run-time section: 10 whole-macro cycles at slow in
+       37.2 s, 3.7 s a cycle against the plan's 3 s (pending as
+       macro-speed, doc/failures.md), and the CI wall time of the landing.
    * - R8
      - vcm sat 50 mV below the centre of the slow output window.
      - Minor

@@ -98,6 +98,10 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Fix.** Full cmc control, with the CM margin from NMOS cascodes at L = 1 um.
 
+**Failure.** The loop bench built its switches from a private two-finger gate at sizes (4 um / 8 um and 8 um / 16 um) that no longer matched spice/modulator.spice, so its margins were for a load the macro does not have, and its 64 um gates would have been 32 um fingers.
+
+**Fix.** loop.sp includes the project's tgate and gives every switch the size that spice/modulator.spice draws for the same role, with the macro's estimated wire loads and the comparator's 0.5 um input gates on x2. Margins at slow, typical and fast after the change: differential 83.2, 75.7 and 74.2 degrees, common mode 69.9, 69.5 and 69.6 degrees at worst (`signoff sim signoff/modulator.toml loop --corner C`, schematic).
+
 ## Bias
 
 **Failure.** In power-down at fast and 85 C the bias still drew current through the wide side of the beta multiplier, with its gate clamped off.
@@ -136,7 +140,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Fix.** The whole-macro benches set chgtol=1e-12 and reltol=1e-3, which cut the run time by about four. They first also set trtol=15, but ngspice resets trtol to 1 whenever XSPICE devices are in the circuit (the run log says "Reducing trtol to 1 for xspice 'A' devices"), so that setting did nothing and was taken out. Over 19 cycles at typical both settings followed the loop equations within 0.3 mV on x1 and 1.3 mV on x2 in every cycle. `int1_settle` keeps the default tolerances, since it times a waveform.
 
-**Failure.** The whole macro runs at 3.5 s a cycle at slow, 17% over the plan's 3 s. Runs on an otherwise idle machine, 2026-12-25, schematic: `signoff sim signoff/modulator.toml mod_dc --corner slow -j 1 --at vin_fs=0.25 --at count_to=T` took 3.9 s for T = 0.1 us (netlisting, operating point and the 100 ns of power-down), 39.0 s for T = 0.725 us (10 cycles) and 74.8 s for T = 1.35 us (20 cycles). The 160-cycle mod_dc run at slow took 10 min 11 s with five other whole-macro runs beside it, 3.8 s a cycle.
+**Failure.** The whole macro runs at 3.7 s a cycle at slow, 24% over the plan's 3 s. Runs on an otherwise idle machine, 2026-12-25, schematic, with the final gate sizes: `signoff sim signoff/modulator.toml mod_dc --corner slow -j 1 --at vin_fs=0.25 --at count_to=T` took 4.6 s for T = 0.1 us (netlisting, operating point and the 100 ns of power-down) and 41.8 s for T = 0.725 us, so 10 cycles cost 37.2 s. Before the wider virtual-ground and reset gates the same runs took 3.9 s and 39.0 s (3.5 s a cycle), and 74.8 s for 20 cycles. The 160-cycle mod_dc run at slow took 10 min 11 s with five other whole-macro runs beside it, 3.8 s a cycle.
 
 **Cause.** reltol had to go back from 1e-3 to 1e-4, because the looser setting stopped runs at slow and fast with 'timestep too small' (entry above); at 1e-3 the run at slow that stopped at 2.47 us had gone at about 2.4 s a cycle beside seven other runs. The clock generator's delay chains and drivers are still 40% of the macro's transistors, and each clock edge passes through all of them.
 
