@@ -25,6 +25,52 @@ The loop is the Boser-Wooley structure with two delaying integrators and a small
 
 Every switch is an sg13_lv transmission gate, every capacitor a cap_cmim and every resistor an rppd.
 
+## Results
+
+The analog figures below come from transistor-level schematics with estimated wire loads (the
+kit's cparasitic); no block is drawn yet, and the behavioural model is not built yet, so there is no
+SNDR figure. The sequencer's figures come from its RTL benches and from the stock stdcell flow. Corners: typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V, 85 C.
+
+The table below is signoff's own table of the rows (build/signoff/modulator/spec/table.md), copied unchanged from the CI run of commit c285128 on a clean clone with an empty HOME, 2026-12-25, which ended SIGNOFF OPEN. Where a row's title says "extracted", the specification asks for an extracted layout; no block is drawn yet, so the status column says what was judged, and the layout stays open in signoff/pending. "Worst" is the worst corner's figure, and "Least" and "Greatest" span all corners (or the 40 mismatch samples) that the row runs.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| OTA DC gain with its common-mode feedback, extracted | at least 55 | 57.863 | dB | fast | 57.863 | 61.306 | met on the schematic |
+| OTA input offset, untrimmed, 40 fixed-seed mismatch samples at typical, extracted | at least -8, at most 8 | -3.9016 | mV | typical sample 12 | -3.9016 | 3.6137 | met on the schematic |
+| First integrator settling to 0.1% of a 0.4 V differential output step, extracted | at most 25 | 23.019 | ns | slow | 9.0268 | 23.019 | met on the schematic |
+| Differential loop phase margin of each integrator in its integrating phase, with its real load | at least 60 | 74.197 | deg | fast | 74.197 | 100.36 | met |
+| Common-mode feedback loop phase margin of each integrator, with its real load | at least 45 | 69.504 | deg | typical | 69.504 | 82.463 | met |
+| Ones-fraction of the bitstream for a +0.25 full-scale DC input over 128 cycles, transistors | at least 0.605, at most 0.645 | 0.625 |  | typical | 0.625 | 0.625 | met on the schematic |
+| Ones-fraction error against (1 + x)/2 for DC inputs x of -0.5, 0 and +0.5 of full scale over 128 cycles, transistors | at most 0.02 | 0.007812 |  | typical vin_fs=-0.5 | 0 | 0.007812 | met on the schematic |
+| Supply power while converting, transistors | at most 1.6 | 0.72527 | mW | typical | 0.72527 | 0.72527 | met on the schematic |
+| Time from power-down release to ready, transistors with the sequencer | at most 2 | 1.589 | us | slow | 1.5888 | 1.589 | met on the schematic |
+| Bias current error against its final value when ready rises, transistors | at most 1 | 0.037854 | % | slow | 0.016602 | 0.037854 | met on the schematic |
+| Bias current error against its final value 2 us after a 10 us supply ramp with power-down low, transistors | at most 1 | 1.2203e-07 | % | typical | 7.648e-09 | 1.2203e-07 | met on the schematic |
+| Supply current in power-down with the clock running, transistors | at most 1 | 3.7112 | uA | fast | 3.7112 | 3.7112 | missed on the schematic (stretch) |
+| Comparator input offset, untrimmed, sigma of 40 fixed-seed mismatch samples at typical | no limit | 3.6231 | mV | typical, sigma of 40 samples | 3.6231 | 3.6231 | measured on the schematic (stretch) |
+| Area of the drawn OTA and common-mode feedback core | no limit |  | um2 |  |  |  | not measured (stretch) |
+| SNDR in 250 kHz for a -6 dBFS tone, model with block parameters and .noise estimates from the same corner | at least 54 |  | dB |  |  |  | not measured |
+| SNDR stretch goal, model | at least 57 |  | dB |  |  |  | not measured (stretch) |
+| Largest difference between the model and the transistor first-integrator waveform over 64 cycles | at most 2 |  | % FS |  |  |  | not measured |
+| Failed checks of the self-checking sequencer bench | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Checks made by the self-checking sequencer bench | at least 20 | 284 |  | typical | 284 | 284 | met |
+| Outputs that are unknown after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Routing violations of the sequencer through the stdcell flow | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Worst setup slack of the routed sequencer at the slow and fast Liberty corners | at least 0 | 48.708 | ns | typical | 48.708 | 48.708 | met |
+| Worst hold slack of the routed sequencer at the slow and fast Liberty corners | at least 0 | 0.156 | ns | typical | 0.156 | 0.156 | met |
+| Timing derate applied early and late in the sequencer's timing | at least 5 | 5 | % | typical | 5 | 5 | met |
+| Power-on pulse that clears the sequencer while the supply ramps with pd low, transistors | at least 1000 | 6761.6 | ns | fast | 6761.6 | 7444.1 | met on the schematic |
+| End of the power-on pulse after a 10 us supply ramp, transistors | at least 0.5, at most 5 | 1.7623 | us | fast | 1.7623 | 2.9996 | met on the schematic |
+| Power-on pulse generator supply current after power-up, transistors | at most 100 | 10.629 | nA | fast | 0.19921 | 10.629 | met on the schematic (stretch) |
+
+Open items, each with its figure and reason, are in signoff/pending; CI prints them. The switch on-resistances at slow against the plan's budgets are in doc/switches.md.
+
+## Run time
+
+- Ten whole-macro cycles at slow take 37.2 s on an otherwise idle machine, 3.7 s a cycle against the plan's 3 s (runs of `signoff sim signoff/modulator.toml mod_dc --corner slow -j 1 --at vin_fs=0.25` with `--at count_to=0.725e-6` in 41.8 s and `--at count_to=0.1e-6` in 4.6 s, 2026-12-25, schematic). doc/failures.md says why it is 24% over; it is open as macro-speed.
+- A 160-cycle mod_dc run took about 10 minutes at each corner with five other whole-macro runs beside it (`signoff sim signoff/modulator.toml mod_dc --corner C --at vin_fs=0.25`, 2026-12-25, schematic, before the last gate sizes).
+- `bash .ci/run` on a clean clone of commit c285128 took 16 min 51 s of wall time on 8 cores (114 min of CPU), 2026-12-25.
+
 ## Pins
 
 | Pin | Direction | Level |
@@ -38,18 +84,6 @@ Every switch is an sg13_lv transmission gate, every capacitor a cap_cmim and eve
 | bit | digital out | 1 when the loop's decision is positive |
 | ready | digital out | high once the wake-up count has ended |
 | vdd, vss | supply | 1.08 V to 1.32 V |
-
-## Results
-
-All figures below come from transistor-level schematics with estimated wire loads (the kit's
-cparasitic); no block is drawn yet, and the behavioural model is not built yet, so there is no SNDR
-figure. Corners: typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V, 85 C.
-
-RESULTS_TABLE
-
-## Run time
-
-RUN_TIME
 
 ## Getting started
 
