@@ -64,11 +64,11 @@ xdacn qnn dacn dacnb vdd vss clockgen_driver
 * comparator strobe, aligned with ph1, and held off in reset
 * rst is taken by a latch that is open in phase 2 only (rl is its inverted output), so
 * the strobe also stays off in the first phase 1 after rst falls (rst falls on a rising
-* clk edge). While rst is high the
-* integrators are shorted and x2 is exactly zero, and so it still is in that first phase 1.
-* Without this gate the comparator was strobed on a tie every cycle of the reset, and the
-* first decision after reset was a tie too. Now the SR latch's reset value (q low) is the
-* first decision, and x2 has moved by a quarter of the reference before the first strobe.
+* clk edge). While rst is high the integrators are shorted and x2 is exactly zero, and
+* so it still is in that first phase 1. Without this gate the comparator was strobed on a
+* tie every cycle of the reset, and the first decision after reset was a tie too. Now the
+* SR latch's reset value (q low) is the first decision, and x2 has moved by a quarter of
+* the reference before the first strobe.
 xrl rlq rl rstn e2 en vdd vss sg13g2_dlhr_1 $ takes rst inverted while phase 2 runs, holds through phase 1; cleared by en low, so rl is high in power-down
 xcmp1 c1 s1n rl vdd vss sg13g2_nor2_1 $ ph1 and not rl
 xcmp2 c2 c1 vdd vss sg13g2_inv_2
