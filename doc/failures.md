@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and the fix that went in.
+Each entry is a failure met while designing, with its cause and the fix that went in. Every figure here is from a transistor-level schematic with estimated wire loads; none is from a model or an extracted layout. Entries name their run where the command line was kept. The entries on the OTA, its benches, the bias and the power-on pulse from the first cut were found with those blocks' own benches (ota_ac, ota_offset, loop, startup, power_on), and their exact command lines were not kept.
 
 ## Transmission gates at slow
 
