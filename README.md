@@ -31,7 +31,7 @@ The analog figures below come from transistor-level schematics with estimated wi
 kit's cparasitic); no block is drawn yet, and the behavioural model is not built yet, so there is no
 SNDR figure. The sequencer's figures come from its RTL benches and from the stock stdcell flow. Corners: typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V, 85 C.
 
-The table below is signoff's own table of the rows (build/signoff/modulator/spec/table.md), copied unchanged from the CI run of commit c285128 on a clean clone with an empty HOME, 2026-12-25, which ended SIGNOFF OPEN. Where a row's title says "extracted", the specification asks for an extracted layout; no block is drawn yet, so the status column says what was judged, and the layout stays open in signoff/pending. "Worst" is the worst corner's figure, and "Least" and "Greatest" span all corners (or the 40 mismatch samples) that the row runs.
+The table below is signoff's own table of the rows (build/signoff/modulator/spec/table.md), copied unchanged from the CI run of commit c285128 on a clean clone with an empty HOME, 2026-12-25, which ended SIGNOFF OPEN; the CI run of commit c1f766a (the same circuits and benches, with the whole-macro benches' options moved into one include) printed the same table, row for row. Where a row's title says "extracted", the specification asks for an extracted layout; no block is drawn yet, so the status column says what was judged, and the layout stays open in signoff/pending. "Worst" is the worst corner's figure, and "Least" and "Greatest" span all corners (or the 40 mismatch samples) that the row runs.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -69,7 +69,7 @@ Open items, each with its figure and reason, are in signoff/pending; CI prints t
 
 - Ten whole-macro cycles at slow take 37.2 s on an otherwise idle machine, 3.7 s a cycle against the plan's 3 s (runs of `signoff sim signoff/modulator.toml mod_dc --corner slow -j 1 --at vin_fs=0.25` with `--at count_to=0.725e-6` in 41.8 s and `--at count_to=0.1e-6` in 4.6 s, 2026-12-25, schematic). doc/failures.md says why it is 24% over; it is open as macro-speed.
 - A 160-cycle mod_dc run took about 10 minutes at each corner with five other whole-macro runs beside it (`signoff sim signoff/modulator.toml mod_dc --corner C --at vin_fs=0.25`, 2026-12-25, schematic, before the last gate sizes).
-- `bash .ci/run` on a clean clone of commit c285128 took 16 min 51 s of wall time on 8 cores (114 min of CPU), 2026-12-25.
+- `bash .ci/run` on a clean clone of commit c285128 took 16 min 51 s of wall time on 8 cores (114 min of CPU), and on a clean clone of commit c1f766a 14 min 50 s with nothing else running, both 2026-12-25.
 
 ## Pins
 
