@@ -36,7 +36,7 @@ Rrstb rstb_source rstb 100
 
 * first integrator, probed between the OTA outputs and their loads
 Xota1 sum1p sum1n o1p o1n cmc1 vbcm1 ib1 vdd 0 ota
-Xcmfb1 x1p x1n cmc1 vbcm1 vcm ph1 ph1b ph2 ph2b vdd 0 cmfb
+Xcmfb1 x1p x1n cmc1 vbcm1 vcm ph1 ph1b ph2 ph2b rst rstb vdd 0 cmfb
 Vz1p x1p o1p dc 0 ac 0
 Vz1n x1n o1n dc 0 ac 0
 Iz1p 0 x1p dc 0 ac 0
@@ -80,7 +80,7 @@ XS2an_sum top2an vcmi ph2 ph2b vdd 0 tgate wn=32u wp=8u
 
 * second integrator at half the current
 Xota2 sum2p sum2n o2p o2n cmc2 vbcm2 ib2 vdd 0 ota
-Xcmfb2 x2p x2n cmc2 vbcm2 vcm ph1 ph1b ph2 ph2b vdd 0 cmfb
+Xcmfb2 x2p x2n cmc2 vbcm2 vcm ph1 ph1b ph2 ph2b rst rstb vdd 0 cmfb
 Vz2p x2p o2p dc 0 ac 0
 Vz2n x2n o2n dc 0 ac 0
 Iz2p 0 x2p dc 0 ac 0

@@ -21,7 +21,7 @@ Rph2 ph2_source ph2 100
 Rph2b ph2b_source ph2b 100
 
 * device under test, with the ac drive in series with its inputs
-Xcore inp_pin inn_pin outp outn vcm ib ph1 ph1b ph2 ph2b vdd 0 ota_core
+Xcore inp_pin inn_pin outp outn outp outn vcm ib ph1 ph1b ph2 ph2b 0 vdd vdd 0 ota_core
 Vdrivep inp_pin sump dc 0 ac 0.5
 Vdriven inn_pin sumn dc 0 ac -0.5
 

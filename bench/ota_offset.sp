@@ -21,7 +21,7 @@ Rph2 ph2_source ph2 100
 Rph2b ph2b_source ph2b 100
 
 * unity feedback, each output to the opposite input, moved down by vcm - vcmi so that the inputs sit at vcmi
-Xcore inp inn outp outn vcm ib ph1 ph1b ph2 ph2b vdd 0 ota_core
+Xcore inp inn outp outn outp outn vcm ib ph1 ph1b ph2 ph2b 0 vdd vdd 0 ota_core
 Vshiftp outp inn {vcm-vcmi}
 Vshiftn outn inp {vcm-vcmi}
 

@@ -1,4 +1,4 @@
-* Whole macro waking from power-down: ready time and bias accuracy at ready
+* Whole macro waking from power-down: ready time, bias accuracy and output common mode after ready
 * KLU and a 10 GOhm shunt on every node give the operating point: the default solver fails on the
 * clock generator, the switched-capacitor CMFB leaves nodes with no DC path, and with a 1 TOhm shunt
 * the operating point at slow failed with NaN on the bias and the references. The shunt draws at most
@@ -41,8 +41,9 @@ Xcapture captured clk bit drv drv 0 sg13g2_dfrbpq_1
 * The step may grow to 5 ns, because the 20 us after the clock stops carry no edges
 .tran 1n 23u 0 5n
 .save v(pd) v(ready) @n.xdut.xmod.xbias.xout1.nsg13_lv_pmos[ids]
+.save v(xdut.xmod.x1p) v(xdut.xmod.x1n) v(xdut.xmod.x2p) v(xdut.xmod.x2n) v(xdut.xmod.ph1) v(xdut.xmod.ph2)
 
-.csparam supply_v={vdd} ib1_design_a={ib1_design}
+.csparam supply_v={vdd} ib1_design_a={ib1_design} vcm_v={vcm}
 
 * All measures sit in the control block: ngspice fails on .meas param lines when a control block runs
 .control
@@ -65,6 +66,13 @@ else
   let bias_error_pct = 100 * abs(ib1_ready - ib1_final) / ib1_final
 end
 echo "bias_error_pct = $&bias_error_pct"
+
+* Output common mode of both integrators, for the post script
+echo "supply_v = $&supply_v"
+echo "vcm_v = $&vcm_v"
+let cm1 = (v(xdut.xmod.x1p) + v(xdut.xmod.x1n)) / 2
+let cm2 = (v(xdut.xmod.x2p) + v(xdut.xmod.x2n)) / 2
+wrdata cm.txt cm1 cm2 v(xdut.xmod.ph1) v(xdut.xmod.ph2) v(ready)
 * quit ends the batch run here; without it ngspice runs the netlist analysis a second time
 quit
 .endc

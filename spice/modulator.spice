@@ -37,7 +37,7 @@ XCib sumb x1n cap_cmim w=36.46u l=36.46u
 XSresb sumb x1n rsti rstib vdd vss tgate wn=16u wp=32u
 
 * Amplifier, inverting input on the a side
-Xota sumb suma x1p x1n vcm ib ph1 ph1b ph2 ph2b vdd vss ota_core
+Xota sumb suma x1p x1n x1p x1n vcm ib ph1 ph1b ph2 ph2b rsti rstib vdd vss ota_core
 
 * Wire loads
 XWsa suma vss cparasitic c=15f
@@ -79,7 +79,7 @@ XSvb tb sumb ph2 ph2b vdd vss tgate wn=32u wp=8u
 XCib sumb x2n cap_cmim w=25.77u l=25.77u
 XSresb sumb x2n rsti rstib vdd vss tgate wn=8u wp=16u
 
-Xota sumb suma x2p x2n vcm ib ph1 ph1b ph2 ph2b vdd vss ota_core
+Xota sumb suma x2p x2n x2p x2n vcm ib ph1 ph1b ph2 ph2b rsti rstib vdd vss ota_core
 
 * Wire loads
 XWsa suma vss cparasitic c=15f

@@ -123,6 +123,84 @@ def test_ideal_ones_fraction_sign():
         measure.ideal_ones_fraction(1.5)
 
 
+# Common mode after ready
+
+def phases(cycles=20, ready_cycle=4, points_per_cycle=500):
+    """Phase 1 high in the first half of each cycle and phase 2 in the second, 1 ns apart.
+
+    Phase 1 falls 30.81 ns into each cycle and phase 2 62.06 ns into it, on an exact 0.125 ns grid.
+    """
+    index = np.arange(cycles * points_per_cycle)
+    time = index * PERIOD / points_per_cycle
+    position = index % points_per_cycle
+    phase1 = np.where((position >= 4) & (position <= 246), 1.2, 0.0)
+    phase2 = np.where((position >= 254) & (position <= 496), 1.2, 0.0)
+    ready = np.where(time >= ready_cycle * PERIOD + 10e-9, 1.2, 0.0)
+    return time, phase1, phase2, ready
+
+
+def test_common_mode_error_known_answer():
+    time, phase1, phase2, ready = phases()
+    steady = np.full_like(time, 0.55)
+    drifting = 0.55 + 0.03 * np.exp(-(time - 4 * PERIOD) / (3 * PERIOD)).clip(max=1)
+    error = measure.common_mode_error(time, [steady, drifting], phase1, phase2, ready, 0.6, 0.55, 8)
+    # The first reading is 0.5 ns before phase 1 ends in cycle 4, 30.3125 ns after the decay began
+    first = 30.8125e-9 - 0.5e-9
+    assert error == pytest.approx(0.03 * math.exp(-first / (3 * PERIOD)), rel=1e-3)
+
+
+def test_common_mode_error_takes_worst_of_either_trace_and_sign():
+    time, phase1, phase2, ready = phases()
+    low = np.full_like(time, 0.55 - 0.012)
+    high = np.full_like(time, 0.55 + 0.007)
+    for order in ([low, high], [high, low]):
+        assert measure.common_mode_error(time, order, phase1, phase2, ready, 0.6, 0.55, 8) == pytest.approx(0.012)
+
+
+def test_common_mode_error_reads_only_after_ready_and_within_cycles():
+    time, phase1, phase2, ready = phases(cycles=30)
+    trace = np.full_like(time, 0.55)
+    trace[time < 4 * PERIOD] = 0.9
+    trace[time > 14 * PERIOD] = 0.7
+    assert measure.common_mode_error(time, [trace], phase1, phase2, ready, 0.6, 0.55, 8) == pytest.approx(0.0, abs=1e-12)
+    assert measure.common_mode_error(time, [trace], phase1, phase2, ready, 0.6, 0.55, 12) == pytest.approx(0.15)
+
+
+def test_common_mode_error_reads_before_each_phase_end():
+    # A kick in the last 0.35 ns of every phase 1 is past the reading point, one 2.8 ns long is not
+    time, phase1, phase2, ready = phases()
+    position = time % PERIOD
+    late = np.where((position > 30.45e-9) & (position < 31e-9), 0.6, 0.55)
+    early = np.where((position > 28e-9) & (position < 31e-9), 0.6, 0.55)
+    assert measure.common_mode_error(time, [late], phase1, phase2, ready, 0.6, 0.55, 8) == pytest.approx(0.0, abs=1e-9)
+    assert measure.common_mode_error(time, [early], phase1, phase2, ready, 0.6, 0.55, 8) == pytest.approx(0.05)
+
+
+def test_common_mode_error_rejects_short_or_missing():
+    time, phase1, phase2, ready = phases(cycles=8)
+    trace = np.full_like(time, 0.55)
+    with pytest.raises(MeasurementError):
+        measure.common_mode_error(time, [trace], phase1, phase2, ready, 0.6, 0.55, 8)
+    with pytest.raises(MeasurementError):
+        measure.common_mode_error(time, [trace], phase1, phase2, np.zeros_like(ready), 0.6, 0.55, 2)
+    with pytest.raises(MeasurementError):
+        measure.common_mode_error(time, [], phase1, phase2, ready, 0.6, 0.55, 2)
+
+
+def test_cm_command_prints_millivolts(tmp_path, capsys):
+    time, phase1, phase2, ready = phases()
+    first = np.full_like(time, 0.555)
+    second = np.full_like(time, 0.541)
+    columns = (first, second, phase1, phase2, ready)
+    rows = "\n".join(" ".join(f"{t:.9e} {column[index]:.6f}" for column in columns) for index, t in enumerate(time))
+    (tmp_path / "cm.txt").write_text(rows + "\n")
+    (tmp_path / "run.log").write_text("supply_v = 1.2\nvcm_v = 0.55\n")
+    assert measure.main(["--folder", str(tmp_path), "cm", "cm.txt"]) == 0
+    assert "cm_error_mv = 9.0000" in capsys.readouterr().out
+    (tmp_path / "run.log").write_text("supply_v = 1.2\n")
+    assert measure.main(["--folder", str(tmp_path), "cm", "cm.txt"]) == 1
+
+
 # SNDR
 
 def tone_with_noise(noise_rms, length=1 << 14, rate=16e6, amplitude=0.5, seed=7):

@@ -1,4 +1,4 @@
-"""Measurements on simulated waveforms: settling time, ones-fraction and SNDR."""
+"""Measurements on simulated waveforms: settling time, ones-fraction, common mode and SNDR."""
 
 import argparse
 import math
@@ -121,6 +121,34 @@ def ideal_ones_fraction(input_fs):
     return (1 + input_fs) / 2
 
 
+# Common mode after ready
+
+def common_mode_error(time, common_modes, phase1, phase2, ready, threshold, target, cycles, before=0.5e-9):
+    """Largest distance from `target` of any trace in `common_modes`, read `before` each phase ends.
+
+    The readings are the falling edges of both phases in the first `cycles` clock cycles after ready rises.
+    """
+    if cycles < 1:
+        raise MeasurementError("cycles must be at least one")
+    if not common_modes:
+        raise MeasurementError("no common-mode trace")
+    risen = edges(time, ready, threshold)
+    if len(risen) == 0:
+        raise MeasurementError("ready never rises")
+    readings = []
+    for phase in (phase1, phase2):
+        ends = edges(time, phase, threshold, rising=False)
+        ends = ends[ends > risen[0]]
+        if len(ends) < cycles:
+            raise MeasurementError(f"only {len(ends)} phase ends after ready, where {cycles} were asked for")
+        readings.extend(ends[:cycles] - before)
+    worst = 0.0
+    for trace in common_modes:
+        time, trace = _check_trace(time, trace)
+        worst = max(worst, float(np.max(np.abs(np.interp(readings, time, trace) - target))))
+    return worst
+
+
 # SNDR
 
 def sndr_db(samples, sample_rate, bandwidth, tone, signal_bins=3, dc_bins=3):
@@ -195,6 +223,15 @@ def _ones(arguments):
     print(f"ones_error = {abs(fraction - ideal_ones_fraction(input_fs)):.6f}")
 
 
+def _common_mode(arguments):
+    folder = _folder(arguments)
+    time, (first, second, phase1, phase2, ready) = read_wrdata(folder / arguments.file, 5)
+    supply = _log_value(folder, "supply_v")
+    target = _log_value(folder, "vcm_v")
+    error = common_mode_error(time, [first, second], phase1, phase2, ready, supply / 2, target, arguments.cycles)
+    print(f"cm_error_mv = {error * 1e3:.4f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m maasigmadelta.measure")
     parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR)")
@@ -205,9 +242,12 @@ def main(argv=None):
     ones = commands.add_parser("ones", help="ones-fraction of the bitstream after ready")
     ones.add_argument("file")
     ones.add_argument("--count", type=int, default=128)
+    common = commands.add_parser("cm", help="output common-mode error of both integrators after ready")
+    common.add_argument("file")
+    common.add_argument("--cycles", type=int, default=8)
     arguments = parser.parse_args(argv)
     try:
-        {"settle": _settle, "ones": _ones}[arguments.command](arguments)
+        {"settle": _settle, "ones": _ones, "cm": _common_mode}[arguments.command](arguments)
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
