@@ -109,6 +109,22 @@ Two commands set everything up on a fresh machine with the design tools installe
 
 The project needs the `signoff` command, which is installed on the design machines. It runs every bench at the typical, slow and fast corners, with fixed-seed mismatch where a row asks for it, and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints.
 
+## Layout rules
+
+Besides the kit's DRC deck, the project measures LU.b and the wide-metal spacing rules with its own script, which flattens the top cell and prints one count of violations for each rule:
+
+    python3 -m maasigmadelta.rules build/layout/ota_core.gds --cell ota_core
+
+| Figure | What it counts |
+|---|---|
+| `lu_b_violations` | N+ Activ areas outside NWell with any part beyond the LU.b reach of every contacted substrate tie |
+| `wide_metal1_violations` to `wide_metal5_violations`, `wide_topmetal2_violations` | gaps beside a wide line narrower than its rule (M1.e, Mn.e, M1.f and Mn.f, TM2.bR) |
+| `wide_metal_violations` | the sum over the metals |
+
+The script also prints the N+ area it checked and the number of ties, so a layout drawn on the wrong layers shows up as an empty check. A missing file, an unreadable GDS or a missing cell ends it with an error and no figures.
+
+The script departs from the kit deck in four places. Every part of an N+ area must lie within reach of a tie, whereas the deck only flags areas that no sized tie touches at all. A tie counts only if it is contacted. TM2.bR, a recommended rule in the deck, is binding here. The spacing checks run without shielding, because with shielding (as the deck runs them) each edge of a wide line is hidden behind its own copy in the wide layer, so a 0.21 um gap between two 0.31 um Metal1 lines goes unflagged.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -116,7 +132,7 @@ The project needs the `signoff` command, which is installed on the design machin
 | spice/ | one SPICE file a block, the macro and the OTA parameter file |
 | bench/ | ngspice testbenches |
 | rtl/ | the wake-up sequencer and its d_cosim wrapper |
-| src/maasigmadelta/ | sizing, measurements and (later) the behavioural model |
+| src/maasigmadelta/ | sizing, measurements, the layout rule script and (later) the behavioural model |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
-| tests/ | unit tests, logic benches, planted faults |
+| tests/ | unit tests, logic benches, planted faults, the generator of the rule-check layouts (tests/cases/) |
 | doc/ | the design review's findings and their tests (design_review.rst), design failures (failures.md), switch on-resistance at slow (switches.md) |
