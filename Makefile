@@ -12,7 +12,7 @@ MACRO_BENCHES := mod_dc wake powerdown
 
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all install check test sim convert signoff clean
+.PHONY: all install check test sim convert signoff crossings clean
 
 all: gmid cosim
 
@@ -31,6 +31,17 @@ test:
 
 sim: all
 	signoff sim $(CONFIG) $(BLOCK_BENCHES) $(MACRO_BENCHES) --corner $(CORNER) --samples 0
+
+# Each block's shortest bench at the crossings of the ranges, outside CI
+CROSSING_BENCHES := ota_ac loop int1_settle startup comp_offset power_on
+CROSSING_CORNERS := slow_cold,fast_hot_low,slow_bcs,fast_wcs
+JOBS ?= 4
+
+crossings: all
+	mkdir -p build/crossings
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
+		-j $(JOBS) --out build/crossings/signoff > build/crossings/summary.log 2>&1; \
+		status=$$?; cat build/crossings/summary.log; exit $$status
 
 # The Python package and its test tools, as CI installs them
 install:
