@@ -53,7 +53,9 @@ table keeps every case with its fix and the test or run that covers it today.
        switched-capacitor CMFB.
      - Serious
      - Both benches settle the clocked core in transient first, then hold cmc
-       and the inputs through large inductors for .op and .ac.
+       and the inputs at those settled values through 1 GOhm with batteries
+       for .op and .ac. Large inductors were tried first and either stalled
+       the transient or charged up over it.
      - ``ota_ac`` and ``loop`` at every corner.
    * - R5
      - Closed-loop model against transistors fails on the first flipped bit.

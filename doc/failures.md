@@ -184,3 +184,24 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Fix.** Attempts at slow, each a whole int1_settle run with only the first integrator's virtual-ground gates changed: 32 um / 24 um gave 25.7 ns, 48 um / 24 um 24.3 ns, and 96 um / 96 um, as a bound on what the switch can give, 21.8 ns. The gates are 64 um / 32 um, which gives 23.0 ns at slow, 12.2 ns at typical and 9.0 ns at fast (`signoff sim signoff/modulator.toml int1_settle --corner C`, schematic).
  The macro's recovery stays open (`cm-at-ready` in signoff/pending): a reset-time precharge of the sense capacitors, or larger refresh capacitors while rst is high, would settle it within the wake-up count.
+
+## Common mode at ready
+
+**Failure.** Out of power-down the output common mode of both integrators was 40 to 70 mV off vcm when ready rose, and at -6 dBFS the first x1 peaks after ready left the output window at slow.
+
+**Cause.** The CMFB's refresh capacitors are a tenth of its sense capacitors, so each cycle corrects about a tenth of the error, and the power-down state leaves the outputs 0.3 to 0.4 V off.
+
+**Fix.** While rst is high a 450 fF pair joins each refresh capacitor, four times the normal share. Attempts, each a `signoff sim signoff/modulator.toml wake --corner slow` run (schematic) reading the largest common-mode error of either integrator at the end of each phase over the first 8 cycles after ready:
+
+- The pair in series with a phase 2 gate and an rst gate on each plate. ota_ac then lost its operating point (inputs at 0.02 V, output common mode at 0.37 V), because the pair's inner nodes float in phase 2 at DC. The pair is now held at vcm - vbcm outside reset.
+- The held pair with 2/4 um top-plate joins and the first cut's 1/2 um refresh gates: 32.0 mV at slow. The error fell by only 9 to 13% a cycle, because vcm sits in the gates' mid-rail dead zone at slow and the pair moved almost no charge.
+- 4/8 um refresh gates and 8/16 um joins on the vcm side: 6.6 mV at slow, with the error falling by 15 to 17% a cycle in reset.
+
+## Power-down current
+
+**Failure.** The macro draws 3.71 uA in power-down at fast (ff, 1.32 V, 85 C) with the clock running, against the stretch goal of 1 uA.
+
+**Cause.** The split by block (`signoff sim signoff/modulator.toml pd_split --corner fast`, schematic, each block on its own supply) gives 1.27 uA in each integrator, 1.04 uA in the clock generator, 29 nA in the bias, 29 nA in the comparator, 35 nA in the output buffers and 11 nA in the power-on pulse generator, 3.68 uA in all. The sequencer runs through d_cosim and is not counted. In each OTA the NMOS current sources are off only by their gate at vss, and at ff and 85 C a long NMOS leaks about 9 nA for each um of width at zero gate voltage: the 149 um tail carries 1.3 uA and the two 76 um sinks 0.46 uA each (an operating point of one OTA core with ib at 0, ff, 85 C). The clock generator's 176 stdcell transistors leak about 1 uA together.
+
+**Fix.** None yet. A short-channel footer switch under each OTA's NMOS sources, opened by pd as xopen does in the bias, would remove most of the OTAs' share, and the clock generator needs a gated supply that still holds every phase low. Both change the drawn core or the clock generator and were not attempted in this issue.
+- With those gates the error at fast was 21.5 mV against 20 mV, and 7.0 mV at typical (`signoff sim signoff/modulator.toml wake --corner typical,fast -j 2`). At fast it was not a settling error: both integrators had settled in reset to 22 mV above vcm, and after ready they moved to 15 mV above it. The output common mode sits at vcm plus the difference between the cmc that the sinks need and the replica's vbcm, and `make size` had rounded the sink-to-replica finger ratio down to 4.5 from the 4.65 that the predicted currents ask. The sizing now draws the sinks 15% wider against the replica (22 fingers to 4), which gives 11.2 mV at slow and 10.9 mV at fast (`signoff sim signoff/modulator.toml wake --corner fast,slow -j 2`, schematic).
