@@ -205,3 +205,18 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Fix.** None yet. A short-channel footer switch under each OTA's NMOS sources, opened by pd as xopen does in the bias, would remove most of the OTAs' share, and the clock generator needs a gated supply that still holds every phase low. Both change the drawn core or the clock generator and were not attempted in this issue.
 - With those gates the error at fast was 21.5 mV against 20 mV, and 7.0 mV at typical (`signoff sim signoff/modulator.toml wake --corner typical,fast -j 2`). At fast it was not a settling error: both integrators had settled in reset to 22 mV above vcm, and after ready they moved to 15 mV above it. The output common mode sits at vcm plus the difference between the cmc that the sinks need and the replica's vbcm, and `make size` had rounded the sink-to-replica finger ratio down to 4.5 from the 4.65 that the predicted currents ask. The sizing now draws the sinks 15% wider against the replica (22 fingers to 4), which gives 11.2 mV at slow and 10.9 mV at fast (`signoff sim signoff/modulator.toml wake --corner fast,slow -j 2`, schematic).
+
+## Settling margin
+
+**Failure.** The first integrator settled in 23.0 ns at slow against 25 ns on the schematic, with extraction still to come.
+
+**Cause.** Each OTA output carried a 1.5 pF CMFB sense capacitor, three times the integrator's own load in phase 2, and the constant-gm bias gives only 6.3 uA of its 10 uA at slow, so part of the step is slewing.
+
+**Fix.** Attempts, each a run of `signoff sim signoff/modulator.toml int1_settle --corner slow` on a clone with one change (schematic), and `loop` at the three corners where the margins could move:
+
+- The first OTA's bias at 12.5 uA instead of 10 uA, sense capacitors unchanged: 20.9 ns.
+- Sense capacitors of 1.0 pF behind the same 300 Ohm: 19.9 ns, but the second integrator's differential margin in reset fell to 61.4 degrees at fast.
+- 1.0 pF behind 450 Ohm, which puts the zero back near 350 MHz: 64.9 degrees at worst (second integrator in reset, fast), and 19.9 ns with the wider CMFB gates of the entry above.
+- 1.25 pF behind 375 Ohm: 21.4 ns. With the first OTA's bias at 12.5 uA as well: 19.4 ns.
+
+The core keeps 1.0 pF behind 450 Ohm, which meets the 21 ns aim with no more supply current.
