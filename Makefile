@@ -12,7 +12,7 @@ MACRO_BENCHES := mod_dc wake powerdown
 
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all install check test sim convert signoff crossings clean
+.PHONY: all install check test sim convert signoff crossings mismatch clean
 
 all: gmid cosim
 
@@ -42,6 +42,12 @@ crossings: all
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
 		-j $(JOBS) --out build/crossings/signoff > build/crossings/summary.log 2>&1; \
 		status=$$?; cat build/crossings/summary.log; exit $$status
+
+# The whole macro at +0.25 of full scale with 5 fixed-seed mismatch samples at typical, outside CI
+mismatch: all
+	mkdir -p build/mismatch
+	signoff sim crossings/mismatch.toml mod_dc --corner typical -j $(JOBS) --out build/mismatch/signoff \
+		> build/mismatch/summary.log 2>&1; status=$$?; cat build/mismatch/summary.log; exit $$status
 
 # The Python package and its test tools, as CI installs them
 install:

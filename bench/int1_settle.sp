@@ -1,7 +1,6 @@
 * First integrator settling of a 0.4 V differential step, with one phi2 stretched to 344 ns
-* 48 cycles of reset come first. The switched-capacitor CMFB moves the output common mode by only
-* about a tenth of its error each cycle, and from the operating point at slow it starts near 0.97 V;
-* after 8 cycles it was still 0.4 V high and the step came out 5% short.
+* 32 cycles of reset come first, because from the operating point at slow the output common mode
+* starts near 0.97 V. After 8 cycles it was still 0.4 V high and the step came out 5% short.
 * KLU and a 10 GOhm shunt on every node give the operating point: the default solver fails on the
 * clock generator, the switched-capacitor CMFB leaves nodes with no DC path, and with a 1 TOhm shunt
 * the operating point at slow failed with NaN. The shunt draws at most 0.12 nA a node, which moves
@@ -10,7 +9,7 @@
 .include ../spice/modulator.spice
 
 .param vcm=0.55 vcmi=0.5 vstep=0.4
-.param period=62.5n t0=2.5u
+.param period=62.5n t0=1.5u
 
 * Supplies and references
 * The bench reference sits at vcm +- 0.4 V so that Cs1/Ci1 = 0.25 makes a 0.4 V output step.
@@ -30,7 +29,7 @@ Rinp inp_src inp 100
 Vinn inn_src 0 pwl(0 {vcm} {t0+540n} {vcm} {t0+541n} {vcm-vstep})
 Rinn inn_src inn 100
 
-* Clock: 48 cycles in reset, cycle A from t0 + 500 ns, then cycle B whose phase 2 is held from
+* Clock: 32 cycles in reset, cycle A from t0 + 500 ns, then cycle B whose phase 2 is held from
 * t0 + 593.75 ns to t0 + 937.5 ns, where the running clock next rises. The hold passes a kit and2.
 Vclk clk_run 0 pulse(0 {vdd} 0 0.1n 0.1n {period/2-0.1n} {period})
 Vhold hold 0 pwl(0 {vdd} {t0+600n} {vdd} {t0+600.1n} 0 {t0+930n} 0 {t0+930.1n} {vdd})
@@ -44,7 +43,7 @@ Vbit bit_src 0 pwl(0 {vdd} {t0+570n} {vdd} {t0+570.1n} 0)
 Xbitbuf bit bit_src vdd 0 sg13g2_buf_1
 * Power-down ends and the clock generator is enabled 10 ns in, so that the operating point sees the
 * macro's defined power-down state and not the non-overlap loop, which is bistable while both phases
-* are enabled. The bias then has the 48 reset cycles to start.
+* are enabled. The bias then has the 32 reset cycles to start.
 Ven en_src 0 pwl(0 0 10n 0 10.1n {vdd})
 Xenbuf en en_src vdd 0 sg13g2_buf_1
 Vpd pd_src 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)

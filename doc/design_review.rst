@@ -4,8 +4,10 @@ Design review findings
 The plan was reviewed twice before design work, by reviewers who had only the
 specification and the plan. The first review found R1 to R11 and the plan was
 changed for each. The second review, again by reading alone, sent three more
-cases (S1 to S3), and each was run here against the first-cut circuits. This
-table keeps every case with its fix and the test or run that covers it today.
+cases (S1 to S3), and each was run here against the first-cut circuits. The
+first cut was then reviewed in turn (C1 to C4 from its netlists, benches and a
+whole-macro waveform, C5 to C9 from the work planned after it). This table
+keeps every case with its fix and the test or run that covers it today.
 
 .. list-table::
    :header-rows: 1
@@ -130,3 +132,70 @@ table keeps every case with its fix and the test or run that covers it today.
      - ``loop`` runs each integrator in phi1, in phi2 and in reset, each with
        its real load, and every margin is judged.
      - ``loop`` at every corner.
+   * - C1
+     - The output common mode was still settling when ready rose: 40 mV
+       below vcm at typical and 70 mV above it at slow, so the first x1
+       peaks after ready left the output window.
+     - Serious
+     - While rst is high a 450 fF pair joins each CMFB refresh capacitor,
+       and the sinks are drawn 15% wider against their replica, which
+       centres the settled common mode over the corners.
+     - The project's row cm_after_ready from ``wake`` at every corner
+       (doc/failures.md, "Common mode at ready").
+   * - C2
+     - Settling had no room left for extraction (23.0 ns at slow against
+       25 ns).
+     - Serious
+     - 1 pF sense capacitors behind 450 Ohm in place of 1.5 pF behind
+       300 Ohm.
+     - ``int1_settle`` at every corner, on the extracted core once it is
+       drawn; ``loop`` for the margins that the change moved.
+   * - C3
+     - ``loop`` and ``tgate_ron`` copied the modulator's switch sizes by
+       hand, and the copy had drifted.
+     - Serious
+     - Each integrator's network is a leaf cell (int1_network,
+       int2_network) that the modulator, ``loop``, ``tgate_ron`` and
+       ``sampler`` all instantiate.
+     - ``loop`` at every corner; signoff lists both networks as cells.
+   * - C4
+     - The plan's switch budgets in ohms stood in for a figure that nothing
+       measured.
+     - Serious
+     - ``sampler`` measures the distortion of the first integrator's
+       per-cycle increments for a 250 kHz tone.
+     - The project's row sampler_distortion at every corner.
+   * - C5
+     - The model could not see a capacitor slip, because the loop's
+       capacitors were not in the netlist that the model reads.
+     - Serious
+     - The network cells are listed, so their capacitors reach the model's
+       netlist.
+     - Waits for the model, which is not built yet.
+   * - C6
+     - A drawn core leaves no inner wire to break the loops.
+     - Serious
+     - ota_core has sense pins (sensep, sensen) apart from its outputs,
+       joined by the networks, and ``loop`` injects between them.
+     - ``loop`` at every corner on the extracted core.
+   * - C7
+     - Flicker noise read as white would be 12 dB low in band.
+     - Serious
+     - The model injects flicker as a seeded 1/f sequence.
+     - Waits for the model, which is not built yet.
+   * - C8
+     - A common-mode row read at the instant ready rises reads zero by
+       construction.
+     - Minor
+     - The row takes the largest error of either integrator at the end of
+       each phase over the first 8 cycles after ready.
+     - cm_after_ready; the measurement's tests read before each phase end
+       and only after ready.
+   * - C9
+     - An extracted core with one device a finger may double the macro's
+       simulation time.
+     - Serious
+     - Ten whole-macro cycles at slow are timed on the extracted core, and
+       the sign-off uses the project's own extraction with parallel
+       fingers merged where Magic's costs more than a third extra.
+     - The README's run-time section.

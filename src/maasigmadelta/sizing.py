@@ -27,10 +27,6 @@ RECYCLE = 2.5  # drawn as 2 diode units to 5 mirror units
 REFERENCE = 10e-6  # current into ib of the first OTA
 BIAS_BRANCH = 10e-6  # each internal bias branch
 REPLICA_FINGERS = 4
-# The sinks are drawn 15% wider against the replica than the predicted currents ask. With the plain
-# ratio the settled output common mode sat 4, 7 and 15 mV above vcm at slow, typical and fast, and
-# about 6 mV higher still in reset.
-SINK_SHARE = 1.15
 
 # slew: each side moves the step plus the kick through Ci1 back, with half the tail as a floor
 SLEW_LOAD = 0.9e-12
@@ -396,7 +392,7 @@ def layout(devices, predicted):
     out.append(drawn("replica_cascode", replica / count, count, length["ncascode"]))
 
     # sinks and their replica, whose gate is vbcm
-    count = 2 * max(1, round(REPLICA_FINGERS * SINK_SHARE * branch / predicted["bias_current"] / 2))
+    count = 2 * max(1, round(REPLICA_FINGERS * branch / predicted["bias_current"] / 2))
     finger = um["sink"] / count
     out.append(drawn("sink", finger, count, length["sink"]))
     out.append(drawn("replica_sink", finger, REPLICA_FINGERS, length["sink"]))

@@ -204,7 +204,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 **Cause.** The split by block (`signoff sim signoff/modulator.toml pd_split --corner fast`, schematic, each block on its own supply) gives 1.27 uA in each integrator, 1.04 uA in the clock generator, 29 nA in the bias, 29 nA in the comparator, 35 nA in the output buffers and 11 nA in the power-on pulse generator, 3.68 uA in all. The sequencer runs through d_cosim and is not counted. In each OTA the NMOS current sources are off only by their gate at vss, and at ff and 85 C a long NMOS leaks about 9 nA for each um of width at zero gate voltage: the 149 um tail carries 1.3 uA and the two 76 um sinks 0.46 uA each (an operating point of one OTA core with ib at 0, ff, 85 C). The clock generator's 176 stdcell transistors leak about 1 uA together.
 
 **Fix.** None yet. A short-channel footer switch under each OTA's NMOS sources, opened by pd as xopen does in the bias, would remove most of the OTAs' share, and the clock generator needs a gated supply that still holds every phase low. Both change the drawn core or the clock generator and were not attempted in this issue.
-- With those gates the error at fast was 21.5 mV against 20 mV, and 7.0 mV at typical (`signoff sim signoff/modulator.toml wake --corner typical,fast -j 2`). At fast it was not a settling error: both integrators had settled in reset to 22 mV above vcm, and after ready they moved to 15 mV above it. The output common mode sits at vcm plus the difference between the cmc that the sinks need and the replica's vbcm, and `make size` had rounded the sink-to-replica finger ratio down to 4.5 from the 4.65 that the predicted currents ask. The sizing now draws the sinks 15% wider against the replica (22 fingers to 4), which gives 11.2 mV at slow and 10.9 mV at fast (`signoff sim signoff/modulator.toml wake --corner fast,slow -j 2`, schematic).
+- With those gates the error at fast was 21.5 mV against 20 mV, and 7.0 mV at typical (`signoff sim signoff/modulator.toml wake --corner typical,fast -j 2`). At fast it was not a settling error: both integrators had settled in reset to 22 mV above vcm, and after ready they moved to 15 mV above it. The output common mode sits at vcm plus the difference between the cmc that the sinks need and the replica's vbcm, and `make size` rounds the sink-to-replica finger ratio down to 4.5 from the 4.65 that the predicted currents ask. Drawing the sinks 15% wider against the replica (22 fingers to 4) gave 11.2 mV at slow and 10.9 mV at fast (`signoff sim signoff/modulator.toml wake --corner fast,slow -j 2`, schematic).
+- The smaller sense capacitors of the next section moved the settled common mode down by about 15 mV at every corner, so with the wider sinks it sat 14 to 19 mV below vcm after ready (18.9, 18.6 and 13.1 mV at slow, typical and fast, `signoff sim signoff/modulator.toml wake --corner slow,typical,fast -j 3`). The sinks went back to the plain ratio of 18 fingers to 4.
 
 ## Settling margin
 
