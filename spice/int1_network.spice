@@ -1,0 +1,45 @@
+* First integrator's switched-capacitor network
+.include tgate.spice
+
+* Cs1 and Cr share their top plates. The DAC and resonator paths are crossed on the b side.
+.subckt int1_network inp inn x2p x2n vrefp vrefn vcm vcmi suma sumb x1p x1n
++ ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db dacp dacpb dacn dacnb rsti rstib vdd vss
+
+* a side, feeds x1p
+XCsa ta ba cap_cmim w=18.2u l=18.2u $ Cs1 0.5 pF, a quarter of Ci1, kT/C well under the quantisation noise
+XSina ba inp ph1d ph1db vdd vss tgate wn=16u wp=32u $ whole input range 0.3 to 0.8 V, 6 kOhm peak at slow
+XSrpa ba vrefp dacp dacpb vdd vss tgate wn=8u wp=48u $ vrefp sits high, so the PMOS half carries
+XSrna ba vrefn dacn dacnb vdd vss tgate wn=24u wp=8u $ vrefn sits low, so the NMOS half carries
+XCra tra bra cap_cmim w=2.8u l=2.8u $ Cr one 12 fF unit, 0.006 of Ci1
+XSxa bra x2n ph1d ph1db vdd vss tgate wn=1u wp=2u $ 12 fF settles in under 2 ns even at 100 kOhm
+XScra bra vcm ph2d ph2db vdd vss tgate wn=1u wp=2u
+XSta ta vcmi ph1 ph1b vdd vss tgate wn=32u wp=8u $ at vcmi, NMOS-heavy, 1.35 kOhm at slow
+XSva ta suma ph2 ph2b vdd vss tgate wn=64u wp=32u $ virtual-ground gate, in series with the DAC gate in the settling path; the PMOS half carries the side that the DAC edge kicks up, and with 32u/8u the step took 30 ns at slow
+XStra tra vcmi ph1 ph1b vdd vss tgate wn=1u wp=1u
+XSvra tra suma ph2 ph2b vdd vss tgate wn=1u wp=1u
+XCia suma x1p cap_cmim w=36.46u l=36.46u $ Ci1 2 pF
+XSresa suma x1p rsti rstib vdd vss tgate wn=16u wp=32u $ 6 kOhm at slow near vcm, 12 ns with Ci1: the DAC still pumps Ci1 every cycle of the reset, and 4u/8u (25 kOhm) left x1 47 mV off
+
+* b side, feeds x1n
+XCsb tb bb cap_cmim w=18.2u l=18.2u
+XSinb bb inn ph1d ph1db vdd vss tgate wn=16u wp=32u
+XSrpb bb vrefn dacp dacpb vdd vss tgate wn=24u wp=8u
+XSrnb bb vrefp dacn dacnb vdd vss tgate wn=8u wp=48u
+XCrb trb brb cap_cmim w=2.8u l=2.8u
+XSxb brb x2p ph1d ph1db vdd vss tgate wn=1u wp=2u
+XScrb brb vcm ph2d ph2db vdd vss tgate wn=1u wp=2u
+XStb tb vcmi ph1 ph1b vdd vss tgate wn=32u wp=8u
+XSvb tb sumb ph2 ph2b vdd vss tgate wn=64u wp=32u
+XStrb trb vcmi ph1 ph1b vdd vss tgate wn=1u wp=1u
+XSvrb trb sumb ph2 ph2b vdd vss tgate wn=1u wp=1u
+XCib sumb x1n cap_cmim w=36.46u l=36.46u
+XSresb sumb x1n rsti rstib vdd vss tgate wn=16u wp=32u
+
+* Wire loads
+XWsa suma vss cparasitic c=15f
+XWsb sumb vss cparasitic c=15f
+XWba ba vss cparasitic c=10f
+XWbb bb vss cparasitic c=10f
+XWoa x1p vss cparasitic c=25f
+XWob x1n vss cparasitic c=25f
+.ends int1_network
