@@ -1,11 +1,11 @@
 * Loop gain of both integrators in phase 2, phase 1 and reset
 .include ../spice/ota_core.spice
+.include ../spice/int1_network.spice
+.include ../spice/int2_network.spice
+.include ../spice/comparator.spice
 
-.param vcm=0.55 vcmi=0.5 iref1=10u iref2=5u
+.param vcm=0.55 vcmi=0.5 vref=0.5 iref1=10u iref2=5u
 .param period=62.5n edge=150p
-
-* Every switch is the project's transmission gate at the size that spice/modulator.spice draws for its role
-.include ../spice/tgate.spice
 
 * supplies and references
 Vdd vdd 0 {vdd}
@@ -13,10 +13,18 @@ Vvcm vcm_source 0 {vcm}
 Rvcm vcm_source vcm 50
 Vvcmi vcmi_source 0 {vcmi}
 Rvcmi vcmi_source vcmi 50
+Vrp vrefp_source 0 {vcm+vref/2}
+Rrp vrefp_source vrefp 50
+Vrn vrefn_source 0 {vcm-vref/2}
+Rrn vrefn_source vrefn 50
+Vin in_source 0 {vcm}
+Rinp in_source inp 100
+Rinn in_source inn 100
 Iref1 vdd ib1 {iref1}
 Iref2 vdd ib2 {iref2}
 
 * phases, starting in phase 2; the state sources move the DC level for the phase 1 and reset runs
+* The delayed phases of the networks share the plain ones here.
 Vph1 ph1_pulse 0 PULSE(0 {vdd} 31.15n {edge} {edge} 29.9n {period})
 Vph1b ph1b_pulse 0 PULSE({vdd} 0 31.15n {edge} {edge} 29.9n {period})
 Vph2 ph2_pulse 0 PULSE({vdd} 0 30n {edge} {edge} 32.2n {period})
@@ -34,108 +42,51 @@ Rph2b ph2b_source ph2b 100
 Rrst rst_source rst 100
 Rrstb rstb_source rstb 100
 
-* first integrator, probed between the OTA outputs and their loads
-Xota1 sum1p sum1n o1p o1n cmc1 vbcm1 ib1 vdd 0 ota
-Xcmfb1 x1p x1n cmc1 vbcm1 vcm ph1 ph1b ph2 ph2b rst rstb vdd 0 cmfb
+* DAC phases, bit pattern +1 -1 -1 +1 from the second phase 2 on
+* With the input at vcm this pattern brings x1 and x2 back to zero every fourth cycle, where a
+* plain alternation walks x2 off by an eighth of full scale every two cycles. The transient ends in a
+* phase 2 with dacp high, which the phase 2 run keeps.
+Vdacp dacp_pulse 0 PWL(0 {vdd} 30n {vdd} {30n+edge} 0 {period-edge} 0 {period} {vdd} {period+30n} {vdd}
++ {period+30n+edge} 0 {4*period-edge} 0 {4*period} {vdd} r=0)
+Vdacpb dacpb_pulse 0 PWL(0 0 30n 0 {30n+edge} {vdd} {period-edge} {vdd} {period} 0 {period+30n} 0
++ {period+30n+edge} {vdd} {4*period-edge} {vdd} {4*period} 0 r=0)
+Vdacn dacn_source 0 PWL(0 0 {2*period-edge} 0 {2*period} {vdd} {2*period+30n} {vdd} {2*period+30n+edge} 0
++ {3*period-edge} 0 {3*period} {vdd} {3*period+30n} {vdd} {3*period+30n+edge} 0 {4*period} 0 r=0)
+Vdacnb dacnb_source 0 PWL(0 {vdd} {2*period-edge} {vdd} {2*period} 0 {2*period+30n} 0 {2*period+30n+edge} {vdd}
++ {3*period-edge} {vdd} {3*period} 0 {3*period+30n} 0 {3*period+30n+edge} {vdd} {4*period} {vdd} r=0)
+Vdacp_state dacp_source dacp_pulse 0
+Vdacpb_state dacpb_source dacpb_pulse 0
+Rdacp dacp_source dacp 100
+Rdacpb dacpb_source dacpb 100
+Rdacn dacn_source dacn 100
+Rdacnb dacnb_source dacnb 100
+
+* first integrator, probed between the core's outputs and its network
+Xnet1 inp inn x2p x2n vrefp vrefn vcm vcmi sum1n sum1p x1p x1n
++ ph1 ph1b ph1 ph1b ph2 ph2b ph2 ph2b dacp dacpb dacn dacnb rst rstb vdd 0 int1_network
+Xcore1 sum1p sum1n o1p o1n x1p x1n vcm ib1 ph1 ph1b ph2 ph2b rst rstb vdd 0 ota_core
 Vz1p x1p o1p dc 0 ac 0
 Vz1n x1n o1n dc 0 ac 0
 Iz1p 0 x1p dc 0 ac 0
 Iz1n 0 x1n dc 0 ac 0
-XCi1p x1p sum1n cap_cmim w=36.5u l=36.5u
-XCi1n x1n sum1p cap_cmim w=36.5u l=36.5u
-XCs1p top1p bot1p cap_cmim w=18.2u l=18.2u
-XCs1n top1n bot1n cap_cmim w=18.2u l=18.2u
-XS1p_top top1p vcmi ph1 ph1b vdd 0 tgate wn=32u wp=8u
-XS1n_top top1n vcmi ph1 ph1b vdd 0 tgate wn=32u wp=8u
-XS1p_bot bot1p vcm ph1 ph1b vdd 0 tgate wn=16u wp=32u
-XS1n_bot bot1n vcm ph1 ph1b vdd 0 tgate wn=16u wp=32u
-XS1p_sum top1p sum1p ph2 ph2b vdd 0 tgate wn=64u wp=32u
-XS1n_sum top1n sum1n ph2 ph2b vdd 0 tgate wn=64u wp=32u
-XS1p_dac bot1p vcm ph2 ph2b vdd 0 tgate wn=8u wp=48u
-XS1n_dac bot1n vcm ph2 ph2b vdd 0 tgate wn=8u wp=48u
-XCr1p topr1p botr1p cap_cmim w=2.8u l=2.8u
-XCr1n topr1n botr1n cap_cmim w=2.8u l=2.8u
-XSr1p_top topr1p vcmi ph1 ph1b vdd 0 tgate wn=1u wp=1u
-XSr1n_top topr1n vcmi ph1 ph1b vdd 0 tgate wn=1u wp=1u
-XSr1p_bot botr1p vcm ph1 ph1b vdd 0 tgate wn=1u wp=2u
-XSr1n_bot botr1n vcm ph1 ph1b vdd 0 tgate wn=1u wp=2u
-XSr1p_sum topr1p sum1n ph2 ph2b vdd 0 tgate wn=1u wp=1u
-XSr1n_sum topr1n sum1p ph2 ph2b vdd 0 tgate wn=1u wp=1u
-XSr1p_ref botr1p vcm ph2 ph2b vdd 0 tgate wn=1u wp=2u
-XSr1n_ref botr1n vcm ph2 ph2b vdd 0 tgate wn=1u wp=2u
-XSrst1p x1p sum1n rst rstb vdd 0 tgate wn=16u wp=32u
-XSrst1n x1n sum1p rst rstb vdd 0 tgate wn=16u wp=32u
-
-* the second integrator's Cs2a samples x1 in phase 1
-XCs2ap in2ap top2ap cap_cmim w=18.2u l=18.2u
-XCs2an in2an top2an cap_cmim w=18.2u l=18.2u
-XS2ap_in in2ap x1p ph1 ph1b vdd 0 tgate wn=16u wp=32u
-XS2an_in in2an x1n ph1 ph1b vdd 0 tgate wn=16u wp=32u
-XS2ap_top top2ap vcmi ph1 ph1b vdd 0 tgate wn=32u wp=8u
-XS2an_top top2an vcmi ph1 ph1b vdd 0 tgate wn=32u wp=8u
-XS2ap_ref in2ap vcm ph2 ph2b vdd 0 tgate wn=16u wp=32u
-XS2an_ref in2an vcm ph2 ph2b vdd 0 tgate wn=16u wp=32u
-XS2ap_sum top2ap vcmi ph2 ph2b vdd 0 tgate wn=32u wp=8u
-XS2an_sum top2an vcmi ph2 ph2b vdd 0 tgate wn=32u wp=8u
 
 * second integrator at half the current
-Xota2 sum2p sum2n o2p o2n cmc2 vbcm2 ib2 vdd 0 ota
-Xcmfb2 x2p x2n cmc2 vbcm2 vcm ph1 ph1b ph2 ph2b rst rstb vdd 0 cmfb
+Xnet2 x1p x1n vrefp vrefn vcm vcmi sum2n sum2p x2p x2n
++ ph1 ph1b ph1 ph1b ph2 ph2b ph2 ph2b dacp dacpb dacn dacnb rst rstb vdd 0 int2_network
+Xcore2 sum2p sum2n o2p o2n x2p x2n vcm ib2 ph1 ph1b ph2 ph2b rst rstb vdd 0 ota_core
 Vz2p x2p o2p dc 0 ac 0
 Vz2n x2n o2n dc 0 ac 0
 Iz2p 0 x2p dc 0 ac 0
 Iz2n 0 x2n dc 0 ac 0
-XCi2p x2p sum2n cap_cmim w=25.8u l=25.8u
-XCi2n x2n sum2p cap_cmim w=25.8u l=25.8u
-XCs2bp in2bp top2bp cap_cmim w=12.9u l=12.9u
-XCs2bn in2bn top2bn cap_cmim w=12.9u l=12.9u
-XCs2ip in2ip top2ip cap_cmim w=18.2u l=18.2u
-XCs2in in2in top2in cap_cmim w=18.2u l=18.2u
-XS2ip_in in2ip vcm ph1 ph1b vdd 0 tgate wn=16u wp=32u
-XS2in_in in2in vcm ph1 ph1b vdd 0 tgate wn=16u wp=32u
-XS2ip_top top2ip vcmi ph1 ph1b vdd 0 tgate wn=32u wp=8u
-XS2in_top top2in vcmi ph1 ph1b vdd 0 tgate wn=32u wp=8u
-XS2ip_ref in2ip vcm ph2 ph2b vdd 0 tgate wn=16u wp=32u
-XS2in_ref in2in vcm ph2 ph2b vdd 0 tgate wn=16u wp=32u
-XS2ip_sum top2ip sum2p ph2 ph2b vdd 0 tgate wn=32u wp=8u
-XS2in_sum top2in sum2n ph2 ph2b vdd 0 tgate wn=32u wp=8u
-XS2bp_in in2bp vcm ph1 ph1b vdd 0 tgate wn=8u wp=16u
-XS2bn_in in2bn vcm ph1 ph1b vdd 0 tgate wn=8u wp=16u
-* Cs2b has top-plate gates of its own here, where the modulator shares Cs2a's; they stay small
-XS2bp_top top2bp vcmi ph1 ph1b vdd 0 tgate wn=2u wp=4u
-XS2bn_top top2bn vcmi ph1 ph1b vdd 0 tgate wn=2u wp=4u
-XS2bp_dac in2bp vcm ph2 ph2b vdd 0 tgate wn=4u wp=24u
-XS2bn_dac in2bn vcm ph2 ph2b vdd 0 tgate wn=4u wp=24u
-XS2bp_sum top2bp sum2p ph2 ph2b vdd 0 tgate wn=4u wp=8u
-XS2bn_sum top2bn sum2n ph2 ph2b vdd 0 tgate wn=4u wp=8u
-XSrst2p x2p sum2n rst rstb vdd 0 tgate wn=8u wp=16u
-XSrst2n x2n sum2p rst rstb vdd 0 tgate wn=8u wp=16u
 
-* x2 loads: the comparator's input gate and Cr, which samples x2 in phase 1
-Xcomparator_p 0 x2p 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-Xcomparator_n 0 x2n 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XCrxp inrp toprp cap_cmim w=2.8u l=2.8u
-XCrxn inrn toprn cap_cmim w=2.8u l=2.8u
-XSrxp_in inrp x2p ph1 ph1b vdd 0 tgate wn=1u wp=2u
-XSrxn_in inrn x2n ph1 ph1b vdd 0 tgate wn=1u wp=2u
-XSrxp_top toprp vcmi ph1 ph1b vdd 0 tgate wn=1u wp=1u
-XSrxn_top toprn vcmi ph1 ph1b vdd 0 tgate wn=1u wp=1u
-XSrxp_ref inrp vcm ph2 ph2b vdd 0 tgate wn=1u wp=2u
-XSrxn_ref inrn vcm ph2 ph2b vdd 0 tgate wn=1u wp=2u
-XSrxp_sum toprp vcmi ph2 ph2b vdd 0 tgate wn=1u wp=1u
-XSrxn_sum toprn vcmi ph2 ph2b vdd 0 tgate wn=1u wp=1u
-
-* Wire loads, as spice/modulator.spice estimates them
-XWs1p sum1p 0 cparasitic c=15f
-XWs1n sum1n 0 cparasitic c=15f
-XWb1p bot1p 0 cparasitic c=10f
-XWb1n bot1n 0 cparasitic c=10f
-XWo1p x1p 0 cparasitic c=25f
-XWo1n x1n 0 cparasitic c=25f
-XWs2p sum2p 0 cparasitic c=15f
-XWs2n sum2n 0 cparasitic c=15f
-XWo2p x2p 0 cparasitic c=25f
-XWo2n x2n 0 cparasitic c=25f
+* comparator on x2, held in reset with its strobe low
+Vstrobe strobe_source 0 0
+Rstrobe strobe_source strobe 100
+Vlatch latch_source 0 {vdd}
+Rlatch latch_source latch_rst 100
+Xcomp x2p x2n strobe latch_rst q qb vdd 0 comparator
+XWx2p x2p 0 cparasitic c=20f
+XWx2n x2n 0 cparasitic c=20f
 
 * Each settled charge (Ci and the sense capacitors) is held by a battery behind a large resistor, and each
 * summing node and output also by its own settled voltage. Without the absolute holds the operating point
@@ -148,9 +99,9 @@ Rfb1p fb1p sum1n {hold}
 Vfb1n x1n fb1n 0
 Rfb1n fb1n sum1p {hold}
 Vcm1p x1p cm1p 0.2
-Rcm1p cm1p cmc1 {hold}
+Rcm1p cm1p xcore1.cmc {hold}
 Vcm1n x1n cm1n 0.2
-Rcm1n cm1n cmc1 {hold}
+Rcm1n cm1n xcore1.cmc {hold}
 Vsum1p hs1p 0 {vcmi}
 Rsum1p hs1p sum1p {hold}
 Vsum1n hs1n 0 {vcmi}
@@ -164,9 +115,9 @@ Rfb2p fb2p sum2n {hold}
 Vfb2n x2n fb2n 0
 Rfb2n fb2n sum2p {hold}
 Vcm2p x2p cm2p 0.2
-Rcm2p cm2p cmc2 {hold}
+Rcm2p cm2p xcore2.cmc {hold}
 Vcm2n x2n cm2n 0.2
-Rcm2n cm2n cmc2 {hold}
+Rcm2n cm2n xcore2.cmc {hold}
 Vsum2p hs2p 0 {vcmi}
 Rsum2p hs2p sum2p {hold}
 Vsum2n hs2n 0 {vcmi}
@@ -190,15 +141,17 @@ let base = 0
 let mode = 0
 let sign = 0
 let scale = 0
-save v(vdd) v(x1p) v(x1n) v(o1p) v(o1n) v(sum1p) v(sum1n) v(cmc1) v(vbcm1) v(x2p) v(x2n) v(o2p) v(o2n) v(sum2p) v(sum2n) v(cmc2) v(vbcm2) i(vz1p) i(vz1n) i(vz2p) i(vz2n)
+let worst_diff = 360
+let worst_cm = 360
+save v(vdd) v(x1p) v(x1n) v(o1p) v(o1n) v(sum1p) v(sum1n) v(xcore1.cmc) v(xcore1.vbcm) v(x2p) v(x2n) v(o2p) v(o2n) v(sum2p) v(sum2n) v(xcore2.cmc) v(xcore2.vbcm) i(vz1p) i(vz1n) i(vz2p) i(vz2n)
 
 * start each integrator at its nominal CMFB target
 op
 let const.supply = v(vdd)
-alter vcm1p dc = 0.55 - v(vbcm1)
-alter vcm1n dc = 0.55 - v(vbcm1)
-alter vcm2p dc = 0.55 - v(vbcm2)
-alter vcm2n dc = 0.55 - v(vbcm2)
+alter vcm1p dc = 0.55 - v(xcore1.vbcm)
+alter vcm1n dc = 0.55 - v(xcore1.vbcm)
+alter vcm2p dc = 0.55 - v(xcore2.vbcm)
+alter vcm2n dc = 0.55 - v(xcore2.vbcm)
 alter vfb1p dc = 0.05
 alter vfb1n dc = 0.05
 alter vfb2p dc = 0.05
@@ -207,26 +160,26 @@ destroy all
 
 * settle in transient
 tran 0.2n $&tend
-meas tran settled1 find v(cmc1) at=$&tend
-meas tran early1 find v(cmc1) at=$&tbefore
-meas tran settled2 find v(cmc2) at=$&tend
-meas tran early2 find v(cmc2) at=$&tbefore
+meas tran settled1 find v(xcore1.cmc) at=$&tend
+meas tran early1 find v(xcore1.cmc) at=$&tbefore
+meas tran settled2 find v(xcore2.cmc) at=$&tend
+meas tran early2 find v(xcore2.cmc) at=$&tbefore
 let const.drift = abs(settled1 - early1) + abs(settled2 - early2)
 if const.drift > 1m
   echo "Error: the CMFB has not settled in the transient"
 end
 let fb1p = v(x1p) - v(sum1n)
 let fb1n = v(x1n) - v(sum1p)
-let cm1p = v(x1p) - v(cmc1)
-let cm1n = v(x1n) - v(cmc1)
+let cm1p = v(x1p) - v(xcore1.cmc)
+let cm1n = v(x1n) - v(xcore1.cmc)
 let node1p = v(sum1p)
 let node1n = v(sum1n)
 let out1p = v(x1p)
 let out1n = v(x1n)
 let fb2p = v(x2p) - v(sum2n)
 let fb2n = v(x2n) - v(sum2p)
-let cm2p = v(x2p) - v(cmc2)
-let cm2n = v(x2n) - v(cmc2)
+let cm2p = v(x2p) - v(xcore2.cmc)
+let cm2n = v(x2n) - v(xcore2.cmc)
 let node2p = v(sum2p)
 let node2n = v(sum2n)
 let out2p = v(x2p)
@@ -353,6 +306,8 @@ repeat 3
     alter vph1b_state dc = -supply
     alter vph2_state dc = -supply
     alter vph2b_state dc = supply
+    alter vdacp_state dc = -supply
+    alter vdacpb_state dc = supply
   end
   if run > 1
     alter vrst dc = supply
@@ -398,20 +353,36 @@ repeat 3
     let margin2 = 180 / pi * ph(-t2)
     let mhz = frequency / 1e6
     if mode eq 0
-      meas ac pm_diff_deg find margin1 when magnitude1=1
-      meas ac pm_diff_deg find margin2 when magnitude2=1
-      meas ac unity_diff_mhz find mhz when magnitude1=1
-      meas ac unity_diff_mhz find mhz when magnitude2=1
+      meas ac diff1_deg find margin1 when magnitude1=1
+      meas ac diff2_deg find margin2 when magnitude2=1
+      meas ac unity_diff1_mhz find mhz when magnitude1=1
+      meas ac unity_diff2_mhz find mhz when magnitude2=1
+      if diff1_deg lt worst_diff
+        let const.worst_diff = diff1_deg
+      end
+      if diff2_deg lt worst_diff
+        let const.worst_diff = diff2_deg
+      end
     else
-      meas ac pm_cm_deg find margin1 when magnitude1=1
-      meas ac pm_cm_deg find margin2 when magnitude2=1
-      meas ac unity_cm_mhz find mhz when magnitude1=1
-      meas ac unity_cm_mhz find mhz when magnitude2=1
+      meas ac cm1_deg find margin1 when magnitude1=1
+      meas ac cm2_deg find margin2 when magnitude2=1
+      meas ac unity_cm1_mhz find mhz when magnitude1=1
+      meas ac unity_cm2_mhz find mhz when magnitude2=1
+      if cm1_deg lt worst_cm
+        let const.worst_cm = cm1_deg
+      end
+      if cm2_deg lt worst_cm
+        let const.worst_cm = cm2_deg
+      end
     end
     destroy all
     let const.mode = mode + 1
   end
   let const.run = run + 1
 end
+
+* worst state and integrator
+echo "pm_diff_deg = $&worst_diff"
+echo "pm_cm_deg = $&worst_cm"
 .endc
 .end
