@@ -201,6 +201,139 @@ def test_cm_command_prints_millivolts(tmp_path, capsys):
     assert measure.main(["--folder", str(tmp_path), "cm", "cm.txt"]) == 1
 
 
+# Sampler distortion
+
+def tone_record(third=1e-3, cycles=128, period=64, amplitude=0.0625, phase=0.4):
+    angle = 2 * np.pi * np.arange(cycles) / period + phase
+    return amplitude * np.sin(angle) + third * amplitude * np.sin(3 * angle + 1.1)
+
+
+def test_distortion_known_third_harmonic():
+    assert measure.harmonic_distortion_db(tone_record(1e-3), 64) == pytest.approx(-60.0, abs=0.01)
+
+
+def test_distortion_doubling_the_harmonic_costs_six_db():
+    small = measure.harmonic_distortion_db(tone_record(1e-3), 64)
+    large = measure.harmonic_distortion_db(tone_record(2e-3), 64)
+    assert large - small == pytest.approx(6.02, abs=0.01)
+
+
+def test_distortion_sums_harmonics_and_ignores_dc():
+    angle = 2 * np.pi * np.arange(128) / 64
+    record = 0.1 + np.sin(angle) + 1e-3 * np.cos(2 * angle) + 1e-3 * np.sin(5 * angle)
+    assert measure.harmonic_distortion_db(record, 64) == pytest.approx(10 * math.log10(2e-6), abs=0.01)
+    assert measure.harmonic_distortion_db(record, 64, harmonics=4) == pytest.approx(-60.0, abs=0.01)
+
+
+def test_distortion_excludes_nyquist():
+    record = tone_record(1e-3) + 0.2 * (-1.0) ** np.arange(128)
+    assert measure.harmonic_distortion_db(record, 64) == pytest.approx(-60.0, abs=0.01)
+
+
+def test_distortion_fits_out_dac_bits_and_resonator():
+    # Increments of the ideal loop, 0.25 (u - v) - 0.006 x2, with a 3rd harmonic 60 dB under the tone
+    angle = 2 * np.pi * np.arange(140) / 64 + 0.3
+    first = second = 0.0
+    increments, bits, resonator = [], [], []
+    for step in range(140):
+        bit = 1.0 if second > 0 else -1.0
+        increment = 0.25 * (0.5 * np.sin(angle[step]) - bit) - 0.006 * second + 0.125e-3 * np.sin(3 * angle[step])
+        increments.append(increment)
+        bits.append(bit)
+        resonator.append(second)
+        second += 0.5 * first - 0.25 * bit
+        first += increment
+    record, bits, resonator = (np.array(values[12:]) for values in (increments, bits, resonator))
+    assert measure.harmonic_distortion_db(record, 64, regressors=(bits, resonator)) == pytest.approx(-60.0, abs=0.01)
+    assert measure.harmonic_amplitudes(record, 64, regressors=(bits, resonator))[0] == pytest.approx(0.125, rel=1e-6)
+    assert measure.harmonic_distortion_db(record, 64, regressors=(bits,)) > -58
+
+
+def test_distortion_rejects_bad_records():
+    with pytest.raises(MeasurementError):
+        measure.harmonic_distortion_db(tone_record(cycles=100), 64)
+    with pytest.raises(MeasurementError):
+        measure.harmonic_distortion_db(tone_record(cycles=32, period=32), 32)
+    bad = tone_record()
+    bad[7] = np.nan
+    with pytest.raises(MeasurementError):
+        measure.harmonic_distortion_db(bad, 64)
+    with pytest.raises(MeasurementError):
+        measure.harmonic_distortion_db(np.zeros(128) + 1e-3 * (-1.0) ** np.arange(128), 64)
+    with pytest.raises(MeasurementError):
+        measure.harmonic_distortion_db(tone_record(), 64, harmonics=32)
+    angle = 2 * np.pi * np.arange(128) / 64
+    with pytest.raises(MeasurementError):
+        measure.harmonic_distortion_db(tone_record(), 64, regressors=(np.cos(3 * angle),))
+    with pytest.raises(MeasurementError):
+        measure.harmonic_distortion_db(tone_record(), 64, regressors=(np.ones(64),))
+
+
+def integrator_waveform(steps, levels, bits, points_per_cycle=500):
+    """x1 takes each step in phase 2, the second half of each cycle, and x2 each level just before.
+
+    Step and bit n belong to cycle n + 1, which the reading at the end of cycle n's phase 2 precedes.
+    """
+    cycles = len(steps) + 2
+    time = np.arange(cycles * points_per_cycle) * PERIOD / points_per_cycle
+    position = (time % PERIOD) / PERIOD
+    phase2 = np.where((position > 0.51) & (position < 0.99), 1.2, 0.0)
+    first = np.zeros_like(time)
+    second = np.zeros_like(time)
+    dac = np.zeros_like(time)
+    for cycle, (step, level, bit) in enumerate(zip(steps, levels, bits)):
+        first[time >= (cycle + 1.75) * PERIOD] += step
+        second[time >= (cycle + 0.6) * PERIOD] = level
+        during = (time >= (cycle + 1.5) * PERIOD) & (time < (cycle + 2) * PERIOD)
+        dac[during] = 1.2 * bit
+    return time, first, second, dac, phase2
+
+
+def test_sampler_record_reads_increments_bits_and_resonator():
+    steps = [0.01, -0.02, 0.03, 0.005]
+    levels = [0.1, 0.2, -0.3, 0.4]
+    bits = [1, 0, 0, 1]
+    time, first, second, dac, phase2 = integrator_waveform(steps, levels, bits)
+    increments, read_bits, resonator = measure.sampler_record(time, first, second, dac, phase2, 0.6, 0.5 * PERIOD, 4)
+    assert increments == pytest.approx(steps, abs=1e-12)
+    assert list(read_bits) == [1, -1, -1, 1]
+    assert resonator == pytest.approx(levels, abs=1e-12)
+    with pytest.raises(MeasurementError):
+        measure.sampler_record(time, first, second, dac, phase2, 0.6, 0.5 * PERIOD, 8)
+
+
+def write_sampler_files(folder, third=1e-3, log=True):
+    cycles = 129
+    angle = 2 * np.pi * np.arange(cycles) / 64
+    steps = 0.0625 * np.sin(angle) + third * 0.0625 * np.sin(3 * angle) + 0.03 * (-1.0) ** np.arange(cycles)
+    bits = (np.arange(cycles) + 1) % 2
+    time, first, second, dac, phase2 = integrator_waveform(steps, np.zeros(cycles), bits, points_per_cycle=100)
+    columns = (first, second, dac, phase2)
+    rows = "\n".join(" ".join(f"{t:.12e} {column[index]:.12e}" for column in columns) for index, t in enumerate(time))
+    (folder / "sampler.txt").write_text(rows + "\n")
+    if log:
+        (folder / "run.log").write_text("supply_v = 1.2\nrecord_start_s = 3.125e-08\ntone_cycles = 64\nrecord_cycles = 128\n")
+
+
+def test_distortion_command_prints_figures(tmp_path, capsys):
+    write_sampler_files(tmp_path)
+    assert measure.main(["--folder", str(tmp_path), "distortion", "sampler.txt"]) == 0
+    printed = capsys.readouterr().out
+    assert "distortion_db = -60.000" in printed
+    assert "tone_increment_mv = 62.5000" in printed
+
+
+def test_distortion_command_fails_on_missing_or_garbled_input(tmp_path):
+    write_sampler_files(tmp_path, log=False)
+    assert measure.main(["--folder", str(tmp_path), "distortion", "sampler.txt"]) == 1
+    write_sampler_files(tmp_path)
+    assert measure.main(["--folder", str(tmp_path), "distortion", "missing.txt"]) == 1
+    text = (tmp_path / "sampler.txt").read_text().split("\n")
+    text[40] = "0.1 0.2 garbled"
+    (tmp_path / "sampler.txt").write_text("\n".join(text))
+    assert measure.main(["--folder", str(tmp_path), "distortion", "sampler.txt"]) == 1
+
+
 # SNDR
 
 def tone_with_noise(noise_rms, length=1 << 14, rate=16e6, amplitude=0.5, seed=7):

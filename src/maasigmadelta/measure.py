@@ -1,4 +1,4 @@
-"""Measurements on simulated waveforms: settling time, ones-fraction, common mode and SNDR."""
+"""Measurements on simulated waveforms: settling time, ones-fraction, common mode, distortion and SNDR."""
 
 import argparse
 import math
@@ -149,6 +149,79 @@ def common_mode_error(time, common_modes, phase1, phase2, ready, threshold, targ
     return worst
 
 
+# Sampler distortion
+
+def sampler_record(time, first, second, dac, phase2, threshold, start, count, before=0.5e-9):
+    """Per-cycle increments of `first`, read `before` each end of phase 2 after `start`.
+
+    Returns the `count` increments, the DAC level of the phase 2 that made each (+1 or -1), and `second`
+    as it stood at the start of that cycle.
+    """
+    if count < 1:
+        raise MeasurementError("count must be at least one")
+    ends = edges(time, phase2, threshold, rising=False)
+    ends = ends[ends > start]
+    if len(ends) < count + 1:
+        raise MeasurementError(f"only {len(ends)} ends of phase 2 after {start:g} s, where {count + 1} were asked for")
+    ends = ends[:count + 1]
+    readings = ends - before
+    time, first = _check_trace(time, first)
+    _, second = _check_trace(time, second)
+    _, dac = _check_trace(time, dac)
+    levels = np.interp(readings, time, first)
+    increments = np.diff(levels)
+
+    # DAC level a quarter cycle before each phase 2 ends
+    middle = readings[1:] - 0.25 * np.diff(readings)
+    bits = np.where(np.interp(middle, time, dac) > threshold, 1.0, -1.0)
+    return increments, bits, np.interp(readings[:-1], time, second)
+
+
+def harmonic_amplitudes(samples, period, harmonics=7, regressors=()):
+    """Amplitudes of a tone and of its harmonics 2 to `harmonics`, fitted by least squares.
+
+    The record must hold whole periods of the tone, which repeats every `period` samples. Every harmonic
+    is fitted together with a constant, the Nyquist component and each of `regressors`, so that those
+    take up what is known not to come from the tone (the DAC's bits, say).
+    """
+    samples = np.asarray(samples, float)
+    if samples.ndim != 1 or len(samples) < 64:
+        raise MeasurementError("the record must be one-dimensional and at least 64 samples long")
+    if not np.all(np.isfinite(samples)):
+        raise MeasurementError("the record holds a value that is not finite")
+    length = len(samples)
+    if int(period) != period or period < 4 or length % period:
+        raise MeasurementError(f"a record of {length} samples does not hold whole periods of {period} samples")
+    if not 2 <= harmonics < period / 2:
+        raise MeasurementError(f"harmonics 2 to {harmonics} do not all lie between the tone and half the sample rate")
+
+    index = np.arange(length)
+    others = [np.ones(length), (-1.0) ** index]
+    for regressor in regressors:
+        regressor = np.asarray(regressor, float)
+        if regressor.shape != samples.shape or not np.all(np.isfinite(regressor)):
+            raise MeasurementError("each regressor must be finite and as long as the record")
+        others.append(regressor)
+    angle = 2 * np.pi * index / period
+    tones = [column for order in range(1, harmonics + 1) for column in (np.cos(order * angle), np.sin(order * angle))]
+    matrix = np.column_stack(tones + others)
+    if np.linalg.matrix_rank(matrix) != len(tones) + np.linalg.matrix_rank(np.column_stack(others)):
+        raise MeasurementError("a regressor holds the tone or one of its harmonics, so they can't be told apart")
+
+    weights = np.linalg.lstsq(matrix, samples, rcond=None)[0][:len(tones)]
+    return np.hypot(weights[0::2], weights[1::2])
+
+
+def harmonic_distortion_db(samples, period, harmonics=7, regressors=()):
+    """Power of harmonics 2 to `harmonics` against the tone, in dB (see harmonic_amplitudes)."""
+    amplitudes = harmonic_amplitudes(samples, period, harmonics, regressors)
+    samples = np.asarray(samples, float)
+    if amplitudes[0] <= 1e-9 * np.sqrt(np.mean(samples ** 2)):
+        raise MeasurementError("no tone in the record")
+    if not np.any(amplitudes[1:]):
+        raise MeasurementError("no distortion at all in the record, which no simulation gives")
+    return 10 * math.log10(np.sum(amplitudes[1:] ** 2) / amplitudes[0] ** 2)
+
 # SNDR
 
 def sndr_db(samples, sample_rate, bandwidth, tone, signal_bins=3, dc_bins=3):
@@ -232,6 +305,24 @@ def _common_mode(arguments):
     print(f"cm_error_mv = {error * 1e3:.4f}")
 
 
+def _distortion(arguments):
+    folder = _folder(arguments)
+    time, (first, second, dac, phase2) = read_wrdata(folder / arguments.file, 4)
+    supply = _log_value(folder, "supply_v")
+    start = _log_value(folder, "record_start_s")
+    period = _log_value(folder, "tone_cycles")
+    count = _log_value(folder, "record_cycles")
+    if abs(period - round(period)) > 1e-6 or abs(count - round(count)) > 1e-6:
+        raise MeasurementError("tone_cycles and record_cycles must be whole numbers")
+    period, count = round(period), round(count)
+    increments, bits, resonator = sampler_record(time, first, second, dac, phase2, supply / 2, start, count)
+    regressors = (bits, resonator)
+    distortion = harmonic_distortion_db(increments, period, arguments.harmonics, regressors)
+    tone = harmonic_amplitudes(increments, period, arguments.harmonics, regressors)[0]
+    print(f"distortion_db = {distortion:.3f}")
+    print(f"tone_increment_mv = {tone * 1e3:.4f}")
+    print(f"x1_peak_v = {np.max(np.abs(first[time > start])):.4f}")
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m maasigmadelta.measure")
     parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR)")
@@ -245,9 +336,12 @@ def main(argv=None):
     common = commands.add_parser("cm", help="output common-mode error of both integrators after ready")
     common.add_argument("file")
     common.add_argument("--cycles", type=int, default=8)
+    distortion = commands.add_parser("distortion", help="distortion of the first integrator's per-cycle increments")
+    distortion.add_argument("file")
+    distortion.add_argument("--harmonics", type=int, default=7)
     arguments = parser.parse_args(argv)
     try:
-        {"settle": _settle, "ones": _ones, "cm": _common_mode}[arguments.command](arguments)
+        {"settle": _settle, "ones": _ones, "cm": _common_mode, "distortion": _distortion}[arguments.command](arguments)
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
