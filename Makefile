@@ -7,7 +7,7 @@ CL ?= 1e-12
 GAIN ?= 60
 CONFIG := signoff/modulator.toml
 
-BLOCK_BENCHES := ota_ac loop ota_offset int1_settle startup comp_offset power_on tgate_ron
+BLOCK_BENCHES := ota_ac loop ota_offset int1_settle sampler startup comp_offset power_on tgate_ron
 MACRO_BENCHES := mod_dc wake powerdown
 
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))

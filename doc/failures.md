@@ -102,6 +102,24 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Fix.** loop.sp includes the project's tgate and gives every switch the size that spice/modulator.spice draws for the same role, with the macro's estimated wire loads and the comparator's 0.5 um input gates on x2. Margins at slow, typical and fast after the change: differential 83.2, 75.7 and 74.2 degrees, common mode 69.9, 69.5 and 69.6 degrees at worst (`signoff sim signoff/modulator.toml loop --corner C`, schematic).
 
+## Integrator benches
+
+**Failure.** Once tgate_ron took its gates from the network cells, every point of its DC sweep fell back to a transient operating point, and the run at slow took 62 s instead of 4 s. Run: `signoff sim signoff/modulator.toml tgate_ron --corner slow`.
+
+**Cause.** In each copy of a network most gates are held open, so the capacitor plates behind them have no DC path.
+
+**Fix.** A 1 TOhm shunt on every node (`rshunt=1e12`), which draws under 1 pA against the 100 nA or more that a measured path carries.
+
+**Failure.** The sampler bench was first planned with the bit forced to alternate. The loop equations show that this cannot hold x1 in range for a 250 kHz tone: the first integrator sums the input too, and over the 32 cycles of a half period of the tone x1 reaches 2.5 times full scale (1.27 V differential) at -6 dBFS, far past the ±0.34 V that the OTA is sized for, while x2 runs into the rails. The row would then have judged the OTA in overload, and x2's clipping would have reached x1's increments through the resonator.
+
+**Fix.** The bench forces the bits that the ideal loop equations give for the same tone, computed in its control block, so x1 stays within about ±0.19 V differential at the reading points, as in the modulator. The bits and x2 then enter every increment, so the measurement fits them out by least squares together with the tone, its harmonics, a constant and the Nyquist component. Without the x2 term, a synthetic record whose 3rd harmonic is 60 dB down reads about -52 dB in the unit tests.
+
+**Failure.** The sampler row misses its -64 dB at slow: -54.9 dB at -6 dBFS, made of odd harmonics (3rd -55.8 dB, 5th -64.1 dB, 7th -67.6 dB). Run: `signoff sim signoff/modulator.toml sampler --corner slow --at level_fs=0.5`, schematic.
+
+**Cause.** The harmonics stay within 0.5 dB when x1, its square and cube, and the previous bit are fitted out as well, so they do not come from the OTA's output swing or from the DAC's history. At full scale they fall relative to the tone (3rd -58.5 dB), which is what crossover distortion does. That points to the input gates, whose dead zone near mid-rail at slow (6.2 kOhm at vcm against about 300 Ohm at the ends of the range) leaves a signal-dependent part of each sampling step unsettled, as "Switch on-resistance at slow" estimated.
+
+**Fix.** None yet. No device size was changed with this bench. Wider input gates, a bootstrapped input gate or a longer phase 1 are the candidates, each to be held against the settling row.
+
 ## Bias
 
 **Failure.** In power-down at fast and 85 C the bias still drew current through the wide side of the beta multiplier, with its gate clamped off.
