@@ -120,6 +120,12 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Fix.** None yet. No device size was changed with this bench. Wider input gates, a bootstrapped input gate or a longer phase 1 are the candidates, each to be held against the settling row.
 
+**Failure.** At fast and full scale the sampler run stopped with "Timestep too small" at 7.25 us, at the node vrefp. Run: `signoff sim signoff/modulator.toml sampler --corner fast --at level_fs=1.0`, with the whole-macro tolerances (chgtol = 1e-12).
+
+**Cause.** Not found. The same run with the default charge tolerance went through and read -61.4 dB, but took 21.6 min where the other runs took 7 to 9.5 min.
+
+**Fix.** None yet. The bench keeps the whole-macro tolerances. With the default ones the figure at typical and -6 dBFS moved from -61.0 dB to -58.7 dB, and the part of the increments that the fit leaves unexplained grew from 184 uV to 251 uV rms, so at typical and fast the figure is set by that remainder and not by clean harmonics. At slow the remainder is 57 uV rms.
+
 ## Bias
 
 **Failure.** In power-down at fast and 85 C the bias still drew current through the wide side of the beta multiplier, with its gate clamped off.
