@@ -44,6 +44,10 @@ Rholdp holdp sump 1g
 Rholdn holdn sumn 1g
 Rholdc holdc xcore.cmc 1g
 
+* Starting guess for every operating point. From a cold start the solver can land in a state with the
+* inputs, recycled currents and outputs all near 0 V, and the extracted core did at slow.
+.nodeset v(sump)={vcmi} v(sumn)={vcmi} v(outp)={vcm} v(outn)={vcm}
+
 .control
 * working values live in the const plot, so that they outlive each analysis
 let half = 0.17

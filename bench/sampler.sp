@@ -9,7 +9,7 @@
 .include ../spice/modulator.spice
 
 .param level_fs=0.5 vcm=0.55 vcmi=0.5 vref=0.5 tone=250k
-.param period=62.5n reset_cycles=32 lead_cycles=2 record_cycles=128
+.param period=62.5n reset_cycles=24 lead_cycles=2 record_cycles=64
 
 * Supplies: the integrators on vdd, bench drivers on their own rail
 Vdd vdd 0 {vdd}
@@ -77,7 +77,7 @@ XWx2n x2n 0 cparasitic c=20f
 .csparam lead={lead_cycles}
 .csparam record={record_cycles}
 .csparam supply={vdd}
-.save v(x1p) v(x1n) v(x2p) v(x2n) v(dacp) v(ph2)
+.save v(x1p) v(x1n) v(x2p) v(x2n) v(dacp) v(ph1)
 
 .control
 set num_threads=1
@@ -116,9 +116,10 @@ let stop = (reset + cycles) * cycle
 tran 1n $&stop
 let x1 = v(x1p) - v(x1n)
 let x2 = v(x2p) - v(x2n)
-wrdata sampler.txt x1 x2 v(dacp) v(ph2)
+wrdata sampler.txt x1 x2 v(dacp) v(ph1)
 
-* The record starts in phase 2 of the last lead cycle
+* The record starts in phase 2 of the last lead cycle. x1 is read as phase 1 ends, when the second
+* integrator has sampled it and the first OTA has had phase 1 to finish its step, as the loop sees it.
 let start = (reset + lead - 1) * cycle + cycle / 2
 let periods = 1 / (tone_hz * cycle)
 echo "supply_v = $&supply"

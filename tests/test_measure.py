@@ -270,14 +270,14 @@ def test_distortion_rejects_bad_records():
 
 
 def integrator_waveform(steps, levels, bits, points_per_cycle=500):
-    """x1 takes each step in phase 2, the second half of each cycle, and x2 each level just before.
+    """x1 takes each step in phase 2, the second half of each cycle, and x2 each level in phase 1.
 
-    Step and bit n belong to cycle n + 1, which the reading at the end of cycle n's phase 2 precedes.
+    Step and bit n belong to cycle n + 1, whose phase 1 ends at the first reading of that increment.
     """
     cycles = len(steps) + 2
     time = np.arange(cycles * points_per_cycle) * PERIOD / points_per_cycle
     position = (time % PERIOD) / PERIOD
-    phase2 = np.where((position > 0.51) & (position < 0.99), 1.2, 0.0)
+    phase1 = np.where((position > 0.01) & (position < 0.49), 1.2, 0.0)
     first = np.zeros_like(time)
     second = np.zeros_like(time)
     dac = np.zeros_like(time)
@@ -286,20 +286,31 @@ def integrator_waveform(steps, levels, bits, points_per_cycle=500):
         second[time >= (cycle + 0.6) * PERIOD] = level
         during = (time >= (cycle + 1.5) * PERIOD) & (time < (cycle + 2) * PERIOD)
         dac[during] = 1.2 * bit
-    return time, first, second, dac, phase2
+    return time, first, second, dac, phase1
 
 
 def test_sampler_record_reads_increments_bits_and_resonator():
     steps = [0.01, -0.02, 0.03, 0.005]
     levels = [0.1, 0.2, -0.3, 0.4]
     bits = [1, 0, 0, 1]
-    time, first, second, dac, phase2 = integrator_waveform(steps, levels, bits)
-    increments, read_bits, resonator = measure.sampler_record(time, first, second, dac, phase2, 0.6, 0.5 * PERIOD, 4)
+    time, first, second, dac, phase1 = integrator_waveform(steps, levels, bits)
+    increments, read_bits, resonator = measure.sampler_record(time, first, second, dac, phase1, 0.6, 0.5 * PERIOD, 4)
     assert increments == pytest.approx(steps, abs=1e-12)
     assert list(read_bits) == [1, -1, -1, 1]
     assert resonator == pytest.approx(levels, abs=1e-12)
     with pytest.raises(MeasurementError):
-        measure.sampler_record(time, first, second, dac, phase2, 0.6, 0.5 * PERIOD, 8)
+        measure.sampler_record(time, first, second, dac, phase1, 0.6, 0.5 * PERIOD, 8)
+
+
+def test_sampler_record_reads_after_the_settling_phase():
+    # A step that is still settling when phase 2 ends is read whole at the end of the next phase 1
+    steps = [0.01, -0.02, 0.03, 0.005]
+    time, first, second, dac, phase1 = integrator_waveform(steps, [0.0] * 4, [1, 0, 1, 0])
+    late = np.zeros_like(time)
+    for cycle, step in enumerate(steps):
+        late[time >= (cycle + 2.2) * PERIOD] += 0.001 * np.sign(step)
+    increments, _, _ = measure.sampler_record(time, first + late, second, dac, phase1, 0.6, 0.5 * PERIOD, 4)
+    assert increments == pytest.approx([step + 0.001 * np.sign(step) for step in steps], abs=1e-12)
 
 
 def write_sampler_files(folder, third=1e-3, log=True):
@@ -307,8 +318,8 @@ def write_sampler_files(folder, third=1e-3, log=True):
     angle = 2 * np.pi * np.arange(cycles) / 64
     steps = 0.0625 * np.sin(angle) + third * 0.0625 * np.sin(3 * angle) + 0.03 * (-1.0) ** np.arange(cycles)
     bits = (np.arange(cycles) + 1) % 2
-    time, first, second, dac, phase2 = integrator_waveform(steps, np.zeros(cycles), bits, points_per_cycle=100)
-    columns = (first, second, dac, phase2)
+    time, first, second, dac, phase1 = integrator_waveform(steps, np.zeros(cycles), bits, points_per_cycle=100)
+    columns = (first, second, dac, phase1)
     rows = "\n".join(" ".join(f"{t:.12e} {column[index]:.12e}" for column in columns) for index, t in enumerate(time))
     (folder / "sampler.txt").write_text(rows + "\n")
     if log:

@@ -151,29 +151,26 @@ def common_mode_error(time, common_modes, phase1, phase2, ready, threshold, targ
 
 # Sampler distortion
 
-def sampler_record(time, first, second, dac, phase2, threshold, start, count, before=0.5e-9):
-    """Per-cycle increments of `first`, read `before` each end of phase 2 after `start`.
+def sampler_record(time, first, second, dac, phase, threshold, start, count, before=0.5e-9):
+    """Per-cycle increments of `first`, read `before` each end of `phase` after `start`.
 
-    Returns the `count` increments, the DAC level of the phase 2 that made each (+1 or -1), and `second`
-    as it stood at the start of that cycle.
+    Returns the `count` increments, the DAC level of the cycle that made each (+1 where `dac` was high at
+    any point between the two readings, else -1), and `second` as it stood at the first of them.
     """
     if count < 1:
         raise MeasurementError("count must be at least one")
-    ends = edges(time, phase2, threshold, rising=False)
+    ends = edges(time, phase, threshold, rising=False)
     ends = ends[ends > start]
     if len(ends) < count + 1:
-        raise MeasurementError(f"only {len(ends)} ends of phase 2 after {start:g} s, where {count + 1} were asked for")
-    ends = ends[:count + 1]
-    readings = ends - before
+        raise MeasurementError(f"only {len(ends)} phase ends after {start:g} s, where {count + 1} were asked for")
+    readings = ends[:count + 1] - before
     time, first = _check_trace(time, first)
     _, second = _check_trace(time, second)
     _, dac = _check_trace(time, dac)
-    levels = np.interp(readings, time, first)
-    increments = np.diff(levels)
-
-    # DAC level a quarter cycle before each phase 2 ends
-    middle = readings[1:] - 0.25 * np.diff(readings)
-    bits = np.where(np.interp(middle, time, dac) > threshold, 1.0, -1.0)
+    increments = np.diff(np.interp(readings, time, first))
+    high = dac > threshold
+    bits = np.array([1.0 if high[(time > begin) & (time < end)].any() else -1.0
+                     for begin, end in zip(readings[:-1], readings[1:])])
     return increments, bits, np.interp(readings[:-1], time, second)
 
 
@@ -307,7 +304,7 @@ def _common_mode(arguments):
 
 def _distortion(arguments):
     folder = _folder(arguments)
-    time, (first, second, dac, phase2) = read_wrdata(folder / arguments.file, 4)
+    time, (first, second, dac, phase1) = read_wrdata(folder / arguments.file, 4)
     supply = _log_value(folder, "supply_v")
     start = _log_value(folder, "record_start_s")
     period = _log_value(folder, "tone_cycles")
@@ -315,7 +312,7 @@ def _distortion(arguments):
     if abs(period - round(period)) > 1e-6 or abs(count - round(count)) > 1e-6:
         raise MeasurementError("tone_cycles and record_cycles must be whole numbers")
     period, count = round(period), round(count)
-    increments, bits, resonator = sampler_record(time, first, second, dac, phase2, supply / 2, start, count)
+    increments, bits, resonator = sampler_record(time, first, second, dac, phase1, supply / 2, start, count)
     regressors = (bits, resonator)
     distortion = harmonic_distortion_db(increments, period, arguments.harmonics, regressors)
     tone = harmonic_amplitudes(increments, period, arguments.harmonics, regressors)[0]

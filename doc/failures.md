@@ -230,6 +230,9 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 **Fix.** None yet. A short-channel footer switch under each OTA's NMOS sources, opened by pd as xopen does in the bias, would remove most of the OTAs' share, and the clock generator needs a gated supply that still holds every phase low. Both change the drawn core or the clock generator and were not attempted in this issue.
 - With those gates the error at fast was 21.5 mV against 20 mV, and 7.0 mV at typical (`signoff sim signoff/modulator.toml wake --corner typical,fast -j 2`). At fast it was not a settling error: both integrators had settled in reset to 22 mV above vcm, and after ready they moved to 15 mV above it. The output common mode sits at vcm plus the difference between the cmc that the sinks need and the replica's vbcm, and `make size` rounds the sink-to-replica finger ratio down to 4.5 from the 4.65 that the predicted currents ask. Drawing the sinks 15% wider against the replica (22 fingers to 4) gave 11.2 mV at slow and 10.9 mV at fast (`signoff sim signoff/modulator.toml wake --corner fast,slow -j 2`, schematic).
 - The smaller sense capacitors of the next section moved the settled common mode down by about 15 mV at every corner, so with the wider sinks it sat 14 to 19 mV below vcm after ready (18.9, 18.6 and 13.1 mV at slow, typical and fast, `signoff sim signoff/modulator.toml wake --corner slow,typical,fast -j 3`). The sinks went back to the plain ratio of 18 fingers to 4.
+- Refresh gates back at 1/2 um, with the pair given its own 4/8 um phase 1 gates, so that the wider gates' charge injection no longer lands on the refresh capacitors in every cycle: 15.0, 12.8 and 21.2 mV at slow, typical and fast (`signoff sim signoff/modulator.toml wake --corner slow,typical,fast -j 3`, schematic). The row is still missed at fast and stands in signoff/pending.
+
+What is left is not settling but two offsets. In conversion the common mode settles about 12 mV below vcm at slow, 5 mV below at typical and 8 mV above at fast, because the replica's vbcm tracks the sinks' need only to that spread. In reset each integrator's output is tied to its own input, so the input pair sits at about vcm instead of vcmi, and the common mode settles 10 to 15 mV higher than in conversion (23 mV above vcm at fast). The first readings after ready take the reset value. A reset that shorts the two outputs together and the two summing nodes together would keep the inputs at vcmi, and a replica that copies the recycling branches would narrow the spread. Neither was tried in this issue: the first changes the loop bench's reset state, where the differential loop then has no crossing to measure.
 
 ## Settling margin
 
