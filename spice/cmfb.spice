@@ -58,8 +58,4 @@ Xhold_tnp boostn rst vcm vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps
 Xhold_bnn boostbn rstb vbcm vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
 Xhold_bnp boostbn rst vbcm vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 
-* wiring estimates
-Xwire_cmc cmc vss cparasitic c=5f
-Xwire_botp botp vss cparasitic c=2f
-Xwire_botn botn vss cparasitic c=2f
 .ends cmfb

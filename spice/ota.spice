@@ -39,18 +39,4 @@ Xsource_replica vbcm vbpc vdd vdd sg13_lv_pmos w={w_bias_source} l={l_bias_sourc
 Xreplica_cascode vbcm vbnc replica vss sg13_lv_nmos w={w_replica_cascode} l={l_replica_cascode} ng={ng_replica_cascode} as={as_replica_cascode} ad={ad_replica_cascode} ps={ps_replica_cascode} pd={pd_replica_cascode}
 Xreplica_sink replica vbcm vss vss sg13_lv_nmos w={w_replica_sink} l={l_replica_sink} ng={ng_replica_sink} as={as_replica_sink} ad={ad_replica_sink} ps={ps_replica_sink} pd={pd_replica_sink}
 
-* wiring estimates
-Xwire_foldp foldp vss cparasitic c=8f
-Xwire_foldn foldn vss cparasitic c=8f
-Xwire_diodep diodep vss cparasitic c=5f
-Xwire_dioden dioden vss cparasitic c=5f
-Xwire_cascp cascp vss cparasitic c=3f
-Xwire_cascn cascn vss cparasitic c=3f
-Xwire_tail tail vss cparasitic c=8f
-Xwire_outp outp vss cparasitic c=10f
-Xwire_outn outn vss cparasitic c=10f
-Xwire_sinkp sinkp vss cparasitic c=4f
-Xwire_sinkn sinkn vss cparasitic c=4f
-Xwire_inp inp vss cparasitic c=5f
-Xwire_inn inn vss cparasitic c=5f
 .ends ota
