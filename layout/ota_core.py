@@ -104,10 +104,10 @@ PROBED = ["cmc", "vbcm"]
 UNIT_GAP = 0.8
 CAPACITOR_GAP = 2.0
 TRACK_WIDTH = 0.3
-TRACK_PITCH = 0.6
+TRACK_PITCH = 0.7
 TRUNK_WIDTH = 0.3
 SUPPLY_TRUNK_WIDTH = 1.0
-TRUNK_GAP = 0.6
+TRUNK_GAP = 1.0
 RING_MARGIN = 2.0
 RING_WIDTH = 0.6
 
@@ -254,16 +254,17 @@ class Core:
             self.stub(x, -1.40, supply)
 
 
-def draw():
+def draw(offsets=None):
     core = Core()
     devices = sizes()
     used = dict.fromkeys(list(devices) + list(CAPACITORS) + list(RESISTORS), 0)
     rows = []
 
     # Rows of units, each with a channel of Metal2 tracks above it
-    for text in ROWS:
+    for number, text in enumerate(ROWS):
         tokens = text.split()
-        first_stub, x, height, kind = len(core.stubs), 0.0, 0.0, None
+        start = offsets[number] if offsets else 0.0
+        first_stub, x, height, kind = len(core.stubs), start, 0.0, None
         for index, token in enumerate(tokens):
             if token in CAPACITORS:
                 top, bottom, side = CAPACITORS[token]
@@ -288,16 +289,16 @@ def draw():
             height = max(height, top_edge)
         right = x - UNIT_GAP
         if kind in "np":
-            core.tie(0.0, right, kind)
+            core.tie(start, right, kind)
         if kind == "p":
-            core.box("nwell", -1.3, -1.9, right + 1.3, height + 0.31)
-            core.box("psd", -0.2, -0.3, right + 0.2, height + 0.3)
+            core.box("nwell", start - 1.3, -1.9, right + 1.3, height + 0.31)
+            core.box("psd", start - 0.2, -0.3, right + 0.2, height + 0.3)
 
         stubs = core.stubs[first_stub:]
         nets = list(dict.fromkeys(net for _, _, net in stubs))
         channel = core.base + height + 0.8
         rows.append({"stubs": stubs, "tracks": {net: channel + index * TRACK_PITCH for index, net in enumerate(nets)},
-                     "bottom": core.base - 1.9, "right": right + 1.0})
+                     "bottom": core.base - 1.9, "width": right - start, "right": right + 1.0})
         core.base = channel + len(nets) * TRACK_PITCH + 2.2
 
     # Every unit drawn as often as the schematic's fingers ask
@@ -308,6 +309,7 @@ def draw():
             raise SystemExit(f"{name}: {count} units drawn, {want} wanted")
 
     core.base = 0.0
+    core.widths = [row["width"] for row in rows]
     wanted = set(PORTS) | set(PROBED)
     rows_of = {}
     for index, row in enumerate(rows):
@@ -376,7 +378,9 @@ def main(argv=None):
     parser.add_argument("gds", help="output GDS file")
     parser.add_argument("--png", help="also write a picture of the layout here")
     arguments = parser.parse_args(argv)
-    core = draw()
+    # Rows are drawn once to measure them, then again flush right against the trunks.
+    widths = draw().widths
+    core = draw([max(widths) - width for width in widths])
     options = pya.SaveLayoutOptions()
     options.write_context_info = False
     Path(arguments.gds).parent.mkdir(parents=True, exist_ok=True)
