@@ -184,3 +184,23 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Fix.** Attempts at slow, each a whole int1_settle run with only the first integrator's virtual-ground gates changed: 32 um / 24 um gave 25.7 ns, 48 um / 24 um 24.3 ns, and 96 um / 96 um, as a bound on what the switch can give, 21.8 ns. The gates are 64 um / 32 um, which gives 23.0 ns at slow, 12.2 ns at typical and 9.0 ns at fast (`signoff sim signoff/modulator.toml int1_settle --corner C`, schematic).
  The macro's recovery stays open (`cm-at-ready` in signoff/pending): a reset-time precharge of the sense capacitors, or larger refresh capacitors while rst is high, would settle it within the wake-up count.
+
+## OTA core layout
+
+**Failure.** The first DRC run of the drawn core found 534 Metal2, 128 Metal3 and 28 Metal4 pieces under the 0.144 um2 minimum area (M2.d, M3.d, M4.d), and two ring contacts 0.18 um apart at a corner (Cnt.b). Run: `signoff run signoff/ota_core.toml --only drc,lvs`.
+
+**Cause.** A pad between two vias is a piece of its own, and a 0.29 um square holds only 0.084 um2. A Metal4 trunk with a single track was no larger. The contact rows of the ring's sides met at the corners.
+
+**Fix.** Pads between two vias are 0.29 um by 0.52 um, every trunk reaches 0.3 um past its last track, and the contact rows of the ring's top and bottom start 1 um from the corners.
+
+**Failure.** The first routing put 200 to 230 fF of wiring on the folding and diode nodes (8 fF and 5 fF were estimated), 37 fF of it from inp to foldp alone. Run: `signoff extract signoff/ota_core.toml ota_core` at 9570b27.
+
+**Cause.** Every row started at the left edge, so the tracks of the narrow rows ran up to 80 um side by side to reach the trunks.
+
+**Fix.** The rows are drawn flush against the trunks, with a 0.7 um track pitch and 1 um between trunks. The folding and diode nodes now carry 103 to 112 fF.
+
+**Failure.** ota_gain gave no value on the extracted core at typical and slow: ota_ac printed "the held output missed its point by more than 2 mV", and at slow also "the CMFB has not settled in the transient", with gains of -31 to 60 dB where the schematic gives 59.6 to 61.3 dB at slow. Fast gave 57.9 to 58.8 dB. Runs: `signoff run signoff/ota_core.toml` at 9570b27 and 4f2342e.
+
+**Cause.** Magic extracts every finger as a transistor of its own, 334 of them against the schematic's 57 multi-finger devices. On that netlist about a third of the bench's operating points fail gmin and source stepping at slow and fall back to a transient operating point, which leaves the summing nodes, held only through 1 GOhm, at a wrong common mode (0.44 V against 0.50 V at slow). The wiring is not the cause. The schematic split into single fingers, with no wiring at all, fails the same way (5 of the first 24 operating points at slow), while Magic's netlist with its fingers merged back into multi-finger devices, every capacitor kept, converges and gives 60.2, 61.3 and 58.7 dB at 0 V differential output at typical, slow and fast (hand runs of the signoff decks with one thread).
+
+**Fix.** None yet. The bench or the netlist it is given must change, and both lie outside the layout.
