@@ -199,7 +199,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Fix.** The rows are drawn flush against the trunks, with a 0.7 um track pitch and 1 um between trunks. The folding and diode nodes now carry 103 to 112 fF.
 
-**Failure.** ota_gain gave no value on the extracted core at typical and slow: ota_ac printed "the held output missed its point by more than 2 mV", and at slow also "the CMFB has not settled in the transient", with gains of -31 to 60 dB where the schematic gives 59.6 to 61.3 dB at slow. Fast gave 57.9 to 58.8 dB. Runs: `signoff run signoff/ota_core.toml` at 9570b27 and 4f2342e.
+**Failure.** ota_gain gave no value on the extracted core at typical and slow: ota_ac printed "the held output missed its point by more than 2 mV", and at slow also "the CMFB has not settled in the transient", with gains from -31 to 63 dB at slow where the schematic gives 59.6 to 61.3 dB. Fast gave 57.9 to 58.8 dB. Runs: `signoff run signoff/ota_core.toml` at 9570b27, 4f2342e and 741d1ee.
 
 **Cause.** Magic extracts every finger as a transistor of its own, 334 of them against the schematic's 57 multi-finger devices. On that netlist about a third of the bench's operating points fail gmin and source stepping at slow and fall back to a transient operating point, which leaves the summing nodes, held only through 1 GOhm, at a wrong common mode (0.44 V against 0.50 V at slow). The wiring is not the cause. The schematic split into single fingers, with no wiring at all, fails the same way (5 of the first 24 operating points at slow), while Magic's netlist with its fingers merged back into multi-finger devices, every capacitor kept, converges and gives 60.2, 61.3 and 58.7 dB at 0 V differential output at typical, slow and fast (hand runs of the signoff decks with one thread).
 
