@@ -6,6 +6,7 @@ GBW ?= 150e6
 CL ?= 1e-12
 GAIN ?= 60
 CONFIG := signoff/modulator.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 BLOCK_BENCHES := ota_ac loop ota_offset int1_settle sampler startup comp_offset power_on tgate_ron
 MACRO_BENCHES := mod_dc wake powerdown
@@ -22,9 +23,8 @@ include mk/*.mk
 check: all
 	$(MAKE) size SIZE_OUT=build/size/ota_params.spice
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
-	@echo "Open items (signoff/pending):"
-	@grep -v '^#' signoff/pending | grep -v '^$$'
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+		echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | grep -v '^$$'; exit $$status
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -59,7 +59,7 @@ convert: install
 	signoff sim $(CONFIG) mod_dc --corner typical
 
 signoff: all
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

@@ -248,3 +248,23 @@ What is left is not settling but two offsets. In conversion the common mode sett
 - 1.25 pF behind 375 Ohm: 21.4 ns. With the first OTA's bias at 12.5 uA as well: 19.4 ns.
 
 The core keeps 1.0 pF behind 450 Ohm, which meets the 21 ns aim with no more supply current.
+
+## OTA core layout
+
+**Failure.** The first DRC run of the drawn core found 534 Metal2, 128 Metal3 and 28 Metal4 pieces under the 0.144 um2 minimum area (M2.d, M3.d, M4.d), and two ring contacts 0.18 um apart at a corner (Cnt.b). Run: `signoff run signoff/ota_core.toml --only drc,lvs`.
+
+**Cause.** A pad between two vias is a piece of its own, and a 0.29 um square holds only 0.084 um2. A Metal4 trunk with a single track was no larger. The contact rows of the ring's sides met at the corners.
+
+**Fix.** Pads between two vias are 0.29 um by 0.52 um, every trunk reaches 0.3 um past its last track, and the contact rows of the ring's top and bottom start 1 um from the corners.
+
+**Failure.** The first routing put 200 to 230 fF of wiring on the folding and diode nodes (8 fF and 5 fF were estimated), 37 fF of it from inp to foldp alone. Run: `signoff extract signoff/ota_core.toml ota_core` at 9570b27.
+
+**Cause.** Every row started at the left edge, so the tracks of the narrow rows ran up to 80 um side by side to reach the trunks.
+
+**Fix.** The rows are drawn flush against the trunks, with a 0.7 um track pitch and 1 um between trunks. The folding and diode nodes now carry 103 to 112 fF.
+
+**Failure.** ota_gain gave no value on the extracted core at typical and slow: ota_ac printed "the held output missed its point by more than 2 mV", and at slow also "the CMFB has not settled in the transient", with gains from -31 to 63 dB at slow where the schematic gives 59.6 to 61.3 dB. Fast gave 57.9 to 58.8 dB. Runs: `signoff run signoff/ota_core.toml` at 9570b27, 4f2342e and 741d1ee.
+
+**Cause.** Magic extracts every finger as a transistor of its own, 334 of them against the schematic's 57 multi-finger devices. On that netlist about a third of the bench's operating points fail gmin and source stepping at slow and fall back to a transient operating point, which leaves the summing nodes, held only through 1 GOhm, at a wrong common mode (0.44 V against 0.50 V at slow). The wiring is not the cause. The schematic split into single fingers, with no wiring at all, fails the same way (5 of the first 24 operating points at slow), while Magic's netlist with its fingers merged back into multi-finger devices, every capacitor kept, converges and gives 60.2, 61.3 and 58.7 dB at 0 V differential output at typical, slow and fast (hand runs of the signoff decks with one thread).
+
+**Fix.** None yet. The bench or the netlist it is given must change, and both lie outside the layout.
