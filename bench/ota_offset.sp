@@ -38,6 +38,7 @@ Rbatteryp batteryp xcore.cmc 1g
 Rbatteryn batteryn xcore.cmc 1g
 Rpullp vcm outp 1g
 Rpulln vcm outn 1g
+.nodeset v(outp)={vcm} v(outn)={vcm} v(inp)={vcmi} v(inn)={vcmi}
 
 .control
 let tend = 40 * 62.5e-9 + 29e-9

@@ -101,6 +101,10 @@ Two commands set everything up on a fresh machine with the design tools installe
 | `make size GBW=150e6 CL=1e-12 GAIN=60` | writes the OTA parameter file spice/ota_params.spice from those tables |
 | `make cosim` | builds the sequencer's Verilator library for ngspice's d_cosim |
 | `make sim CORNER=slow` | runs the block and whole-macro benches at one corner |
+| `make layout` | draws the OTA core from the kit's PCells into build/layout/ota_core.gds, with its picture doc/ota_core_layout.png |
+| `make extract` | extracts the drawn core with Magic and merges its parallel fingers into build/extracted/ota_core_merged.spice |
+| `make crossings` | each block's shortest bench at the crossings of the ranges (doc/crossings.md), outside CI |
+| `make mismatch` | the whole macro at +0.25 of full scale with 5 fixed-seed mismatch samples at typical, outside CI |
 | `make convert` | the whole macro converting four DC inputs at typical |
 | `make test` | the Python unit tests |
 | `make check` | everything that CI runs |
@@ -108,6 +112,12 @@ Two commands set everything up on a fresh machine with the design tools installe
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the design machines. It runs every bench at the typical, slow and fast corners, with fixed-seed mismatch where a row asks for it, and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints.
+
+## Layout
+
+The drawn block is the OTA core, the OTA with its switched-capacitor CMFB (doc/ota_core_layout.png). layout/ota_core.py places the kit's sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd PCells in rows, each device split into two-finger units, and routes them on Metal2 channels to Metal4 trunks that carry the ports. The four input devices form a common-centroid array with dummies (ABCD over DCBA), the PMOS 2:5 mirrors, the sinks with their replica and the tail with its reference are interdigitated with dummies, and the CMFB capacitors are unit pairs placed P N N P. Tie strips run under every row, inside a substrate ring. Every port is labelled on Metal4 in the top cell, and so are cmc and vbcm, which the OTA benches hold. The CMFB senses on its own pins (sensep, sensen), which the integrator networks join to the outputs, so the loop bench can still break both loops on the extracted core.
+
+The kit's DRC deck, Magic and netgen judge the layout through `signoff run signoff/ota_core.toml`, which also runs ota_ac on the extracted core. Magic extracts one transistor a finger. The benches simulate that netlist with its parallel fingers merged back into multi-finger devices, every wiring capacitor kept (src/maasigmadelta/merge_fingers.py), because Magic's own netlist ran three times slower in the whole macro and lost the OTA benches' operating point at slow.
 
 ## Layout rules
 
@@ -129,10 +139,12 @@ The script departs from the kit deck in four places. Every part of an N+ area mu
 
 | Folder | Contents |
 |---|---|
-| spice/ | one SPICE file a block, the macro and the OTA parameter file |
+| spice/ | one SPICE file a block (the integrators' switched-capacitor networks among them), the macro and the OTA parameter file |
+| layout/ | the OTA core's layout script, and the configuration that extracts it with Magic |
+| crossings/ | the configurations of the crossing and mismatch runs, kept out of signoff/ because CI runs every configuration there |
 | bench/ | ngspice testbenches |
 | rtl/ | the wake-up sequencer and its d_cosim wrapper |
-| src/maasigmadelta/ | sizing, measurements, the layout rule script and (later) the behavioural model |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
+| src/maasigmadelta/ | sizing, measurements, the layout rule script, the finger merger and (later) the behavioural model |
+| signoff/ | the sign-off configurations (the modulator and the drawn OTA core), the locked limits and the open items |
 | tests/ | unit tests, logic benches, planted faults, the generator of the rule-check layouts (tests/cases/) |
-| doc/ | the design review's findings and their tests (design_review.rst), design failures (failures.md), switch on-resistance at slow (switches.md) |
+| doc/ | the design review's findings and their tests (design_review.rst), design failures (failures.md), switch on-resistance at slow (switches.md), the crossing runs (crossings.md), the layout's picture |

@@ -267,4 +267,4 @@ The core keeps 1.0 pF behind 450 Ohm, which meets the 21 ns aim with no more sup
 
 **Cause.** Magic extracts every finger as a transistor of its own, 334 of them against the schematic's 57 multi-finger devices. On that netlist about a third of the bench's operating points fail gmin and source stepping at slow and fall back to a transient operating point, which leaves the summing nodes, held only through 1 GOhm, at a wrong common mode (0.44 V against 0.50 V at slow). The wiring is not the cause. The schematic split into single fingers, with no wiring at all, fails the same way (5 of the first 24 operating points at slow), while Magic's netlist with its fingers merged back into multi-finger devices, every capacitor kept, converges and gives 60.2, 61.3 and 58.7 dB at 0 V differential output at typical, slow and fast (hand runs of the signoff decks with one thread).
 
-**Fix.** None yet. The bench or the netlist it is given must change, and both lie outside the layout.
+**Fix.** Both changed. ota_ac starts every operating point from a nodeset of the summing nodes at vcmi and the outputs at vcm, and the sign-off simulates Magic's netlist with its parallel fingers merged (`make extract`, src/maasigmadelta/merge_fingers.py), set as the core's `extracted` netlist. `signoff run signoff/ota_core.toml` then passed whole, with 57.9 dB at fast as the lowest gain and ota_ac taking about a minute for the three corners (2026-12-25, extracted).
