@@ -146,8 +146,9 @@ keeps every case with its fix and the test or run that covers it today.
      - Settling had no room left for extraction (23.0 ns at slow against
        25 ns).
      - Serious
-     - 1 pF sense capacitors behind 450 Ohm in place of 1.5 pF behind
-       300 Ohm.
+     - 1.25 pF sense capacitors behind 375 Ohm in place of 1.5 pF behind
+       300 Ohm. 1 pF settled faster but left the extracted core under 60
+       degrees of differential margin at fast.
      - ``int1_settle`` at every corner, on the extracted core once it is
        drawn; ``loop`` for the margins that the change moved.
    * - C3

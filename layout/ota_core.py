@@ -69,12 +69,12 @@ CMFB = {
 
 # CMFB capacitors (top plate, bottom plate, side in um) and resistors (ends, w, l)
 CAPACITORS = {
-    "sense_p": ("platep", "cmc", 25.7), "sense_n": ("platen", "cmc", 25.7),
+    "sense_p": ("platep", "cmc", 28.8), "sense_n": ("platen", "cmc", 28.8),
     "refresh_p": ("topp", "botp", 9.8), "refresh_n": ("topn", "botn", 9.8),
     "boost_p": ("boostp", "boostbp", 17.2), "boost_n": ("boostn", "boostbn", 17.2),
 }
 CAPACITOR_UNITS = 2
-RESISTORS = {"zero_p": ("sensep", "platep", 2.0, 3.3), "zero_n": ("sensen", "platen", 2.0, 3.3)}
+RESISTORS = {"zero_p": ("sensep", "platep", 2.0, 2.75), "zero_n": ("sensen", "platen", 2.0, 2.75)}
 
 # Rows from the bottom up; each token is one two-finger unit (or capacitor unit), d a dummy
 ROWS = [

@@ -1,16 +1,16 @@
 * Switched-capacitor common-mode feedback
 .subckt cmfb sensep sensen cmc vbcm vcm ph1 ph1b ph2 ph2b rst rstb vdd vss
 
-* sense capacitors, about 1 pF each, are also the OTA's compensation load
-* Each sits behind about 450 Ohm, whose zero near 350 MHz buys phase in the lightly loaded phases.
-* At 1.5 pF they were three times the integrator's own load and the first integrator settled in 23 ns at
-* slow; at 1 pF it settles in 20 ns, and the second integrator's loop in reset keeps 65 degrees at fast.
-Xsense_p platep cmc cap_cmim w=25.7u l=25.7u
-Xsense_n platen cmc cap_cmim w=25.7u l=25.7u
-Xzero_p sensep platep vss rppd w=2u l=3.3u
-Xzero_n sensen platen vss rppd w=2u l=3.3u
+* sense capacitors, about 1.25 pF each, are also the OTA's compensation load
+* Each sits behind about 375 Ohm, whose zero near 350 MHz buys phase in the lightly loaded phases.
+* At 1.5 pF the first integrator settled in 23 ns at slow. At 1 pF the extracted core kept only 58
+* degrees of differential margin at fast.
+Xsense_p platep cmc cap_cmim w=28.8u l=28.8u
+Xsense_n platen cmc cap_cmim w=28.8u l=28.8u
+Xzero_p sensep platep vss rppd w=2u l=2.75u
+Xzero_n sensen platen vss rppd w=2u l=2.75u
 
-* refresh capacitors, about 150 fF each, a seventh of the sense capacitors
+* refresh capacitors, about 150 fF each, an eighth of the sense capacitors
 Xrefresh_p topp botp cap_cmim w=9.8u l=9.8u
 Xrefresh_n topn botn cap_cmim w=9.8u l=9.8u
 

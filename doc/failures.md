@@ -247,7 +247,7 @@ What is left is not settling but two offsets. In conversion the common mode sett
 - 1.0 pF behind 450 Ohm, which puts the zero back near 350 MHz: 64.9 degrees at worst (second integrator in reset, fast), and 19.9 ns with the wider CMFB gates of the entry above.
 - 1.25 pF behind 375 Ohm: 21.4 ns. With the first OTA's bias at 12.5 uA as well: 19.4 ns.
 
-The core keeps 1.0 pF behind 450 Ohm, which meets the 21 ns aim with no more supply current.
+The core first kept 1.0 pF behind 450 Ohm, which met the 21 ns aim with no more supply current. On the extracted core, whose routing puts about 110 fF on each folding and diode node where 5 to 8 fF had been estimated, the differential margin then fell to 58.0 degrees at fast and 59.9 degrees at typical (`signoff sim signoff/modulator.toml loop --corner fast,typical -j 2`). Runs of `loop --corner fast` on the extracted core, each with the layout redrawn: 1.0 pF behind 700 Ohm gave 60.8 degrees, 1.25 pF behind 375 Ohm 64.4 degrees and 1.5 pF behind 300 Ohm 68.3 degrees. The core keeps 1.25 pF behind 375 Ohm.
 
 ## OTA core layout
 
