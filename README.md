@@ -67,9 +67,8 @@ Open items, each with its figure and reason, are in signoff/pending; CI prints t
 
 ## Run time
 
-- Ten whole-macro cycles at slow take 37.2 s on an otherwise idle machine, 3.7 s a cycle against the plan's 3 s (runs of `signoff sim signoff/modulator.toml mod_dc --corner slow -j 1 --at vin_fs=0.25` with `--at count_to=0.725e-6` in 41.8 s and `--at count_to=0.1e-6` in 4.6 s, 2026-12-25, schematic). doc/failures.md says why it is 24% over; it is open as macro-speed.
-- A 160-cycle mod_dc run took about 10 minutes at each corner with five other whole-macro runs beside it (`signoff sim signoff/modulator.toml mod_dc --corner C --at vin_fs=0.25`, 2026-12-25, schematic, before the last gate sizes).
-- `bash .ci/run` on a clean clone of commit c285128 took 16 min 51 s of wall time on 8 cores (114 min of CPU), and on a clean clone of commit c1f766a 14 min 50 s with nothing else running, both 2026-12-25.
+- Ten whole-macro cycles at slow cost 51.8 s with the extracted OTA cores (fingers merged), 48.9 s with their schematics and 153.5 s with Magic's own extraction of one device a finger, so Magic's netlist costs three times as much and the sign-off simulates the merged one. Each figure is the difference between runs of `signoff sim signoff/modulator.toml mod_dc --corner slow -j 1 --at vin_fs=0.25 --at count_to=T` with T = 0.725e-6 and T = 0.1e-6 (`--schematic` for the schematics, and a copy of the configuration without the `extracted` key for Magic's netlist), 2026-12-25, with three to seven other runs on the machine. On an otherwise idle machine the schematic had taken 37.2 s (3.7 s a cycle) before this issue's changes. The plan's 3 s a cycle is missed and stays open as macro-speed.
+- CI_RUN_TIME
 
 ## Pins
 
