@@ -137,11 +137,14 @@ keeps every case with its fix and the test or run that covers it today.
        below vcm at typical and 70 mV above it at slow, so the first x1
        peaks after ready left the output window.
      - Serious
-     - While rst is high a 450 fF pair joins each CMFB refresh capacitor,
-       and the sinks are drawn 15% wider against their replica, which
-       centres the settled common mode over the corners.
-     - The project's row cm_after_ready from ``wake`` at every corner
-       (doc/failures.md, "Common mode at ready").
+     - While rst is high a 450 fF pair with its own phase 1 gates joins
+       each CMFB refresh capacitor, so the common mode has settled when
+       ready rises. What remains is an offset: in reset the common mode
+       sits 10 to 15 mV higher than in conversion, and at fast it is
+       25.7 mV off vcm on the extracted core, against 20 mV.
+     - The project's row cm_after_ready from ``wake`` at every corner, met
+       at slow and typical and pending at fast (doc/failures.md, "Common
+       mode at ready").
    * - C2
      - Settling had no room left for extraction (23.0 ns at slow against
        25 ns).
@@ -164,8 +167,11 @@ keeps every case with its fix and the test or run that covers it today.
        measured.
      - Serious
      - ``sampler`` measures the distortion of the first integrator's
-       per-cycle increments for a 250 kHz tone.
-     - The project's row sampler_distortion at every corner.
+       per-cycle increments for a 250 kHz tone. The input gates went from
+       16 um / 32 um to 48 um / 96 um, which took the figure at slow from
+       -54.7 dB to -61.5 dB on the schematic.
+     - The project's row sampler_distortion at every corner, still missed
+       and pending (-64 dB wanted).
    * - C5
      - The model could not see a capacitor slip, because the loop's
        capacitors were not in the netlist that the model reads.

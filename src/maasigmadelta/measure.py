@@ -54,6 +54,15 @@ def _check_trace(time, value):
     return time, value
 
 
+def _check_record(samples):
+    samples = np.asarray(samples, float)
+    if samples.ndim != 1 or len(samples) < 64:
+        raise MeasurementError("the record must be one-dimensional and at least 64 samples long")
+    if not np.all(np.isfinite(samples)):
+        raise MeasurementError("the record holds a value that is not finite")
+    return samples
+
+
 # Settling
 
 def settle_time(time, value, start, end, band):
@@ -181,11 +190,7 @@ def harmonic_amplitudes(samples, period, harmonics=7, regressors=()):
     is fitted together with a constant, the Nyquist component and each of `regressors`, so that those
     take up what is known not to come from the tone (the DAC's bits, say).
     """
-    samples = np.asarray(samples, float)
-    if samples.ndim != 1 or len(samples) < 64:
-        raise MeasurementError("the record must be one-dimensional and at least 64 samples long")
-    if not np.all(np.isfinite(samples)):
-        raise MeasurementError("the record holds a value that is not finite")
+    samples = _check_record(samples)
     length = len(samples)
     if int(period) != period or period < 4 or length % period:
         raise MeasurementError(f"a record of {length} samples does not hold whole periods of {period} samples")
@@ -226,11 +231,7 @@ def sndr_db(samples, sample_rate, bandwidth, tone, signal_bins=3, dc_bins=3):
 
     A Hann window is applied. The tone takes the bins within signal_bins of its own, and DC the first dc_bins.
     """
-    samples = np.asarray(samples, float)
-    if samples.ndim != 1 or len(samples) < 64:
-        raise MeasurementError("the record must be one-dimensional and at least 64 samples long")
-    if not np.all(np.isfinite(samples)):
-        raise MeasurementError("the record holds a value that is not finite")
+    samples = _check_record(samples)
     length = len(samples)
     resolution = sample_rate / length
     if not 0 < tone < bandwidth <= sample_rate / 2:

@@ -27,11 +27,9 @@ Every switch is an sg13_lv transmission gate, every capacitor a cap_cmim and eve
 
 ## Results
 
-The analog figures below come from transistor-level schematics with estimated wire loads (the
-kit's cparasitic); no block is drawn yet, and the behavioural model is not built yet, so there is no
-SNDR figure. The sequencer's figures come from its RTL benches and from the stock stdcell flow. Corners: typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V, 85 C.
+The analog figures below come from transistor-level netlists in which the OTA core of each integrator is its drawn layout, extracted with capacitance only and with its parallel fingers merged, and every other block is its schematic with the kit's cparasitic as estimated wire loads. The behavioural model is not built yet, so there is no SNDR figure. The sequencer's figures come from its RTL benches and from the stock stdcell flow. Corners: typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V, 85 C.
 
-The table below is signoff's own table of the rows (build/signoff/modulator/spec/table.md), copied unchanged from the CI run of commit c285128 on a clean clone with an empty HOME, 2026-12-25, which ended SIGNOFF OPEN; the CI run of commit c1f766a (the same circuits and benches, with the whole-macro benches' options moved into one include) printed the same table, row for row. Where a row's title says "extracted", the specification asks for an extracted layout; no block is drawn yet, so the status column says what was judged, and the layout stays open in signoff/pending. "Worst" is the worst corner's figure, and "Least" and "Greatest" span all corners (or the 40 mismatch samples) that the row runs.
+CI_TABLE_INTRO
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

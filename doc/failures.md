@@ -118,7 +118,13 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Cause.** The harmonics stay within 0.5 dB when x1, its square and cube, and the previous bit are fitted out as well, so they do not come from the OTA's output swing or from the DAC's history. At full scale they fall relative to the tone (3rd -58.5 dB), which is what crossover distortion does. That points to the input gates, whose dead zone near mid-rail at slow (6.2 kOhm at vcm against about 300 Ohm at the ends of the range) leaves a signal-dependent part of each sampling step unsettled, as "Switch on-resistance at slow" estimated.
 
-**Fix.** None yet. No device size was changed with this bench. Wider input gates, a bootstrapped input gate or a longer phase 1 are the candidates, each to be held against the settling row.
+**Fix.** Partly. The cause is the sampling delay, set by the input gate's resistance with Cs1, which follows the signal. Attempts at -6 dBFS, each `signoff sim signoff/modulator.toml sampler --corner C --at level_fs=0.5` on the schematic core, with x1 now read as phase 1 ends (where the second integrator samples it) instead of as phase 2 ends, which changed the figure at slow by 0.2 dB:
+
+- 16 um / 32 um input gates: -54.7 dB at slow.
+- 48 um / 96 um: -61.5 dB at slow, -67.5 dB at typical and -62.0 dB at fast.
+- 96 um / 192 um: -64.7 dB at slow and -62.8 dB at fast, and the run at typical stopped with 'timestep too small' at 4.19 us.
+
+The gates are 48 um / 96 um. On the extracted core with 1.25 pF sense capacitors the figure is -61.4 dB at typical and -55.3 dB at fast, and the run at slow stopped with 'timestep too small' at 1.85 us (`signoff sim signoff/modulator.toml sampler --corner slow,fast,typical -j 2 --at level_fs=0.5`). What sets the figure at fast is not found. The row stands in signoff/pending.
 
 **Failure.** At fast and full scale the sampler run stopped with "Timestep too small" at 7.25 us, at the node vrefp. Run: `signoff sim signoff/modulator.toml sampler --corner fast --at level_fs=1.0`, with the whole-macro tolerances (chgtol = 1e-12).
 
