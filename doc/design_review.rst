@@ -28,11 +28,12 @@ keeps every case with its fix and the test or run that covers it today.
        to the half that conducts at their reference. The plan's 500 Ohm
        for the two gates together was not reached at slow in this first
        cut, so the settling row holds the switches to account meanwhile.
-     - ``int1_settle`` at every corner (23.0 ns at slow, schematic, with
-       the first integrator's virtual-ground gates at 64 um / 32 um).
-       ``tgate_ron`` gives each gate over its signal range; its slow run
-       is recorded in doc/switches.md: 6.2 kOhm for a sampling gate and
-       0.80 kOhm for the phi2 path, both budgets missed and pending.
+     - ``int1_settle`` at every corner (21.8 ns at slow on the extracted
+       core in the CI run of 14e914d, with the first integrator's
+       virtual-ground gates at 64 um / 32 um). ``tgate_ron`` gives each
+       gate over its signal range; its runs are recorded in
+       doc/switches.md (0.77 kOhm for the phi2 path at slow). The
+       sampling budget is replaced by the sampler row (C4).
    * - R2
      - Slew and tail current too small for the 0.4 V step at slow.
      - Serious
@@ -77,8 +78,10 @@ keeps every case with its fix and the test or run that covers it today.
      - Whole-macro benches set ``minutes``. The cost of 10 whole-macro
        cycles at slow is measured and kept in the README.
      - The README's run-time section: 10 whole-macro cycles at slow in
-       37.2 s, 3.7 s a cycle against the plan's 3 s (pending as
-       macro-speed, doc/failures.md), and the CI wall time of the landing.
+       51.8 s on the extracted cores beside other runs (37.2 s on the
+       schematic of the first cut on an idle machine), against the plan's
+       30 s (pending as macro-speed), and the CI wall time of the landing
+       (28 min 56 s on 8 cores for 14e914d).
    * - R8
      - vcm sat 50 mV below the centre of the slow output window.
      - Minor
@@ -184,7 +187,8 @@ keeps every case with its fix and the test or run that covers it today.
      - Serious
      - ota_core has sense pins (sensep, sensen) apart from its outputs,
        joined by the networks, and ``loop`` injects between them.
-     - ``loop`` at every corner on the extracted core.
+     - ``loop`` at every corner on the extracted core (64.4 degrees at
+       worst, at fast, in the CI run of 14e914d).
    * - C7
      - Flicker noise read as white would be 12 dB low in band.
      - Serious
@@ -202,7 +206,8 @@ keeps every case with its fix and the test or run that covers it today.
      - An extracted core with one device a finger may double the macro's
        simulation time.
      - Serious
-     - Ten whole-macro cycles at slow are timed on the extracted core, and
-       the sign-off uses the project's own extraction with parallel
-       fingers merged where Magic's costs more than a third extra.
-     - The README's run-time section.
+     - Ten whole-macro cycles at slow cost 153.5 s on Magic's netlist and
+       51.8 s with its parallel fingers merged (48.9 s on the schematic),
+       so the sign-off simulates the merged netlist, which signoff holds
+       to the schematic and to Magic's capacitance.
+     - The README's run-time section; ``signoff run signoff/ota_core.toml``.
