@@ -33,4 +33,11 @@ Before the sense capacitors went from 1.0 pF to 1.25 pF the first run also misse
 
 ## Mismatch in the loop
 
-`make mismatch JOBS=5` (2026-12-25, crossings/mismatch.toml, extracted OTA cores with 1.0 pF sense capacitors, before the last change) ran the whole macro at +0.25 of full scale at typical with 5 fixed-seed mismatch samples of every device. Samples 2 to 5 gave a ones-fraction of exactly 0.625 over 128 cycles (supply power 0.708 to 0.758 mW). Sample 1 stopped with 'timestep too small' at 2.31 us, during conversion, so it has no figure. It stands in signoff/pending as mismatch-sample-1.
+`make mismatch JOBS=5` (2026-12-25, crossings/mismatch.toml, at commit 657ad18 with the extracted OTA cores) ran the whole macro at +0.25 of full scale at typical with 5 fixed-seed mismatch samples of every device. Every sample holds the ones_fraction row's 0.605 to 0.645 over 128 cycles.
+
+| Sample | 1 | 2 | 3 | 4 | 5 |
+|---|---|---|---|---|---|
+| Ones-fraction | 0.6328 | 0.6250 | 0.6250 | 0.6250 | 0.6172 |
+| Supply power (mW) | 0.752 | 0.746 | 0.739 | 0.748 | 0.741 |
+
+An earlier run of the same target, with 1.0 pF sense capacitors, gave 0.625 in samples 2 to 5, and sample 1 stopped with 'timestep too small' at 2.31 us.
