@@ -216,13 +216,17 @@ def harmonic_amplitudes(samples, period, harmonics=7, regressors=()):
 
 def harmonic_distortion_db(samples, period, harmonics=7, regressors=()):
     """Power of harmonics 2 to `harmonics` against the tone, in dB (see harmonic_amplitudes)."""
-    amplitudes = harmonic_amplitudes(samples, period, harmonics, regressors)
+    return _distortion_db(harmonic_amplitudes(samples, period, harmonics, regressors), samples)
+
+
+def _distortion_db(amplitudes, samples):
     samples = np.asarray(samples, float)
     if amplitudes[0] <= 1e-9 * np.sqrt(np.mean(samples ** 2)):
         raise MeasurementError("no tone in the record")
     if not np.any(amplitudes[1:]):
         raise MeasurementError("no distortion at all in the record, which no simulation gives")
     return 10 * math.log10(np.sum(amplitudes[1:] ** 2) / amplitudes[0] ** 2)
+
 
 # SNDR
 
@@ -314,12 +318,11 @@ def _distortion(arguments):
         raise MeasurementError("tone_cycles and record_cycles must be whole numbers")
     period, count = round(period), round(count)
     increments, bits, resonator = sampler_record(time, first, second, dac, phase1, supply / 2, start, count)
-    regressors = (bits, resonator)
-    distortion = harmonic_distortion_db(increments, period, arguments.harmonics, regressors)
-    tone = harmonic_amplitudes(increments, period, arguments.harmonics, regressors)[0]
-    print(f"distortion_db = {distortion:.3f}")
-    print(f"tone_increment_mv = {tone * 1e3:.4f}")
+    amplitudes = harmonic_amplitudes(increments, period, arguments.harmonics, (bits, resonator))
+    print(f"distortion_db = {_distortion_db(amplitudes, increments):.3f}")
+    print(f"tone_increment_mv = {amplitudes[0] * 1e3:.4f}")
     print(f"x1_peak_v = {np.max(np.abs(first[time > start])):.4f}")
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m maasigmadelta.measure")
