@@ -42,8 +42,7 @@ Xs2_bnp botn ph2b cmc vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.
 * normal share alone was still 40 to 70 mV off when ready rose. Outside reset the pair is held at
 * vcm - vbcm, because a floating pair upset the operating point of the OTA benches. The pair has its own
 * 4/8 um phase 1 gates at vcm, which sits in the mid-rail dead zone at slow. Wider refresh gates did the
-* same job but put their charge injection on the 150 fF refresh capacitors in every cycle, which moved
-* the settled output common mode by about 13 mV.
+* same job but put their charge injection on the 150 fF refresh capacitors in every cycle.
 Xboost_p boostp boostbp cap_cmim w=17.2u l=17.2u
 Xboost_n boostn boostbn cap_cmim w=17.2u l=17.2u
 Xs1_xpn boostp ph1 vcm vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u

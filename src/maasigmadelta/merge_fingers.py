@@ -48,8 +48,9 @@ def merge(lines):
     """Lines of a flat subcircuit with every set of parallel fingers as one device.
 
     Fingers are parallel when their model, gate, bulk, length, finger width and other parameters (such as
-    pre_layout) agree and their drain and source join the same two nets in either order. A finger with drain, gate, source and bulk all on one
-    net is a shorted dummy and is dropped, as LVS drops it. Every other line is kept as it is.
+    pre_layout) agree and their drain and source join the same two nets in either order. A finger with
+    drain, gate, source and bulk all on one net is a shorted dummy and is dropped, as LVS drops it. Every
+    other line is kept as it is.
     """
     groups = {}
     order = []
