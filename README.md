@@ -29,7 +29,7 @@ Every switch is an sg13_lv transmission gate, every capacitor a cap_cmim and eve
 
 The analog figures below come from transistor-level netlists in which the OTA core of each integrator is its drawn layout, extracted with capacitance only and with its parallel fingers merged, and every other block is its schematic with the kit's cparasitic as estimated wire loads. The behavioural model is not built yet, so there is no SNDR figure. The sequencer's figures come from its RTL benches and from the stock stdcell flow. Corners: typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V, 85 C.
 
-The tables below are signoff's own tables of the rows (build/signoff/modulator/spec/table.md and build/signoff/ota_core/spec/table.md), copied unchanged from the CI run of commit 14e914d on a clean clone with an empty HOME, 2026-12-25: the modulator's configuration ended SIGNOFF OPEN and the drawn core's SIGNOFF PASS. The commits after it change the documents, the text of signoff/pending and one shared input check in the measurement code, and the CI run of commit 657ad18, which holds all of those but the last documents, printed the same tables, row for row. After it, the distortion command fits the harmonics once instead of twice (it prints the same figures from that run's sampler files) and two comments changed. signoff writes "met" where every block in a row's bench is drawn or is the kit's, and "met on the schematic" where any is not. The OTA core is the extracted one in every bench that holds it, so int1_settle, loop and the whole-macro rows judge the extracted core among schematic blocks (the integrators' networks, the clock generator, the bias, the comparator and the power-on pulse are not drawn). "Worst" is the worst corner's figure, and "Least" and "Greatest" span all corners (or the 40 mismatch samples) that the row runs.
+The tables below are signoff's own tables of the rows (build/signoff/modulator/spec/table.md and build/signoff/ota_core/spec/table.md), copied unchanged from the CI run of commit 14e914d on a clean clone with an empty HOME, 2026-12-25: the modulator's configuration ended SIGNOFF OPEN and the drawn core's SIGNOFF PASS. The commits after it change the documents, the text of signoff/pending and one shared input check in the measurement code, and the CI run of commit 657ad18, which holds all of those but the last documents, printed the same tables, row for row. After it, the distortion command fits the harmonics once instead of twice and two comments changed, and the CI run of commit 70d5f28, which holds those, printed the same tables again. signoff writes "met" where every block in a row's bench is drawn or is the kit's, and "met on the schematic" where any is not. The OTA core is the extracted one in every bench that holds it, so int1_settle, loop and the whole-macro rows judge the extracted core among schematic blocks (the integrators' networks, the clock generator, the bias, the comparator and the power-on pulse are not drawn). "Worst" is the worst corner's figure, and "Least" and "Greatest" span all corners (or the 40 mismatch samples) that the row runs.
 
 The sampler rows read "not measured" because one run of each stopped with 'timestep too small' (at slow for -6 dBFS, at typical for full scale). The other runs of the same CI gave -61.4 dB at typical and -55.3 dB at fast for -6 dBFS against -64 dB, and -62.5 dB at slow and -63.6 dB at fast at full scale. The first integrator settles in 21.8 ns at slow on the extracted core, 3.2 ns inside the 25 ns row.
 
@@ -81,7 +81,7 @@ Open items, each with its figure and reason, are in signoff/pending; CI prints t
 ## Run time
 
 - Ten whole-macro cycles at slow cost 51.8 s with the extracted OTA cores (fingers merged), 48.9 s with their schematics and 153.5 s with Magic's own extraction of one device a finger, so Magic's netlist costs three times as much and the sign-off simulates the merged one. Each figure is the difference between runs of `signoff sim signoff/modulator.toml mod_dc --corner slow -j 1 --at vin_fs=0.25 --at count_to=T` with T = 0.725e-6 and T = 0.1e-6 (`--schematic` for the schematics, and a copy of the configuration without the `extracted` key for Magic's netlist), 2026-12-25, with three to seven other runs on the machine. On an otherwise idle machine the schematic had taken 37.2 s (3.7 s a cycle) before this issue's changes. The plan's 3 s a cycle is missed and stays open as macro-speed.
-- `bash .ci/run` on a clean clone of commit 14e914d took 28 min 56 s of wall time on 8 cores with nothing else running, and on a clean clone of commit 657ad18 37 min 56 s with five whole-macro mismatch runs beside it for most of that time, both 2026-12-25. The whole-macro runs of mod_dc are the longest, about 13 minutes each.
+- `bash .ci/run` on a clean clone of commit 14e914d took 28 min 56 s of wall time on 8 cores with nothing else running, on a clean clone of commit 657ad18 37 min 56 s with five whole-macro mismatch runs beside it for most of that time, and on a clean clone of commit 70d5f28 28 min 48 s with nothing else running, all 2026-12-25. The whole-macro runs of mod_dc are the longest, about 13 minutes each.
 
 ## Pins
 
