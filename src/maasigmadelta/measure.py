@@ -105,22 +105,26 @@ def edges(time, value, threshold, rising=True):
     return time[index] + share * (time[index + 1] - time[index])
 
 
-def ones_fraction(time, bit, clock, ready, threshold, count):
-    """Share of ones in the `count` bits taken at the falling clock edges after ready rises.
+def bits_after_ready(time, bit, clock, ready, threshold, count, skip=0):
+    """The `count` bits taken at the falling clock edges after ready rises, `skip` edges left out first.
 
     The bit is read at each falling edge of the clock, half a period after the comparator fired.
     """
-    if count < 1:
-        raise MeasurementError("count must be at least one")
+    if count < 1 or skip < 0:
+        raise MeasurementError("count must be at least one and skip at least zero")
     risen = edges(time, ready, threshold)
     if len(risen) == 0:
         raise MeasurementError("ready never rises")
     strobes = edges(time, clock, threshold, rising=False)
-    strobes = strobes[strobes > risen[0]]
+    strobes = strobes[strobes > risen[0]][skip:]
     if len(strobes) < count:
         raise MeasurementError(f"only {len(strobes)} clock cycles after ready, where {count} were asked for")
-    bits = np.interp(strobes[:count], time, bit) > threshold
-    return float(bits.mean())
+    return np.interp(strobes[:count], time, bit) > threshold
+
+
+def ones_fraction(time, bit, clock, ready, threshold, count):
+    """Share of ones in the `count` bits taken at the falling clock edges after ready rises."""
+    return float(bits_after_ready(time, bit, clock, ready, threshold, count).mean())
 
 
 def ideal_ones_fraction(input_fs):
@@ -324,6 +328,21 @@ def _distortion(arguments):
     print(f"x1_peak_v = {np.max(np.abs(first[time > start])):.4f}")
 
 
+def _spectrum(arguments):
+    folder = _folder(arguments)
+    time, (bit, clock, ready) = read_wrdata(folder / arguments.file, 3)
+    supply = _log_value(folder, "supply_v")
+    tone = _log_value(folder, "tone_hz_used")
+    count = _log_value(folder, "record_cycles")
+    skip = _log_value(folder, "skip_cycles")
+    if abs(count - round(count)) > 1e-6 or abs(skip - round(skip)) > 1e-6:
+        raise MeasurementError("record_cycles and skip_cycles must be whole numbers")
+    bits = bits_after_ready(time, bit, clock, ready, supply / 2, round(count), round(skip))
+    levels = np.where(bits, 1.0, -1.0)
+    np.savetxt(folder / "record.txt", levels, fmt="%+.0f")
+    print(f"sndr_db = {sndr_db(levels, arguments.clock, arguments.band, tone):.3f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m maasigmadelta.measure")
     parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR)")
@@ -340,9 +359,14 @@ def main(argv=None):
     distortion = commands.add_parser("distortion", help="distortion of the first integrator's per-cycle increments")
     distortion.add_argument("file")
     distortion.add_argument("--harmonics", type=int, default=7)
+    spectrum = commands.add_parser("spectrum", help="SNDR of the bitstream of a coherent tone after ready")
+    spectrum.add_argument("file")
+    spectrum.add_argument("--clock", type=float, default=16e6, help="sample rate, Hz")
+    spectrum.add_argument("--band", type=float, default=250e3, help="signal band, Hz")
     arguments = parser.parse_args(argv)
     try:
-        {"settle": _settle, "ones": _ones, "cm": _common_mode, "distortion": _distortion}[arguments.command](arguments)
+        {"settle": _settle, "ones": _ones, "cm": _common_mode, "distortion": _distortion,
+         "spectrum": _spectrum}[arguments.command](arguments)
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
