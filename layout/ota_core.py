@@ -104,6 +104,7 @@ ROWS = [
 
 PORTS = "inp inn outp outn sensep sensen vcm ib ph1 ph1b ph2 ph2b rst rstb vdd vss".split()
 PROBED = ["cmc", "vbcm"]
+CLOCKS = ("ph1", "ph1b", "ph2", "ph2b", "rst", "rstb")
 
 # Drawing pitches in um
 UNIT_GAP = 0.8
@@ -259,6 +260,21 @@ class Core:
             self.stub(x, -1.40, supply)
 
 
+def channel_order(nets):
+    """Tracks of one channel: shared nets, each p net, their n partners mirrored, then the clocks.
+
+    Mirroring gives every p track the partner of its n track's neighbour, and an empty track keeps the
+    clocks off the last signal track. With the tracks in stub order, ph2 and ph2b ran beside sensep
+    only: 8 fF against 2 fF on sensen, which the first integrator took as a 2.4 mV offset at fast.
+    """
+    nets = list(nets)
+    clocks = [net for net in nets if net in CLOCKS]
+    pairs = [net for net in nets if net.endswith("p") and net[:-1] + "n" in nets and net not in CLOCKS]
+    partners = [net[:-1] + "n" for net in reversed(pairs)]
+    shared = [net for net in nets if net not in clocks and net not in pairs and net not in partners]
+    return shared + pairs + partners + ([None] + clocks if clocks else [])
+
+
 def draw(offsets=None):
     core = Core()
     devices = sizes()
@@ -300,11 +316,12 @@ def draw(offsets=None):
             core.box("psd", start - 0.2, -0.3, right + 0.2, height + 0.3)
 
         stubs = core.stubs[first_stub:]
-        nets = list(dict.fromkeys(net for _, _, net in stubs))
+        order = channel_order(dict.fromkeys(net for _, _, net in stubs))
         channel = core.base + height + 0.8
-        rows.append({"stubs": stubs, "tracks": {net: channel + index * TRACK_PITCH for index, net in enumerate(nets)},
-                     "bottom": core.base - 1.9, "width": right - start, "right": right + 1.0})
-        core.base = channel + len(nets) * TRACK_PITCH + 2.2
+        tracks = {net: channel + index * TRACK_PITCH for index, net in enumerate(order) if net}
+        rows.append({"stubs": stubs, "tracks": tracks, "bottom": core.base - 1.9, "width": right - start,
+                     "right": right + 1.0})
+        core.base = channel + len(order) * TRACK_PITCH + 2.2
 
     # Every unit drawn as often as the schematic's fingers ask
     for name, count in used.items():
