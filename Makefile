@@ -13,7 +13,7 @@ MACRO_BENCHES := mod_dc wake powerdown
 
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all install check test sim convert signoff crossings mismatch spectrum clean
+.PHONY: all install check test sim convert signoff crossings mismatch clean
 
 all: gmid cosim
 
@@ -64,8 +64,3 @@ signoff: all
 clean:
 	rm -rf build
 
-# The whole macro converting a coherent -6 dBFS tone for 2048 cycles after ready, outside CI (about two hours at slow)
-spectrum: all
-	mkdir -p build/spectrum
-	signoff sim $(CONFIG) spectrum --corner $(CORNER) --samples 0 --out build/spectrum/$(CORNER) \
-		> build/spectrum/$(CORNER).log 2>&1; status=$$?; cat build/spectrum/$(CORNER).log; exit $$status

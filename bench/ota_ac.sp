@@ -1,7 +1,9 @@
 * OTA core open-loop gain in the first integrator's phi2 load
 .include ../spice/ota_core.spice
 
-.param vcm=0.55 vcmi=0.5 iref=10u
+.param vcm=0.55 vcmi=0.5
+.param iref=10u noise_run=0
+.csparam noise_run={noise_run}
 .param period=62.5n edge=150p
 
 * supplies and references
@@ -135,6 +137,10 @@ repeat 3
   if const.error > 2m
     echo "Error: the held output missed its point by more than 2 mV"
   end
+  if index eq 0
+    let input_offset_mv = (v(sump) - v(sumn)) * 1000
+    print input_offset_mv
+  end
   ac lin 1 1k 1k
   let gain_db = db((v(outp) - v(outn)) / (v(inp_pin) - v(inn_pin)))
   print gain_db
@@ -143,6 +149,21 @@ repeat 3
     let magnitude = abs((v(outp) - v(outn)) / (v(inp_pin) - v(inn_pin)))
     let mhz = frequency / 1e6
     meas ac gbw_mhz find mhz when magnitude=1
+    let response = (v(outp) - v(outn)) / (v(inp_pin) - v(inn_pin))
+    wrdata ota_response.txt mag(response) ph(response)
+
+    * Output noise, and the gain from a source in series with one input on the same grid, for the
+    * model's input-referred density. The summing nodes close the loop through Ci1, as in phase 2.
+    if noise_run > 0
+      alter vdrivep acmag = 1
+      alter vdriven acmag = 0
+      ac dec 10 1k 1g
+      let gain = mag(v(outp) - v(outn))
+      wrdata ota_gain.txt gain
+      noise v(outp,outn) vdrivep dec 10 1k 1g
+      setplot previous
+      wrdata ota_noise.txt onoise_spectrum
+    end
   end
   destroy all
   let index = index + 1

@@ -2,6 +2,10 @@
 * KLU and the 10 GOhm shunts as in mod_dc, for the same operating point.
 .option klu rshunt=1e10
 .include macro_tran.inc
+* A tighter reltol than the other whole-macro benches, because this record is 15 times longer than
+* mod_dc's and one 'timestep too small' loses it all. The model bench's integrator run stopped that
+* way at 1e-4 and ran through at 5e-5.
+.option reltol=5e-5
 .include ../spice/macro.spice
 
 .param level_fs=0.5 tone_bin=9 record=2048 skip=16

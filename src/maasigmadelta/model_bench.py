@@ -1,0 +1,367 @@
+"""The model bench: block runs at signoff's corner, the model's parameters from them, and the model's figures."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, model
+
+ROOT = Path(__file__).resolve().parents[2]
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+LISTED_CELLS = ("ota_core", "int1_network", "int2_network", "comparator", "clockgen", "bias")
+
+# Tones of the SNDR figure: 2^16 samples, four bins across the band
+SNDR_LENGTH = 2 ** 16
+SNDR_BINS = (129, 257, 513, 769)
+LEVEL_FS = 0.5
+
+# Open-loop comparison with the transistors
+RESET_CYCLES = 12
+COMPARED_CYCLES = 64
+COMPARED_TONE_HZ = 250e3
+PERIOD_S = 1 / model.CLOCK_HZ
+
+
+class BenchError(RuntimeError):
+    """A block run failed or printed something the model can't use."""
+
+
+# Capacitors of the integrator networks
+
+CAPACITOR_ROLES = {
+    "int1_network": {"XCsa": "sampling1", "XCsb": "sampling1", "XCra": "resonator", "XCrb": "resonator",
+                     "XCia": "integrating1", "XCib": "integrating1"},
+    "int2_network": {"XCsxa": "sampling2a", "XCsxb": "sampling2a", "XCsda": "sampling2b", "XCsdb": "sampling2b",
+                     "XCia": "integrating2", "XCib": "integrating2"},
+}
+SUMMING_NODES = ("suma", "sumb")
+
+
+def _logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def _value(word):
+    """A SPICE number with its scale suffix."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?[a-zA-Z]*", word.lower())
+    if not match:
+        raise BenchError(f"not a number: {word!r}")
+    scale = {None: 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    return float(match.group(1)) * scale[match.group(2)]
+
+
+def subcircuit(netlist_text, name):
+    """Element lines of one .subckt in a netlist, continuation lines joined."""
+    body, inside = [], False
+    for line in _logical_lines(netlist_text):
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            if inside or body:
+                raise BenchError(f"the netlist defines {name} twice")
+            inside = True
+        elif keyword == ".ends" and inside:
+            inside = False
+            if not body:
+                raise BenchError(f"{name} holds no elements")
+        elif inside and not keyword.startswith("*"):
+            body.append(words)
+    if inside:
+        raise BenchError(f"{name} has no .ends")
+    if not body:
+        raise BenchError(f"the netlist has no subcircuit {name}")
+    return body
+
+
+def network_capacitors(netlist_text):
+    """Each role's capacitors as (w, l) pairs, and the wire loads on the summing nodes, from the network cells."""
+    sizes = {}
+    wires = {"parasitic1": [], "parasitic2": []}
+    for cell, roles in CAPACITOR_ROLES.items():
+        found = set()
+        for words in subcircuit(netlist_text, cell):
+            name = words[0]
+            parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+            model_name = next((word for word in words[1:] if "=" not in word and word.lower().startswith(("cap_", "cpar"))), None)
+            if model_name == "cap_cmim" and name in roles:
+                if "w" not in parameters or "l" not in parameters:
+                    raise BenchError(f"{cell}: {name} gives no w and l")
+                sizes.setdefault(roles[name], []).append((_value(parameters["w"]), _value(parameters["l"])))
+                found.add(name)
+            elif model_name == "cparasitic" and any(node in SUMMING_NODES for node in words[1:3]):
+                wires["parasitic1" if cell == "int1_network" else "parasitic2"].append(_value(parameters["c"]))
+        missing = sorted(set(roles) - found)
+        if missing:
+            raise BenchError(f"{cell}: no cap_cmim named {', '.join(missing)}")
+    return sizes, wires
+
+
+# Running ngspice
+
+def deck(source, header, netlist, replacements=()):
+    """A bench deck set up to run from the run folder: signoff's header and cells, the kit's stdcells.
+
+    The deck's own includes of listed cells are dropped, because the netlist holds them (extracted or
+    schematic, as signoff chose), and its other relative includes are made absolute.
+    """
+    source = Path(source)
+    text = source.read_text()
+    for old, new in replacements:
+        if text.count(old) != 1:
+            raise BenchError(f"{source}: expected one line {old!r}")
+        text = text.replace(old, new)
+    lines = text.splitlines()
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS
+    out = [lines[0], f".include {header}", f".include {netlist}", f".include {kit}"]
+    for line in lines[1:]:
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            target = (source.parent / words[1]).resolve()
+            if target.parent == ROOT / "spice" and target.stem in LISTED_CELLS:
+                continue
+            if target.is_file():
+                line = f".include {target}"
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def run(folder, name, text):
+    """Run one deck in its own folder and return its log, failing on any ngspice error."""
+    work = Path(folder) / name
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "run.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (work / "run.log").write_text(log)
+    errors = [line for line in log.splitlines() if line.lstrip().lower().startswith("error")
+              or "timestep too small" in line.lower() or "simulation(s) aborted" in line.lower()]
+    if result.returncode != 0 or errors:
+        raise BenchError(f"{name}: ngspice failed ({errors[0].strip() if errors else f'exit {result.returncode}'}); see {work / 'run.log'}")
+    return work, log
+
+
+def printed(log, name):
+    """Every value that a run printed as `name = number`."""
+    values = [float(match) for match in re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log, re.M)]
+    if not values:
+        raise BenchError(f"the run printed no {name}")
+    return values
+
+
+# Figures from the block runs
+
+def capacitances(folder, header, netlist, sizes):
+    """Each distinct cap_cmim size measured at 1 MHz at the corner."""
+    distinct = sorted({size for pairs in sizes.values() for size in pairs})
+    lines = ["* cap_cmim sizes of the integrator networks", f".include {header}"]
+    for index, (width, length) in enumerate(distinct):
+        lines += [f"V{index} n{index} 0 dc 0 ac 1", f"X{index} n{index} 0 cap_cmim w={width:.4g} l={length:.4g}"]
+    lines += [".control", "ac lin 1 1meg 1meg"]
+    for index in range(len(distinct)):
+        lines += [f"let c{index} = abs(imag(i(v{index}))) / (2 * pi * 1e6)", f"print c{index}"]
+    lines += ["quit", ".endc", ".end"]
+    _, log = run(folder, "capacitors", "\n".join(lines) + "\n")
+    measured = {size: printed(log, f"c{index}")[-1] for index, size in enumerate(distinct)}
+    return {role: float(np.mean([measured[size] for size in pairs])) for role, pairs in sizes.items()}
+
+
+def drive_figures(table):
+    """Largest output current of one side and its slope at zero input, against the differential input."""
+    half_input, current = (np.asarray(values, float) for values in table)
+    order = np.argsort(half_input)
+    half_input, current = half_input[order], current[order]
+    if len(half_input) < 5 or not (half_input[0] < 0 < half_input[-1]):
+        raise BenchError("the drive sweep must run through zero")
+    step = np.min(np.diff(half_input))
+    slope = abs(np.interp(step, half_input, current) - np.interp(-step, half_input, current)) / (2 * step)
+    return float(min(abs(current[0]), abs(current[-1]))), float(slope / 2)
+
+
+def noise_fit(frequency, gain, output_noise, highest):
+    """White density W and flicker coefficient K of the input-referred density K/f + W, up to `highest` Hz.
+
+    The fit weighs each point by its own density, so that the flicker end and the white end count alike.
+    """
+    density = (np.asarray(output_noise) / np.asarray(gain)) ** 2
+    use = (frequency > 0) & (frequency <= highest)
+    if use.sum() < 8:
+        raise BenchError("too few noise points below the fit's upper frequency")
+    f, s = frequency[use], density[use]
+    design = np.column_stack([1 / f, np.ones_like(f)]) / s[:, None]
+    (flicker, white), *_ = np.linalg.lstsq(design, np.ones_like(f), rcond=None)
+    if not (white > 0 and flicker >= 0):
+        raise BenchError(f"the noise fit gave white {white:.3g} and flicker {flicker:.3g}")
+    return float(white), float(flicker)
+
+
+def transfer_window(time, phase2, dac_positive, dac_negative, threshold, after):
+    """Shortest time from a DAC phase rising to phase 2 falling, over the edges after `after`."""
+    falls = measure.edges(time, phase2, threshold, rising=False)
+    rises = np.concatenate([measure.edges(time, dac_positive, threshold), measure.edges(time, dac_negative, threshold)])
+    windows = []
+    for rise in rises[rises > after]:
+        later = falls[falls > rise]
+        if len(later):
+            windows.append(later[0] - rise)
+    if not windows:
+        raise BenchError("no DAC edge followed by the end of phase 2")
+    return float(min(windows))
+
+
+def ota_figures(folder, header, netlist, name, current, noise):
+    """Lowest gain of the three held points, GBW, offset, slew rate and, if asked, the noise fit."""
+    text = deck(ROOT / "bench/ota_ac.sp", header, netlist,
+                [(".param iref=10u noise_run=0\n", f".param iref={current} noise_run={1 if noise else 0}\n")])
+    work, log = run(folder, name, text)
+    figures = {"gain": 10 ** (min(printed(log, "gain_db")) / 20), "gbw_hz": printed(log, "gbw_mhz")[-1] * 1e6,
+               "offset_v": printed(log, "input_offset_mv")[-1] * 1e-3}
+    if noise:
+        frequency, (gain,) = measure.read_wrdata(work / "ota_gain.txt", 1)
+        noise_frequency, (output_noise,) = measure.read_wrdata(work / "ota_noise.txt", 1)
+        if len(frequency) != len(noise_frequency) or not np.allclose(frequency, noise_frequency):
+            raise BenchError("the gain and noise sweeps are not on one grid")
+        figures["white"], figures["flicker"] = noise_fit(frequency, gain, output_noise, figures["gbw_hz"] / 10)
+    text = deck(ROOT / "bench/model/ota_drive.sp", header, netlist, [(".param iref=10u\n", f".param iref={current}\n")])
+    work, _ = run(folder, name + "_drive", text)
+    half_input, (current_out,) = measure.read_wrdata(work / "ota_drive.txt", 1)
+    largest, slope = drive_figures((half_input, current_out))
+    figures["slew_v_s"] = 2 * math.pi * figures["gbw_hz"] * largest / slope
+    return figures
+
+
+def parameters(folder, header, netlist, corner, temperature, supply):
+    netlist_text = Path(netlist).read_text()
+    sizes, wires = network_capacitors(netlist_text)
+    capacitors = capacitances(folder, header, netlist, sizes)
+    first = ota_figures(folder, header, netlist, "ota1", "10u", noise=True)
+
+    # The second OTA is the same cell at half the bias current. Its own gain is higher and its GBW and
+    # slew rate are about 0.6 of the first's (typical and slow), so the model takes the first's gain and
+    # half its GBW and slew rate. ota_ac cannot hold it: at fast its summing nodes drift to 0.79 V.
+    second = {"gain": first["gain"], "gbw_hz": first["gbw_hz"] / 2, "slew_v_s": first["slew_v_s"] / 2,
+              "offset_v": first["offset_v"]}
+
+    work, _ = run(folder, "clock", deck(ROOT / "bench/model/clock.sp", header, netlist))
+    time, (phase2, dac_positive, dac_negative) = measure.read_wrdata(work / "clock.txt", 3)
+    transfer = transfer_window(time, phase2, dac_positive, dac_negative, supply / 2, 1.5 * PERIOD_S)
+
+    _, log = run(folder, "comparator_offset", deck(ROOT / "bench/comp_offset.sp", header, netlist))
+    comparator_offset = printed(log, "offset_mv")[-1]
+    if abs(comparator_offset) >= 1000:
+        raise BenchError("the comparator's offset lies outside its ramp")
+    _, log = run(folder, "comparator_noise", deck(ROOT / "bench/model/comparator_noise.sp", header, netlist))
+    comparator_noise = printed(log, "comparator_noise_uv")[-1] * 1e-6
+
+    return model.Parameters(
+        corner=corner, temperature_c=temperature, reference_v=0.5,
+        sampling1_f=capacitors["sampling1"], resonator_f=capacitors["resonator"],
+        integrating1_f=capacitors["integrating1"], parasitic1_f=sum(wires["parasitic1"]) / 2,
+        sampling2a_f=capacitors["sampling2a"], sampling2b_f=capacitors["sampling2b"],
+        integrating2_f=capacitors["integrating2"], parasitic2_f=sum(wires["parasitic2"]) / 2,
+        gain1=first["gain"], gain2=second["gain"], gbw1_hz=first["gbw_hz"], gbw2_hz=second["gbw_hz"],
+        slew1_v_s=first["slew_v_s"], slew2_v_s=second["slew_v_s"],
+        offset1_v=first["offset_v"], offset2_v=second["offset_v"], transfer_s=transfer,
+        white_v2_hz=first["white"], flicker_v2=first["flicker"],
+        comparator_offset_v=comparator_offset * 1e-3, comparator_noise_v=comparator_noise)
+
+
+# Agreement with the transistor first integrator
+
+def compared_inputs():
+    """The tone as the first integrator samples it, at the end of each phase 1 after reset."""
+    cycles = np.arange(COMPARED_CYCLES + 1)
+    sampled = (RESET_CYCLES + cycles) * PERIOD_S + PERIOD_S / 2
+    return LEVEL_FS * np.sin(2 * np.pi * COMPARED_TONE_HZ * sampled)
+
+
+def drive_include(bits, supply):
+    """Tone and cycle parameters, and the bit source: each bit is set 8 ns into phase 1 of its cycle."""
+    points = ["0 0"]
+    level = 0.0
+    for cycle, bit in enumerate(bits):
+        change = (RESET_CYCLES + cycle) * PERIOD_S + 8e-9
+        points.append(f"{change:.6e} {level:.4f}")
+        level = supply * (bit + 1) / 2
+        points.append(f"{change + 0.1e-9:.6e} {level:.4f}")
+    lines = [f".param level_fs={LEVEL_FS} tone={COMPARED_TONE_HZ:.6g} reset_cycles={RESET_CYCLES} "
+             f"compared_cycles={COMPARED_CYCLES}", "Vbit bit_src 0 pwl("]
+    lines += [f"+ {point}" for point in points]
+    lines.append("+ )")
+    return "\n".join(lines) + "\n"
+
+
+def transistor_states(time, x1, x2, phase2, threshold, before=0.2e-9):
+    """x1 and x2 as the first compared phase 2 begins, and x1 just before each compared phase 2 ends.
+
+    Reset releases 5 ns into the first compared cycle. The states that it leaves are not zero, because
+    the DAC still pumps both integrators through the reset switches, so the model starts from them.
+    """
+    release = RESET_CYCLES * PERIOD_S + 5e-9
+    rises = measure.edges(time, phase2, threshold)
+    falls = measure.edges(time, phase2, threshold, rising=False)
+    rises, falls = rises[rises > release], falls[falls > release][:COMPARED_CYCLES]
+    if len(falls) < COMPARED_CYCLES or not len(rises):
+        raise BenchError(f"only {len(falls)} phase-2 ends after reset, where {COMPARED_CYCLES} were wanted")
+    start = (float(np.interp(rises[0] - before, time, x1)), float(np.interp(rises[0] - before, time, x2)))
+    return start, np.interp(falls - before, time, x1)
+
+
+def agreement(folder, header, netlist, parameters, supply):
+    inputs = compared_inputs()
+    bits = model.simulate(parameters, inputs, noise=False).bits
+    work = Path(folder) / "integrator"
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "drive.inc").write_text(drive_include(bits, supply))
+    work, _ = run(folder, "integrator", deck(ROOT / "bench/model/integrator.sp", header, netlist))
+    time, (x1, x2, phase2) = measure.read_wrdata(work / "integrator.txt", 3)
+    start, transistors = transistor_states(time, x1, x2, phase2, supply / 2)
+    start = tuple(value / parameters.reference_v for value in start)
+    modelled = model.simulate(parameters, inputs, noise=False, bits=bits, start=start)
+    modelled = modelled.x1[1:COMPARED_CYCLES + 1] * parameters.reference_v
+    np.savetxt(Path(folder) / "agreement.txt", np.column_stack([np.arange(COMPARED_CYCLES), modelled, transistors]),
+               fmt="%.6e", header="cycle x1_model_v x1_transistor_v")
+    return float(np.max(np.abs(modelled - transistors)) / parameters.reference_v * 100)
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        corner = os.environ["SIGNOFF_CORNER"]
+        temperature, supply = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        print(f"error: {missing} is not set; the model bench runs under signoff", file=sys.stderr)
+        return 1
+    try:
+        found = parameters(folder, header, netlist, corner, temperature, supply)
+        found.save(folder / "params.json")
+        found = model.Parameters.load(folder / "params.json")
+        print(f"gain1_db = {20 * math.log10(found.gain1):.2f}")
+        print(f"transfer_ns = {found.transfer_s * 1e9:.3f}")
+        print(f"slew1_v_us = {found.slew1_v_s * 1e-6:.1f}")
+        print(f"white_nv_rthz = {math.sqrt(found.white_v2_hz) * 1e9:.2f}")
+        for seed, tone_bin in enumerate(SNDR_BINS, 1):
+            bits = model.simulate(found, model.tone(LEVEL_FS, tone_bin, SNDR_LENGTH), seed=seed).bits
+            print(f"sndr_db = {model.sndr_db(bits, tone_bin):.3f}")
+        print(f"error_pct = {agreement(folder, header, netlist, found, supply):.4f}")
+    except (BenchError, model.ModelError, measure.MeasurementError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

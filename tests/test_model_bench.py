@@ -1,0 +1,149 @@
+import math
+
+import numpy as np
+import pytest
+
+from maasigmadelta import model_bench as bench
+
+NETLIST = """* two networks
+.subckt int1_network inp inn suma sumb x1p x1n vdd vss
+XCsa ta ba cap_cmim w=18.2u l=18.2u
+XSina ba inp ph1d ph1db vdd vss tgate wn=48u wp=96u
+XCra tra bra cap_cmim w=2.8u l=2.8u
+XCia suma x1p cap_cmim w=36.46u
++ l=36.46u
+XCsb tb bb cap_cmim w=18.0u l=18.0u
+XCrb trb brb cap_cmim w=2.8u l=2.8u
+XCib sumb x1n cap_cmim w=36.46u l=36.46u
+XWsa suma vss cparasitic c=15f
+XWsb sumb vss cparasitic c=15f
+XWoa x1p vss cparasitic c=25f
+.ends int1_network
+.subckt int2_network x1p x1n suma sumb x2p x2n vdd vss
+XCsxa ta ba cap_cmim w=18.2u l=18.2u
+XCsxb tb bb cap_cmim w=18.2u l=18.2u
+XCsda ta da cap_cmim w=12.86u l=12.86u
+XCsdb tb db cap_cmim w=12.86u l=12.86u
+XCia suma x2p cap_cmim w=25.77u l=25.77u
+XCib sumb x2n cap_cmim w=25.77u l=25.77u
+XWsa suma vss cparasitic c=10f
+.ends int2_network
+"""
+
+
+def test_network_capacitors_by_role():
+    sizes, wires = bench.network_capacitors(NETLIST)
+    assert np.allclose(sizes["sampling1"], [(18.2e-6, 18.2e-6), (18.0e-6, 18.0e-6)], rtol=1e-12, atol=0)
+    assert np.allclose(sizes["integrating1"], [(36.46e-6, 36.46e-6)] * 2, rtol=1e-12, atol=0)
+    assert np.allclose(sizes["sampling2b"], [(12.86e-6, 12.86e-6)] * 2, rtol=1e-12, atol=0)
+    assert np.allclose(wires["parasitic1"], [15e-15, 15e-15], rtol=1e-12, atol=0)
+    assert np.allclose(wires["parasitic2"], [10e-15], rtol=1e-12, atol=0)
+
+
+def test_network_without_a_capacitor_fails():
+    with pytest.raises(bench.BenchError, match="XCrb"):
+        bench.network_capacitors(NETLIST.replace("XCrb trb brb cap_cmim w=2.8u l=2.8u\n", ""))
+    with pytest.raises(bench.BenchError, match="no subcircuit int2_network"):
+        bench.network_capacitors(NETLIST.split(".subckt int2_network")[0])
+    with pytest.raises(bench.BenchError, match="no .ends"):
+        bench.network_capacitors(NETLIST.replace(".ends int2_network", ""))
+
+
+def test_spice_numbers():
+    assert bench._value("18.2u") == pytest.approx(18.2e-6)
+    assert bench._value("15f") == pytest.approx(15e-15)
+    assert bench._value("1meg") == pytest.approx(1e6)
+    assert bench._value("2.5e-3") == pytest.approx(2.5e-3)
+    with pytest.raises(bench.BenchError):
+        bench._value("wide")
+
+
+def test_noise_fit_finds_white_and_flicker():
+    frequency = np.logspace(3, 9, 61)
+    gain = np.full_like(frequency, 1.25)
+    white, flicker = 4e-17, 1e-10
+    output = gain * np.sqrt(flicker / frequency + white)
+    found_white, found_flicker = bench.noise_fit(frequency, gain, output, 20e6)
+    assert found_white == pytest.approx(white, rel=1e-3)
+    assert found_flicker == pytest.approx(flicker, rel=1e-3)
+    with pytest.raises(bench.BenchError, match="too few"):
+        bench.noise_fit(frequency, gain, output, 2e3)
+
+
+def test_drive_figures_of_a_tanh_stage():
+    half_input = np.linspace(-0.3, 0.3, 61)
+    largest, per_volt = 160e-6, 1.2e-3
+    # per_volt against the differential input, which is twice the swept half
+    current = -largest * np.tanh(2 * half_input * per_volt / largest)
+    found_largest, found_slope = bench.drive_figures((half_input, current))
+    assert found_largest == pytest.approx(largest * math.tanh(0.6 * per_volt / largest), rel=1e-6)
+    assert found_slope == pytest.approx(per_volt, rel=0.01)
+    assert bench.drive_figures((half_input[::-1], current[::-1]))[0] == pytest.approx(found_largest)
+    with pytest.raises(bench.BenchError):
+        bench.drive_figures((half_input[half_input > 0], current[half_input > 0]))
+
+
+def square(time, start, width, period):
+    return np.where(((time - start) % period) < width, 1.0, 0.0)
+
+
+def test_transfer_window_is_the_shortest_dac_to_phase_2_end():
+    time = np.arange(0, 400e-9, 0.05e-9)
+    phase2 = square(time, 32e-9, 30e-9, 62.5e-9)
+    dac_positive = square(time, 34e-9, 28e-9, 125e-9)
+    dac_negative = square(time, 97e-9, 27e-9, 125e-9)
+    window = bench.transfer_window(time, phase2, dac_positive, dac_negative, 0.5, 20e-9)
+    assert window == pytest.approx(124.5e-9 - 97e-9, abs=0.1e-9)
+    with pytest.raises(bench.BenchError):
+        bench.transfer_window(time, phase2 * 0, dac_positive, dac_negative, 0.5, 20e-9)
+
+
+def test_transistor_states_read_at_phase_2_edges():
+    period = bench.PERIOD_S
+    cycles = bench.RESET_CYCLES + bench.COMPARED_CYCLES + 1
+    time = np.arange(0, cycles * period, 0.1e-9)
+    phase2 = square(time, period / 2 + 1e-9, period / 2 - 2e-9, period)
+    step = np.floor((time - period / 2) / period)
+    x1 = 0.001 * np.maximum(step - bench.RESET_CYCLES + 1, 0) + 0.007
+    x2 = np.full_like(time, -0.003)
+    start, values = bench.transistor_states(time, x1, x2, phase2, 0.5)
+    assert start == pytest.approx((0.008, -0.003))
+    assert len(values) == bench.COMPARED_CYCLES
+    assert values[0] == pytest.approx(0.008)
+    assert values[5] == pytest.approx(0.013)
+    with pytest.raises(bench.BenchError, match="phase-2 ends"):
+        bench.transistor_states(time[time < 30 * period], x1[time < 30 * period], x2[time < 30 * period],
+                                phase2[time < 30 * period], 0.5)
+
+
+def test_drive_include_sets_each_bit_in_its_phase_1():
+    text = bench.drive_include([1, -1, 1], 1.2)
+    lines = text.splitlines()
+    assert lines[0].startswith(".param level_fs=0.5 tone=250000")
+    change = bench.RESET_CYCLES * bench.PERIOD_S + 8e-9
+    assert f"+ {change:.6e} 0.0000" in lines
+    assert f"+ {change + 0.1e-9:.6e} 1.2000" in lines
+    assert f"+ {change + bench.PERIOD_S + 0.1e-9:.6e} 0.0000" in lines
+    assert lines[-1] == "+ )"
+
+
+def test_deck_drops_listed_cells_and_makes_includes_absolute(tmp_path):
+    source = bench.ROOT / "bench/ota_ac.sp"
+    text = bench.deck(source, "/run/header.spice", "/run/cells.spice",
+                      [(".param iref=10u noise_run=0\n", ".param iref=5u noise_run=1\n")])
+    assert ".include ../spice/ota_core.spice" not in text
+    assert ".param iref=5u noise_run=1" in text
+    assert text.splitlines()[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
+    integrator = bench.deck(bench.ROOT / "bench/model/integrator.sp", "h", "n")
+    assert f".include {bench.ROOT / 'spice/modulator.spice'}" in integrator
+    assert ".include drive.inc" in integrator
+    with pytest.raises(bench.BenchError, match="expected one line"):
+        bench.deck(source, "h", "n", [("no such line\n", "x\n")])
+
+
+def test_printed_values_and_missing_ones():
+    log = "gain_db = 6.14e+01\nnoise\ngbw_mhz             =  1.634225e+02\ngain_db = 5.79e+01\n"
+    assert bench.printed(log, "gain_db") == [61.4, 57.9]
+    assert bench.printed(log, "gbw_mhz") == [163.4225]
+    with pytest.raises(bench.BenchError, match="offset"):
+        bench.printed(log, "offset_mv")
