@@ -141,6 +141,8 @@ repeat 3
   if index eq 0
     ac dec 20 1k 10g
     let magnitude = abs((v(outp) - v(outn)) / (v(inp_pin) - v(inn_pin)))
+    let phase_deg = 180 / pi * cph((v(outp) - v(outn)) / (v(inp_pin) - v(inn_pin)))
+    wrdata open_loop.txt magnitude phase_deg
     let mhz = frequency / 1e6
     meas ac gbw_mhz find mhz when magnitude=1
   end
