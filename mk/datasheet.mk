@@ -1,0 +1,27 @@
+# Datasheet: doc/datasheet.md and its plots, from finished runs
+
+RUN ?= build/signoff/modulator
+RUN_COMMAND ?= signoff run signoff/modulator.toml
+CORE_RUN ?= build/signoff/ota_core
+CORE_COMMAND ?= signoff run signoff/ota_core.toml
+SPECTRUM ?= build/spectrum/slow
+SPECTRUM_COMMAND ?= make spectrum CORNER=slow
+POWER_RUN ?= build/power_split
+POWER_COMMAND ?= signoff sim signoff/modulator.toml power_split --corner typical --out build/power_split
+GMID_TABLES ?= $(GMID_DIR)
+LAYOUT_PICTURE ?= doc/ota_core_layout.png
+
+# Every run is cited at this commit unless its own variable (RUN_COMMIT, CORE_COMMIT, SPECTRUM_COMMIT,
+# POWER_COMMIT, GMID_COMMIT) gives another.
+COMMIT ?= $(shell git rev-parse --short HEAD 2>/dev/null)
+
+.PHONY: datasheet
+
+datasheet:
+	$(PYTHON) doc/datasheet/generate.py --output doc/datasheet.md --figures doc/datasheet \
+		--run '$(RUN)' --run-command '$(RUN_COMMAND)' --run-commit '$(RUN_COMMIT)' \
+		--core-run '$(CORE_RUN)' --core-command '$(CORE_COMMAND)' --core-commit '$(CORE_COMMIT)' \
+		--spectrum '$(SPECTRUM)' --spectrum-command '$(SPECTRUM_COMMAND)' --spectrum-commit '$(SPECTRUM_COMMIT)' \
+		--power-run '$(POWER_RUN)' --power-command '$(POWER_COMMAND)' --power-commit '$(POWER_COMMIT)' \
+		--gmid '$(GMID_TABLES)' --gmid-commit '$(GMID_COMMIT)' \
+		--layout-picture '$(LAYOUT_PICTURE)' --commit '$(COMMIT)'

@@ -118,6 +118,7 @@ Two commands set everything up on a fresh machine with the design tools installe
 | `make crossings` | each block's shortest bench at the crossings of the ranges (doc/crossings.md), outside CI |
 | `make mismatch` | the whole macro at +0.25 of full scale with 5 fixed-seed mismatch samples at typical, outside CI |
 | `make convert` | the whole macro converting four DC inputs at typical |
+| `make datasheet` | writes doc/datasheet.md and its plots in doc/datasheet/ from finished runs (RUN, CORE_RUN, SPECTRUM and POWER_RUN, see mk/datasheet.mk) |
 | `make test` | the Python unit tests |
 | `make check` | everything that CI runs |
 
@@ -159,4 +160,4 @@ The script departs from the kit deck in four places. Every part of an N+ area mu
 | src/maasigmadelta/ | sizing, measurements, the layout rule script, the finger merger and (later) the behavioural model |
 | signoff/ | the sign-off configurations (the modulator and the drawn OTA core), the locked limits and the open items |
 | tests/ | unit tests, logic benches, planted faults, the generator of the rule-check layouts (tests/cases/) |
-| doc/ | the design review's findings and their tests (design_review.rst), design failures (failures.md), switch on-resistance at slow (switches.md), the crossing runs (crossings.md), the layout's picture |
+| doc/ | the design review's findings and their tests (design_review.rst), design failures (failures.md), switch on-resistance at slow (switches.md), the crossing runs (crossings.md), the layout's picture, the datasheet's generator and plots (datasheet/) |
