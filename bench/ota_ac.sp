@@ -147,10 +147,10 @@ repeat 3
   if index eq 0
     ac dec 20 1k 10g
     let magnitude = abs((v(outp) - v(outn)) / (v(inp_pin) - v(inn_pin)))
+    let phase_deg = 180 / pi * cph((v(outp) - v(outn)) / (v(inp_pin) - v(inn_pin)))
+    wrdata open_loop.txt magnitude phase_deg
     let mhz = frequency / 1e6
     meas ac gbw_mhz find mhz when magnitude=1
-    let response = (v(outp) - v(outn)) / (v(inp_pin) - v(inn_pin))
-    wrdata ota_response.txt mag(response) ph(response)
 
     * Output noise, and the gain from a source in series with one input on the same grid, for the
     * model's input-referred density. The summing nodes close the loop through Ci1, as in phase 2.
