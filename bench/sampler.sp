@@ -6,6 +6,8 @@
 * KLU and a 10 GOhm shunt on every node give the operating point, as in int1_settle.
 .option klu rshunt=1e10
 .include macro_tran.inc
+* reltol of 5e-5: at the whole-macro benches' 1e-4 this run stopped with 'timestep too small' at slow.
+.option reltol=5e-5
 .include ../spice/modulator.spice
 
 .param level_fs=0.5 vcm=0.55 vcmi=0.5 vref=0.5 tone=250k

@@ -6,6 +6,8 @@ CORE_RUN ?= build/signoff/ota_core
 CORE_COMMAND ?= signoff run signoff/ota_core.toml
 SPECTRUM ?= build/spectrum/slow
 SPECTRUM_COMMAND ?= make spectrum CORNER=slow
+SPECTRUM_MODEL ?= build/spectrum/slow-model.txt
+SPECTRUM_MODEL_COMMAND ?= python3 -m maasigmadelta.model build/model/slow/spec/model/slow/params.json --level 0.5 --bin 9 --length 2048 --no-noise
 POWER_RUN ?= build/power_split
 POWER_COMMAND ?= signoff sim signoff/modulator.toml power_split --corner typical --out build/power_split
 GMID_TABLES ?= $(GMID_DIR)
@@ -22,6 +24,7 @@ datasheet:
 		--run '$(RUN)' --run-command '$(RUN_COMMAND)' --run-commit '$(RUN_COMMIT)' \
 		--core-run '$(CORE_RUN)' --core-command '$(CORE_COMMAND)' --core-commit '$(CORE_COMMIT)' \
 		--spectrum '$(SPECTRUM)' --spectrum-command '$(SPECTRUM_COMMAND)' --spectrum-commit '$(SPECTRUM_COMMIT)' \
+		--spectrum-model '$(SPECTRUM_MODEL)' --spectrum-model-command '$(SPECTRUM_MODEL_COMMAND)' \
 		--power-run '$(POWER_RUN)' --power-command '$(POWER_COMMAND)' --power-commit '$(POWER_COMMIT)' \
 		--gmid '$(GMID_TABLES)' --gmid-commit '$(GMID_COMMIT)' \
 		--layout-picture '$(LAYOUT_PICTURE)' --commit '$(COMMIT)'

@@ -55,6 +55,8 @@ class Run:
     folder: Path
     command: str
     commit: str
+    model_file: Path = None
+    model_command: str = ""
 
     def cite(self):
         return f"`{self.command}` on commit {self.commit}, run folder {self.folder}"
@@ -217,6 +219,7 @@ def transistor_spectrum_figure(run, folder):
     if abs(tone_bin - round(tone_bin)) > 1e-6:
         raise DatasheetError(f"{corner_folder}/run.log: the tone at {printed['tone_hz_used']:g} Hz is not on a bin")
     bits = datasheet.read_record(corner_folder / "record.txt", length)
+    model_sndr = datasheet.log_figures(_require(Path(run.model_file), "model SNDR of make spectrum"), ["sndr_db"])["sndr_db"]
 
     figure, axis = plt.subplots(figsize=(7, 4))
     spectrum_axes(axis, bits, _colour(SPECTRUM_CORNER))
@@ -225,7 +228,7 @@ def transistor_spectrum_figure(run, folder):
     level_dbfs = 20 * math.log10(printed["level_fs_used"])
     return _save(figure, folder, "spectrum_transistors.png"), {
         "sndr_db": sndr, "length": length, "tone_bin": round(tone_bin), "tone_hz": printed["tone_hz_used"],
-        "level_dbfs": level_dbfs}
+        "level_dbfs": level_dbfs, "model_sndr_db": model_sndr}
 
 
 def model_figures(run, output_folder):
@@ -459,7 +462,8 @@ def write(arguments):
     runs = {
         "modulator": Run(arguments.run, arguments.run_command, arguments.run_commit or arguments.commit),
         "core": Run(arguments.core_run, arguments.core_command, arguments.core_commit or arguments.commit),
-        "spectrum": Run(arguments.spectrum, arguments.spectrum_command, arguments.spectrum_commit or arguments.commit),
+        "spectrum": Run(arguments.spectrum, arguments.spectrum_command, arguments.spectrum_commit or arguments.commit,
+                        arguments.spectrum_model, arguments.spectrum_model_command),
         "power": Run(arguments.power_run, arguments.power_command, arguments.power_commit or arguments.commit),
         "gmid": Run(arguments.gmid, "make gmid", arguments.gmid_commit or arguments.commit),
     }
@@ -573,6 +577,11 @@ tone at {spectrum["tone_hz"] / 1e3:.1f} kHz (bin {spectrum["tone_bin"]} of {spec
 record is short, so its SNDR of {spectrum["sndr_db"]:.1f} dB is a check of the circuit and not the row's figure.
 From {runs["spectrum"].cite()} (extracted OTA cores among schematic blocks).
 
+The model, given the same tone, record length and Hann window at {SPECTRUM_CORNER} with its noise off and the
+parameters of its own bench at that corner, gives {spectrum["model_sndr_db"]:.1f} dB
+(`{runs["spectrum"].model_command}`, the last step of `make spectrum`). The two differ by
+{abs(spectrum["model_sndr_db"] - spectrum["sndr_db"]):.1f} dB, where a 2048-point SNDR scatters by 1 to 2 dB.
+
 {image(model["spectrum"], "Spectrum of the model at its worst corner")}
 
 The behavioural model at {model["worst"]}, the corner with the lowest sndr figure in the run, converting a -6 dBFS
@@ -609,6 +618,9 @@ def main(argv=None):
     parser.add_argument("--core-command", default="signoff run signoff/ota_core.toml")
     parser.add_argument("--spectrum", required=True, help="the folder of make spectrum CORNER=slow")
     parser.add_argument("--spectrum-command", default="make spectrum CORNER=slow")
+    parser.add_argument("--spectrum-model", required=True,
+                        help="the model's SNDR for the spectrum's tone with noise off, written by make spectrum")
+    parser.add_argument("--spectrum-model-command", required=True, help="the command that wrote it")
     parser.add_argument("--power-run", required=True, help="the folder of the power_split run")
     parser.add_argument("--power-command",
                         default="signoff sim signoff/modulator.toml power_split --corner typical --out build/power_split")

@@ -15,9 +15,10 @@ ROOT = Path(__file__).resolve().parents[2]
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 LISTED_CELLS = ("ota_core", "int1_network", "int2_network", "comparator", "clockgen", "bias")
 
-# Tones of the SNDR figure: 2^16 samples, four bins across the band
-SNDR_LENGTH = 2 ** 16
-SNDR_BINS = (129, 257, 513, 769)
+# Tones of the SNDR figure: 2^18 cycles each, four odd bins across the band. Over six seeds one tone's
+# SNDR scattered by 0.12 dB (sigma) at this length and by 0.27 dB at 2^16.
+SNDR_LENGTH = 2 ** 18
+SNDR_BINS = (515, 1029, 2053, 3077)
 LEVEL_FS = 0.5
 
 # Open-loop comparison with the transistors

@@ -78,6 +78,30 @@ The drawn OTA core on its own:
 
 Open items, each with its figure and reason, are in signoff/pending; CI prints them. The switch on-resistances at slow against the plan's budgets are in doc/switches.md.
 
+## Behavioural model
+
+The SNDR rows are judged on the behavioural model (src/maasigmadelta/model.py), because a record long enough for a stable SNDR costs days on transistors. It runs the loop above one clock cycle at a time, in units of the 0.5 V reference, with each integrator built from its own capacitors and OTA:
+
+    v[n]    = sign(x2[n] + (Voff,c + e_c[n]) / Vref)
+    x1*     = p1 x1[n] + w1 (u[n] + (Voff,1 + e_1[n]) / Vref - v[n]) - wr (x2[n] + e_r[n] / Vref)
+    x2*     = p2 x2[n] + w2a (x1[n] + e_2a[n] / Vref) - w2b (v[n] + e_2b[n] / Vref)
+    x[n+1]  = settle(x[n], x*)
+
+For an integrator with integrating capacitor Ci, sampling capacitors Cs (their sum S), summing-node wire load Cp and OTA gain A, D = Ci + (Ci + S + Cp)/A, the pole is p = (Ci + (Ci + Cp)/A)/D and each weight is Cs/D, so a 40 dB OTA leaks (S/Ci)/(1 + A + S/Ci) a cycle. `settle` slews at the OTA's slew rate and then decays with the closed-loop time constant 1/(2 pi beta GBW), beta = Ci/(Ci + S + Cp), over the time from the DAC edge to the end of phase 2. e_1 holds the kT/C of Cs1 in both phases (4kT/Cs1 differential), the first OTA's white noise integrated over pi/2 beta GBW, and its flicker noise as a seeded 1/f sequence. e_r, e_2a and e_2b are the kT/C of Cr, Cs2a and Cs2b, and e_c is the comparator's noise. Every noise comes from its own seeded generator. ngspice has no periodic noise analysis and its devices are silent in transient, so every noise figure is an estimate from .noise.
+
+The model bench (`make model CORNER=slow`, src/maasigmadelta/model_bench.py) runs the blocks at signoff's corner through signoff's netlist, extracted core included, and takes the parameters from them:
+
+| Parameter | Block run |
+|---|---|
+| Cs1, Cr, Ci1, Cs2a, Cs2b, Ci2 and the summing-node wire loads | the cap_cmim and cparasitic instances of int1_network and int2_network in the netlist, each size measured in an AC run at the corner |
+| A, GBW, DC offset, noise density | ota_ac on the OTA core at 10 uA: the lowest gain of its three held points, and .noise (without KLU) fitted to K/f + W below GBW/10 |
+| slew rate | the core's output current against a large differential input with its outputs held at vcm: 2 pi GBW times the largest current over the transconductance |
+| transfer window | the clock generator driving both networks: DAC edge to the end of phase 2 |
+| comparator offset and noise | comp_offset, and .noise at the comparator's balance point integrated up to 8 MHz |
+| second OTA | the first's gain, and half its GBW and slew rate (its own gain is higher and its GBW about 0.6 of the first's) |
+
+It prints model.sndr_db for a -6 dBFS tone at four frequencies in the band, each from 262144 cycles with its own seed. At that length one tone's SNDR scattered by 0.12 dB (sigma) over six seeds, against 0.27 dB at 65536 cycles (model at fast, parameters from the model bench's run of 58cd2f6). It then runs the first integrator on transistors, with the second integrator, the comparator, the clock generator and the bias around it, open loop for 64 cycles after 12 cycles of reset, driven by a 250 kHz tone at -6 dBFS and by the bits that the model computed for that tone with its noise off. The model's first integrator gets the same tone and bits and starts from the transistors' states when reset ends. model.error_pct is the largest difference in x1 at the end of phase 2, in % of the 0.5 V full scale.
+
 ## Run time
 
 - Ten whole-macro cycles at slow cost 51.8 s with the extracted OTA cores (fingers merged), 48.9 s with their schematics and 153.5 s with Magic's own extraction of one device a finger, so Magic's netlist costs three times as much and the sign-off simulates the merged one. Each figure is the difference between runs of `signoff sim signoff/modulator.toml mod_dc --corner slow -j 1 --at vin_fs=0.25 --at count_to=T` with T = 0.725e-6 and T = 0.1e-6 (`--schematic` for the schematics, and a copy of the configuration without the `extracted` key for Magic's netlist), 2026-12-25, with three to seven other runs on the machine. On an otherwise idle machine the schematic had taken 37.2 s (3.7 s a cycle) before this issue's changes. The plan's 3 s a cycle is missed and stays open as macro-speed.

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and the fix that went in. Every figure here is from a transistor-level schematic with estimated wire loads; none is from a model or an extracted layout. Entries name their run where the command line was kept. The entries on the OTA, its benches, the bias and the power-on pulse from the first cut were found with those blocks' own benches (ota_ac, ota_offset, loop, startup, power_on), and their exact command lines were not kept.
+Each entry is a failure met while designing, with its cause and the fix that went in. Figures are from transistor-level schematics with estimated wire loads unless the entry names the extracted core or the model. Entries name their run where the command line was kept. The entries on the OTA, its benches, the bias and the power-on pulse from the first cut were found with those blocks' own benches (ota_ac, ota_offset, loop, startup, power_on), and their exact command lines were not kept.
 
 ## Transmission gates at slow
 
@@ -274,3 +274,30 @@ The core first kept 1.0 pF behind 450 Ohm, which met the 21 ns aim with no more 
 **Cause.** Magic extracts every finger as a transistor of its own, 334 of them against the schematic's 57 multi-finger devices. On that netlist about a third of the bench's operating points fail gmin and source stepping at slow and fall back to a transient operating point, which leaves the summing nodes, held only through 1 GOhm, at a wrong common mode (0.44 V against 0.50 V at slow). The wiring is not the cause. The schematic split into single fingers, with no wiring at all, fails the same way (5 of the first 24 operating points at slow), while Magic's netlist with its fingers merged back into multi-finger devices, every capacitor kept, converges and gives 60.2, 61.3 and 58.7 dB at 0 V differential output at typical, slow and fast (hand runs of the signoff decks with one thread).
 
 **Fix.** Both changed. ota_ac starts every operating point from a nodeset of the summing nodes at vcmi and the outputs at vcm, and the sign-off simulates Magic's netlist with its parallel fingers merged (`make extract`, src/maasigmadelta/merge_fingers.py), set as the core's `extracted` netlist. `signoff run signoff/ota_core.toml` then passed whole, with 57.9 dB at fast as the lowest gain and ota_ac taking about a minute for the three corners (2026-12-25, extracted).
+
+## Behavioural model against the transistors
+
+**Failure.** The model's first integrator, driven open loop with the transistors' input and bits, missed the transistor x1 by 12 mV at the first compared cycle at slow (2.4% of full scale). Run: `signoff sim signoff/modulator.toml model --corner slow`, 2026-12-25, extracted core.
+
+**Cause.** Reset does not leave x1 and x2 at zero. The DAC still pumps both integrators every reset cycle through the reset switches, which left x1 at 8 to 10 mV when reset fell.
+
+**Fix.** The model starts from the transistors' x1 and x2 at the first compared phase 2, read from the same run. The whole difference then stayed under 1.1% at slow.
+
+**Failure.** The transistor run of that comparison stopped with 'timestep too small' at 2.69 us at slow (trouble with node vcm). A run with 100 pF on vcm, vcmi, vrefp and vrefn stopped the same way at 2.13 us.
+
+**Cause.** Not found. The whole-macro benches run through with the same options, and the sampler bench, which is close to this one, stops the same way in some runs.
+
+**Fix.** reltol of 5e-5 in that deck, which ran through, and in about two thirds of the time that the failing run had reached its stop (hand runs of the model bench's deck at slow, one thread each).
+
+**Failure.** ota_ac could not hold its output at the second OTA's 5 uA at fast: its summing nodes drifted to 0.79 V through the 1 GOhm holds and the held point missed by more than 2 mV. Run: `signoff sim signoff/modulator.toml model --corner fast`, 2026-12-25.
+
+**Cause.** The bench's holds are sized for the first OTA's bias.
+
+**Fix.** The model no longer runs ota_ac for the second OTA. It takes the first OTA's gain (the second's own was higher at typical and slow, 61.3 against 58.7 dB at typical) and half its GBW and slew rate (the second's own GBW was 0.6 of the first's).
+
+**Failure.** At fast the model missed the transistor x1 by 2.75% of full scale against the 2% row, with 1.92% at typical and 1.26% at slow. Runs: `signoff sim signoff/modulator.toml model --corner fast` (and typical, slow), 2026-12-25, extracted core as drawn at a64f80d.
+
+**Cause.** A least-squares fit of the transistor increments found about 0.6 mV a cycle on x1 and 2 mV on x2 that the model did not have, most of it while phase 1 held the integrator. The same bench with the schematic core (`--schematic`) gave 0.43% and no such term. In the drawn core the tracks of each channel ran in stub order, and ph2 and ph2b lay beside sensep only: 7.2 and 8.2 fF to sensep against 1.9 and 2.0 fF to sensen. Each phase-2 edge then kicked the two outputs unequally, a dynamic offset of about 2.4 mV at the first integrator's input that the DC offset in ota_ac cannot show.
+
+**Fix.** The layout script orders each channel's tracks with the shared nets first, then the p nets, then their n partners mirrored, and the clocks last behind an empty track. The couplings became 0.88 and 0.93 fF to sensep and 1.29 and 1.40 fF to sensen, and the agreement at fast 1.09% (`signoff sim signoff/modulator.toml model --corner fast`, 2026-12-26, extracted core of 58cd2f6). The core grew from 37687 to 37908 um2 and `signoff run signoff/ota_core.toml` still passes.
+
