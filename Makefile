@@ -8,7 +8,7 @@ GAIN ?= 60
 CONFIG := signoff/modulator.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-BLOCK_BENCHES := ota_ac loop ota_offset int1_settle sampler startup comp_offset power_on tgate_ron
+BLOCK_BENCHES := ota_ac loop ota_offset int1_settle sampler startup comp_offset power_on tgate_ron model
 MACRO_BENCHES := mod_dc wake powerdown
 
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
