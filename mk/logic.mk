@@ -1,12 +1,12 @@
-# Wake-up sequencer: d_cosim library, RTL bench, reset test and stdcell flow
+# Wake-up sequencer: d_cosim library, gate-level SPICE netlist, RTL bench, reset test and stdcell flow
 
 LOGIC_RTL := rtl/wakeup.sv
 COSIM_DIR := build/cosim
 LOGIC_DIR := build/logic
 
-.PHONY: cosim seq-bench seq-reset seq-flow
+.PHONY: cosim seq-netlist seq-bench seq-reset seq-flow
 
-all: cosim
+all: cosim seq-netlist
 
 cosim: $(COSIM_DIR)/wakeup.so
 
@@ -20,6 +20,25 @@ $(COSIM_DIR)/wakeup.so: rtl/wakeup_cosim.v $(LOGIC_RTL)
 		$(CURDIR)/rtl/wakeup_cosim.v $(addprefix $(CURDIR)/,$(LOGIC_RTL)) > vlnggen.log 2>&1
 	@test -f $(COSIM_DIR)/wakeup_cosim.so || { cat $(COSIM_DIR)/vlnggen.log; echo "vlnggen built no library" >&2; exit 1; }
 	mv $(COSIM_DIR)/wakeup_cosim.so $@
+
+# Gate-level netlist for the powerdown bench
+# We run only the stock flow's own synthesis step (1_2_yosys.v) with tests/logic/flow/config.mk, so the
+# Liberty, the tie cells and the RTL's sg13g2_lgcp_1 are those of seq-flow. It takes seconds.
+SYNTH_WORK := build/synth
+SYNTH_NETLIST := $(SYNTH_WORK)/results/ihp-sg13g2/wakeup/base/1_2_yosys.v
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+seq-netlist: $(SYNTH_WORK)/wakeup.spice
+
+$(SYNTH_WORK)/wakeup.spice: $(LOGIC_RTL) tests/logic/flow/config.mk tests/logic/flow/constraint.sdc \
+		src/maasigmadelta/stdcell_spice.py $(STDCELL_SPICE)
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set" >&2; exit 1; }
+	rm -rf $(SYNTH_WORK)
+	mkdir -p $(SYNTH_WORK)
+	$(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/tests/logic/flow/config.mk \
+		WORK_HOME=$(CURDIR)/$(SYNTH_WORK) PROJECT_ROOT=$(CURDIR) NUM_CORES=2 $(CURDIR)/$(SYNTH_NETLIST) \
+		> $(SYNTH_WORK)/synth.log 2>&1 || { tail -40 $(SYNTH_WORK)/synth.log; exit 1; }
+	$(PYTHON) -m maasigmadelta.stdcell_spice $(SYNTH_NETLIST) $@ --cells $(STDCELL_SPICE) --top wakeup
 
 # Self-checking RTL bench
 $(LOGIC_DIR)/wakeup_tb/Vwakeup_tb: tests/logic/wakeup_tb.sv $(LOGIC_RTL)
