@@ -1,9 +1,10 @@
-* Whole macro held in power-down with the clock running
+* Whole macro held in power-down with the clock running, the sequencer as its stdcell netlist
 * KLU and a 1 TOhm shunt on every node give the operating point: the default solver fails on the
 * clock generator, and the switched-capacitor CMFB leaves nodes with no DC path. The shunt draws pA.
 .option klu rshunt=1e12
 .include macro_tran.inc
 .include ../spice/macro.spice
+.include ../build/synth/wakeup.spice
 
 .param vcm=0.55 vcmi=0.5 vref=0.5 vin_fs=0.25
 .param period=62.5n
@@ -34,9 +35,13 @@ Xdut inp inn vrefp vrefn vcm vcmi clk pd bit ready vdd 0 macro
 Xcapture captured clk bit drv drv 0 sg13g2_dfrbpq_1
 
 .tran 1n {20*period}
-.save i(vdd)
+.save i(vdd) i(v.xdut.xseq.vground)
 
 * Average over the last ten cycles, whole periods so that clock-edge charge counts
 .meas tran supply_current avg i(vdd) from={10*period} to={20*period}
 .meas tran idd_ua param='-supply_current*1e6'
+
+* The sequencer's own share, already part of idd_ua
+.meas tran sequencer_current avg i(v.xdut.xseq.vground) from={10*period} to={20*period}
+.meas tran sequencer_idd_na param='sequencer_current*1e9'
 .end

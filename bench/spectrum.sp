@@ -3,6 +3,7 @@
 .option klu rshunt=1e10
 .include macro_tran.inc
 .include ../spice/macro.spice
+.include ../spice/wakeup_cosim.spice
 
 .param level_fs=0.5 tone_bin=9 record=2048 skip=16
 .param vcm=0.55 vcmi=0.5 vref=0.5

@@ -6,6 +6,7 @@
 .option klu rshunt=1e10
 .include macro_tran.inc
 .include ../spice/macro.spice
+.include ../spice/wakeup_cosim.spice
 
 .param vcm=0.55 vcmi=0.5 vref=0.5 vin_fs=0.25
 .param period=62.5n release=100n clock_stop=2.5u
