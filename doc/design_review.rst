@@ -91,9 +91,9 @@ keeps every case with its fix and the test or run that covers it today.
      - Power-down current left out the sequencer.
      - Minor
      - The sequencer's clock is gated by pd through sg13g2_lgcp_1 in
-       synthesis. The sequencer still draws nothing in ngspice because it
-       runs through d_cosim.
-     - ``powerdown`` at fast; the stdcell netlist in that bench is pending.
+       synthesis. The powerdown bench runs the synthesised stdcell netlist
+       of the sequencer in place of d_cosim, so its current counts.
+     - ``powerdown`` at fast, which also prints the sequencer's own share.
    * - R10
      - The first decision after reset was a tie.
      - Minor

@@ -27,7 +27,7 @@ Every switch is an sg13_lv transmission gate, every capacitor a cap_cmim and eve
 
 ## Results
 
-The analog figures below come from transistor-level netlists in which the OTA core of each integrator is its drawn layout, extracted with capacitance only and with its parallel fingers merged, and every other block is its schematic with the kit's cparasitic as estimated wire loads. The behavioural model is not built yet, so there is no SNDR figure. The sequencer's figures come from its RTL benches and from the stock stdcell flow. Corners: typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V, 85 C.
+The analog figures below come from transistor-level netlists in which the OTA core of each integrator is its drawn layout, extracted with capacitance only and with its parallel fingers merged, and every other block is its schematic with the kit's cparasitic as estimated wire loads. The behavioural model is not built yet, so there is no SNDR figure. The sequencer's figures come from its RTL benches and from the stock stdcell flow. In the whole-macro benches the sequencer runs as its Verilator model through d_cosim, which draws no supply current, so powerdown runs its synthesised stdcell netlist instead and counts its leakage. The power-down row below predates that change, and signoff/pending holds its newer figure. Corners: typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V, 85 C.
 
 The tables below are signoff's own tables of the rows (build/signoff/modulator/spec/table.md and build/signoff/ota_core/spec/table.md), copied unchanged from the CI run of commit 14e914d on a clean clone with an empty HOME, 2026-12-25: the modulator's configuration ended SIGNOFF OPEN and the drawn core's SIGNOFF PASS. The commits after it change the documents, the text of signoff/pending and one shared input check in the measurement code, and the CI run of commit 657ad18, which holds all of those but the last documents, printed the same tables, row for row. After it, the distortion command fits the harmonics once instead of twice and two comments changed, and the CI run of commit 70d5f28, which holds those, printed the same tables again. signoff writes "met" where every block in a row's bench is drawn or is the kit's, and "met on the schematic" where any is not. The OTA core is the extracted one in every bench that holds it, so int1_settle, loop and the whole-macro rows judge the extracted core among schematic blocks (the integrators' networks, the clock generator, the bias, the comparator and the power-on pulse are not drawn). "Worst" is the worst corner's figure, and "Least" and "Greatest" span all corners (or the 40 mismatch samples) that the row runs.
 
@@ -99,7 +99,7 @@ Open items, each with its figure and reason, are in signoff/pending; CI prints t
 
 ## Getting started
 
-Two commands set everything up on a fresh machine with the design tools installed (ngspice, Verilator, Icarus, the IHP kit and `signoff`). The first is the main job: it installs the Python package, builds the gm/ID tables and the sequencer's Verilator model, and runs the whole macro on transistors at typical converting DC inputs of -0.5, 0, +0.25 and +0.5 of full scale, printing the ones-fraction, its error and the supply power of each. The second is the test command: it builds everything from source, runs the unit tests and the whole sign-off, and prints the open items.
+Two commands set everything up on a fresh machine with the design tools installed (ngspice, Verilator, Icarus, Yosys, the OpenROAD flow scripts under $FLOW_HOME, the IHP kit and `signoff`). The first is the main job: it installs the Python package, builds the gm/ID tables, the sequencer's Verilator model and its stdcell netlist, and runs the whole macro on transistors at typical converting DC inputs of -0.5, 0, +0.25 and +0.5 of full scale, printing the ones-fraction, its error and the supply power of each. The second is the test command: it builds everything from source, runs the unit tests and the whole sign-off, and prints the open items.
 
     make convert
     bash .ci/run
@@ -112,6 +112,7 @@ Two commands set everything up on a fresh machine with the design tools installe
 | `make gmid` | sweeps sg13_lv_nmos and sg13_lv_pmos at each corner into gm/ID, ID/(W/L) and intrinsic-gain tables in build/gmid/ |
 | `make size GBW=150e6 CL=1e-12 GAIN=60` | writes the OTA parameter file spice/ota_params.spice from those tables |
 | `make cosim` | builds the sequencer's Verilator library for ngspice's d_cosim |
+| `make seq-netlist` | synthesises the sequencer with the stock flow's synthesis step and writes it as a SPICE subcircuit on the kit's stdcells, build/synth/wakeup.spice, for the powerdown bench |
 | `make sim CORNER=slow` | runs the block and whole-macro benches at one corner |
 | `make layout` | draws the OTA core from the kit's PCells into build/layout/ota_core.gds, with its picture doc/ota_core_layout.png |
 | `make extract` | extracts the drawn core with Magic and merges its parallel fingers into build/extracted/ota_core_merged.spice |
@@ -151,12 +152,12 @@ The script departs from the kit deck in four places. Every part of an N+ area mu
 
 | Folder | Contents |
 |---|---|
-| spice/ | one SPICE file a block (the integrators' switched-capacitor networks among them), the macro and the OTA parameter file |
+| spice/ | one SPICE file a block (the integrators' switched-capacitor networks and the sequencer's d_cosim wrapper among them), the macro and the OTA parameter file |
 | layout/ | the OTA core's layout script, and the configuration that extracts it with Magic |
 | crossings/ | the configurations of the crossing and mismatch runs, kept out of signoff/ because CI runs every configuration there |
 | bench/ | ngspice testbenches |
 | rtl/ | the wake-up sequencer and its d_cosim wrapper |
-| src/maasigmadelta/ | sizing, measurements, the layout rule script, the finger merger and (later) the behavioural model |
+| src/maasigmadelta/ | sizing, measurements, the layout rule script, the finger merger, the writer of the sequencer's stdcell netlist and (later) the behavioural model |
 | signoff/ | the sign-off configurations (the modulator and the drawn OTA core), the locked limits and the open items |
 | tests/ | unit tests, logic benches, planted faults, the generator of the rule-check layouts (tests/cases/) |
 | doc/ | the design review's findings and their tests (design_review.rst), design failures (failures.md), switch on-resistance at slow (switches.md), the crossing runs (crossings.md), the layout's picture |

@@ -226,14 +226,6 @@ The gates are 48 um / 96 um. On the extracted core with 1.25 pF sense capacitors
 - The pair in series with a phase 2 gate and an rst gate on each plate. ota_ac then lost its operating point (inputs at 0.02 V, output common mode at 0.37 V), because the pair's inner nodes float in phase 2 at DC. The pair is now held at vcm - vbcm outside reset.
 - The held pair with 2/4 um top-plate joins and the first cut's 1/2 um refresh gates: 32.0 mV at slow. The error fell by only 9 to 13% a cycle, because vcm sits in the gates' mid-rail dead zone at slow and the pair moved almost no charge.
 - 4/8 um refresh gates and 8/16 um joins on the vcm side: 6.6 mV at slow, with the error falling by 15 to 17% a cycle in reset.
-
-## Power-down current
-
-**Failure.** The macro draws 3.71 uA in power-down at fast (ff, 1.32 V, 85 C) with the clock running, against the stretch goal of 1 uA.
-
-**Cause.** The split by block (`signoff sim signoff/modulator.toml pd_split --corner fast`, schematic, each block on its own supply) gives 1.27 uA in each integrator, 1.04 uA in the clock generator, 29 nA in the bias, 29 nA in the comparator, 35 nA in the output buffers and 11 nA in the power-on pulse generator, 3.68 uA in all. The sequencer runs through d_cosim and is not counted. In each OTA the NMOS current sources are off only by their gate at vss, and at ff and 85 C a long NMOS leaks about 9 nA for each um of width at zero gate voltage: the 149 um tail carries 1.3 uA and the two 76 um sinks 0.46 uA each (an operating point of one OTA core with ib at 0, ff, 85 C). The clock generator's 176 stdcell transistors leak about 1 uA together.
-
-**Fix.** None yet. A short-channel footer switch under each OTA's NMOS sources, opened by pd as xopen does in the bias, would remove most of the OTAs' share, and the clock generator needs a gated supply that still holds every phase low. Both change the drawn core or the clock generator and were not attempted in this issue.
 - With those gates the error at fast was 21.5 mV against 20 mV, and 7.0 mV at typical (`signoff sim signoff/modulator.toml wake --corner typical,fast -j 2`). At fast it was not a settling error: both integrators had settled in reset to 22 mV above vcm, and after ready they moved to 15 mV above it. The output common mode sits at vcm plus the difference between the cmc that the sinks need and the replica's vbcm, and `make size` rounds the sink-to-replica finger ratio down to 4.5 from the 4.65 that the predicted currents ask. Drawing the sinks 15% wider against the replica (22 fingers to 4) gave 11.2 mV at slow and 10.9 mV at fast (`signoff sim signoff/modulator.toml wake --corner fast,slow -j 2`, schematic).
 - The smaller sense capacitors of the next section moved the settled common mode down by about 15 mV at every corner, so with the wider sinks it sat 14 to 19 mV below vcm after ready (18.9, 18.6 and 13.1 mV at slow, typical and fast, `signoff sim signoff/modulator.toml wake --corner slow,typical,fast -j 3`). The sinks went back to the plain ratio of 18 fingers to 4.
 - Refresh gates back at 1/2 um, with the pair given its own 4/8 um phase 1 gates, so that the wider gates' charge injection no longer lands on the refresh capacitors in every cycle: 15.0, 12.8 and 21.2 mV at slow, typical and fast (`signoff sim signoff/modulator.toml wake --corner slow,typical,fast -j 3`, schematic). The row is still missed at fast and stands in signoff/pending.
@@ -254,6 +246,26 @@ What is left is not settling but two offsets. In conversion the common mode sett
 - 1.25 pF behind 375 Ohm: 21.4 ns. With the first OTA's bias at 12.5 uA as well: 19.4 ns.
 
 The core first kept 1.0 pF behind 450 Ohm, which met the 21 ns aim with no more supply current. On the extracted core, whose routing puts about 110 fF on each folding and diode node where 5 to 8 fF had been estimated, the differential margin then fell to 58.0 degrees at fast and 59.9 degrees at typical (`signoff sim signoff/modulator.toml loop --corner fast,typical -j 2`). Runs of `loop --corner fast` on the extracted core, each with the layout redrawn: 1.0 pF behind 700 Ohm gave 60.8 degrees, 1.25 pF behind 375 Ohm 64.4 degrees and 1.5 pF behind 300 Ohm 68.3 degrees. The core keeps 1.25 pF behind 375 Ohm.
+
+## Power-down current
+
+**Failure.** The macro draws 3.71 uA in power-down at fast (ff, 1.32 V, 85 C) with the clock running, against the stretch goal of 1 uA.
+
+**Cause.** The split by block (`signoff sim signoff/modulator.toml pd_split --corner fast`, schematic, each block on its own supply) gives 1.27 uA in each integrator, 1.04 uA in the clock generator, 29 nA in the bias, 29 nA in the comparator, 35 nA in the output buffers and 11 nA in the power-on pulse generator, 3.68 uA in all. In each OTA the NMOS current sources are off only by their gate at vss, and at ff and 85 C a long NMOS leaks about 9 nA for each um of width at zero gate voltage: the 149 um tail carries 1.3 uA and the two 76 um sinks 0.46 uA each (an operating point of one OTA core with ib at 0, ff, 85 C). The clock generator's 176 stdcell transistors leak about 1 uA together.
+
+**Fix.** None yet. A short-channel footer switch under each OTA's NMOS sources, opened by pd as xopen does in the bias, would remove most of the OTAs' share, and the clock generator needs a gated supply that still holds every phase low. Both change the drawn core or the clock generator and were not attempted in this issue.
+
+**Failure.** With the sequencer's stdcell netlist in place of d_cosim the macro draws 4.17 uA in power-down at fast. Run: `signoff sim signoff/modulator.toml powerdown --corner fast`.
+
+**Cause.** The sequencer's 25 cells take 0.47 uA of it. In a run of the netlist alone at fast (ff, 1.32 V, 85 C, pd high) they leak 0.26 uA with the clock held low or high, and 0.44 uA with the clock running, because the clock gate's internal clock inverters switch on every edge even while the gate is closed.
+
+**Fix.** None yet. This issue only brought the sequencer's netlist into the bench.
+
+**Failure.** The first powerdown run with the stdcell sequencer did not finish in its 10 minutes at fast. A hand run of the same deck had reached 1.3 ns after 3 minutes. Run: `signoff sim signoff/modulator.toml powerdown --corner fast`.
+
+**Cause.** The generated netlist fed its cells through a 0 V source between vdd and an inner supply node, so that the bench could read the sequencer's own current. With KLU that source held ngspice to steps of about 30 ps with about 40 Newton iterations each, even for the sequencer alone with static inputs (391 time points and 15289 iterations for 10 ns). Without KLU, or without the source, the same 10 ns took 63 time points and 151 iterations. We did not find out why KLU reacts this way.
+
+**Fix.** The 0 V source sits between the cells' ground and vss, where the same sequencer-alone run takes 63 time points and 151 iterations, and the whole powerdown run at fast takes 44 s. Averaged over whole clock periods the ground current equals the supply current, since the charge that clk puts on the cells' inputs comes back on the other edge.
 
 ## OTA core layout
 
