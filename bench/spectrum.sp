@@ -7,6 +7,7 @@
 * way at 1e-4 and ran through at 5e-5.
 .option reltol=5e-5
 .include ../spice/macro.spice
+.include ../spice/wakeup_cosim.spice
 
 .param level_fs=0.5 tone_bin=9 record=2048 skip=16
 .param vcm=0.55 vcmi=0.5 vref=0.5
