@@ -20,11 +20,17 @@ all: gmid cosim
 include mk/*.mk
 
 # The test command: unit tests, then the whole sign-off, then what is still open
+# The configurations run side by side, because the drawn core's is short and would otherwise wait.
 check: all
 	$(MAKE) size SIZE_OUT=build/size/ota_params.spice
 	$(PYTHON) -m pytest -q tests
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
-		echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | grep -v '^$$'; exit $$status
+	mkdir -p build/check
+	status=0; pids=""; \
+	for config in $(CONFIGS); do signoff run $$config > build/check/$$(basename $$config .toml).log 2>&1 & \
+		pids="$$pids $$!"; done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/check/$$(basename $$config .toml).log; done; \
+	echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | grep -v '^$$'; exit $$status
 
 test:
 	$(PYTHON) -m pytest -q tests

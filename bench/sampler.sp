@@ -11,7 +11,7 @@
 .include ../spice/modulator.spice
 
 .param level_fs=0.5 vcm=0.55 vcmi=0.5 vref=0.5 tone=250k
-.param period=62.5n reset_cycles=24 lead_cycles=2 record_cycles=64
+.param period=62.5n reset_cycles=12 lead_cycles=2 record_cycles=64
 
 * Supplies: the integrators on vdd, bench drivers on their own rail
 Vdd vdd 0 {vdd}

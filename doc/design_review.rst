@@ -63,9 +63,17 @@ keeps every case with its fix and the test or run that covers it today.
    * - R5
      - Closed-loop model against transistors fails on the first flipped bit.
      - Serious
-     - The model's first integrator is driven open loop with the
-       transistor run's input and bits.
-     - Not built yet: the model row is pending.
+     - The model bench runs the first integrator on transistors open loop
+       for 64 cycles, fed a -6 dBFS tone and the bits that the model
+       (its measured capacitors, an ideal OTA) computed for it with its
+       noise off, and drives the whole model's first
+       integrator with the same tone and bits from the states that the
+       transistors hold when reset ends. The closed-loop model gives the
+       SNDR only.
+     - model_agreement at every corner in CI (CIRUN_AGREEMENT). The bench
+       found a dynamic offset in the drawn core, which was mended in the
+       layout (doc/failures.md, "Behavioural model against the
+       transistors").
    * - R6
      - The start-up rows could not fail on a bias stuck at zero current.
      - Serious
@@ -180,8 +188,11 @@ keeps every case with its fix and the test or run that covers it today.
        capacitors were not in the netlist that the model reads.
      - Serious
      - The network cells are listed, so their capacitors reach the model's
-       netlist.
-     - Waits for the model, which is not built yet.
+       netlist. The model bench reads every cap_cmim of both networks from
+       signoff's netlist and measures each size at the corner.
+     - The planted fault cs1_tenth_area (Cs1 drawn at a tenth of its area)
+       fails the sndr row through the model's parameters in CI
+       (CIRUN_FAULT).
    * - C6
      - A drawn core leaves no inner wire to break the loops.
      - Serious
@@ -192,8 +203,11 @@ keeps every case with its fix and the test or run that covers it today.
    * - C7
      - Flicker noise read as white would be 12 dB low in band.
      - Serious
-     - The model injects flicker as a seeded 1/f sequence.
-     - Waits for the model, which is not built yet.
+     - The model integrates only the white part over the closed-loop
+       bandwidth and injects flicker as a seeded 1/f sequence scaled from
+       the .noise density (K/f + W fitted below GBW/10).
+     - The model's test of the flicker sequence's density in two decades;
+       the sndr row at every corner (CIRUN_SNDR).
    * - C8
      - A common-mode row read at the instant ready rises reads zero by
        construction.

@@ -5,6 +5,8 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -243,10 +245,20 @@ def ota_figures(folder, header, netlist, name, current, noise):
     return figures
 
 
-def parameters(folder, header, netlist, corner, temperature, supply):
-    netlist_text = Path(netlist).read_text()
-    sizes, wires = network_capacitors(netlist_text)
+def network(folder, header, netlist):
+    """Each role's capacitance at the corner and the summing-node wire loads, each side."""
+    sizes, wires = network_capacitors(Path(netlist).read_text())
     capacitors = capacitances(folder, header, netlist, sizes)
+    capacitors["parasitic1"] = sum(wires["parasitic1"]) / 2
+    capacitors["parasitic2"] = sum(wires["parasitic2"]) / 2
+    return capacitors
+
+
+def with_capacitors(parameters, capacitors):
+    return replace(parameters, **{f"{role}_f": value for role, value in capacitors.items()})
+
+
+def parameters(folder, header, netlist, corner, temperature, supply, capacitors):
     first = ota_figures(folder, header, netlist, "ota1", "10u", noise=True)
 
     # The second OTA is the same cell at half the bias current. Its own gain is higher and its GBW and
@@ -266,17 +278,15 @@ def parameters(folder, header, netlist, corner, temperature, supply):
     _, log = run(folder, "comparator_noise", deck(ROOT / "bench/model/comparator_noise.sp", header, netlist))
     comparator_noise = printed(log, "comparator_noise_uv")[-1] * 1e-6
 
-    return model.Parameters(
+    return with_capacitors(model.Parameters(
         corner=corner, temperature_c=temperature, reference_v=0.5,
-        sampling1_f=capacitors["sampling1"], resonator_f=capacitors["resonator"],
-        integrating1_f=capacitors["integrating1"], parasitic1_f=sum(wires["parasitic1"]) / 2,
-        sampling2a_f=capacitors["sampling2a"], sampling2b_f=capacitors["sampling2b"],
-        integrating2_f=capacitors["integrating2"], parasitic2_f=sum(wires["parasitic2"]) / 2,
+        sampling1_f=1.0, resonator_f=1.0, integrating1_f=1.0, parasitic1_f=0.0,
+        sampling2a_f=1.0, sampling2b_f=1.0, integrating2_f=1.0, parasitic2_f=0.0,
         gain1=first["gain"], gain2=second["gain"], gbw1_hz=first["gbw_hz"], gbw2_hz=second["gbw_hz"],
         slew1_v_s=first["slew_v_s"], slew2_v_s=second["slew_v_s"],
         offset1_v=first["offset_v"], offset2_v=second["offset_v"], transfer_s=transfer,
         white_v2_hz=first["white"], flicker_v2=first["flicker"],
-        comparator_offset_v=comparator_offset * 1e-3, comparator_noise_v=comparator_noise)
+        comparator_offset_v=comparator_offset * 1e-3, comparator_noise_v=comparator_noise), capacitors)
 
 
 # Agreement with the transistor first integrator
@@ -320,15 +330,20 @@ def transistor_states(time, x1, x2, phase2, threshold, before=0.2e-9):
     return start, np.interp(falls - before, time, x1)
 
 
-def agreement(folder, header, netlist, parameters, supply):
-    inputs = compared_inputs()
-    bits = model.simulate(parameters, inputs, noise=False).bits
+def transistor_integrator(folder, header, netlist, bits, supply):
+    """The first integrator on transistors, driven by the compared tone and by `bits`."""
     work = Path(folder) / "integrator"
     work.mkdir(parents=True, exist_ok=True)
     (work / "drive.inc").write_text(drive_include(bits, supply))
     work, _ = run(folder, "integrator", deck(ROOT / "bench/model/integrator.sp", header, netlist))
     time, (x1, x2, phase2) = measure.read_wrdata(work / "integrator.txt", 3)
-    start, transistors = transistor_states(time, x1, x2, phase2, supply / 2)
+    return transistor_states(time, x1, x2, phase2, supply / 2)
+
+
+def agreement(folder, parameters, bits, states):
+    """Largest x1 difference over the compared cycles, in % of full scale, with the model open loop."""
+    inputs = compared_inputs()
+    start, transistors = states
     start = tuple(value / parameters.reference_v for value in start)
     modelled = model.simulate(parameters, inputs, noise=False, bits=bits, start=start)
     modelled = modelled.x1[1:COMPARED_CYCLES + 1] * parameters.reference_v
@@ -347,7 +362,15 @@ def main():
         print(f"error: {missing} is not set; the model bench runs under signoff", file=sys.stderr)
         return 1
     try:
-        found = parameters(folder, header, netlist, corner, temperature, supply)
+        # The compared bits come from the model with the networks' capacitors and an ideal OTA, so that
+        # the transistor run can start while the OTA, clock and comparator runs go on beside it. The
+        # comparison then drives the whole model with the same bits.
+        capacitors = network(folder, header, netlist)
+        bits = model.simulate(with_capacitors(model.ideal(corner), capacitors), compared_inputs(), noise=False).bits
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            states = pool.submit(transistor_integrator, folder, header, netlist, bits, supply)
+            found = parameters(folder, header, netlist, corner, temperature, supply, capacitors)
+            states = states.result()
         found.save(folder / "params.json")
         found = model.Parameters.load(folder / "params.json")
         print(f"gain1_db = {20 * math.log10(found.gain1):.2f}")
@@ -355,9 +378,9 @@ def main():
         print(f"slew1_v_us = {found.slew1_v_s * 1e-6:.1f}")
         print(f"white_nv_rthz = {math.sqrt(found.white_v2_hz) * 1e9:.2f}")
         for seed, tone_bin in enumerate(SNDR_BINS, 1):
-            bits = model.simulate(found, model.tone(LEVEL_FS, tone_bin, SNDR_LENGTH), seed=seed).bits
-            print(f"sndr_db = {model.sndr_db(bits, tone_bin):.3f}")
-        print(f"error_pct = {agreement(folder, header, netlist, found, supply):.4f}")
+            record = model.simulate(found, model.tone(LEVEL_FS, tone_bin, SNDR_LENGTH), seed=seed).bits
+            print(f"sndr_db = {model.sndr_db(record, tone_bin):.3f}")
+        print(f"error_pct = {agreement(folder, found, bits, states):.4f}")
     except (BenchError, model.ModelError, measure.MeasurementError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -100,7 +100,7 @@ The model bench (`make model CORNER=slow`, src/maasigmadelta/model_bench.py) run
 | comparator offset and noise | comp_offset, and .noise at the comparator's balance point integrated up to 8 MHz |
 | second OTA | the first's gain, and half its GBW and slew rate (its own gain is higher and its GBW about 0.6 of the first's) |
 
-It prints model.sndr_db for a -6 dBFS tone at four frequencies in the band, each from 262144 cycles with its own seed. At that length one tone's SNDR scattered by 0.12 dB (sigma) over six seeds, against 0.27 dB at 65536 cycles (model at fast, parameters from the model bench's run of 58cd2f6). It then runs the first integrator on transistors, with the second integrator, the comparator, the clock generator and the bias around it, open loop for 64 cycles after 12 cycles of reset, driven by a 250 kHz tone at -6 dBFS and by the bits that the model computed for that tone with its noise off. The model's first integrator gets the same tone and bits and starts from the transistors' states when reset ends. model.error_pct is the largest difference in x1 at the end of phase 2, in % of the 0.5 V full scale.
+It prints model.sndr_db for a -6 dBFS tone at four frequencies in the band, each from 262144 cycles with its own seed. At that length one tone's SNDR scattered by 0.12 dB (sigma) over six seeds, against 0.27 dB at 65536 cycles (model at fast, parameters from the model bench's run of 58cd2f6). It then runs the first integrator on transistors, with the second integrator, the comparator, the clock generator and the bias around it, open loop for 64 cycles after 12 cycles of reset, driven by a 250 kHz tone at -6 dBFS and by the bits that the model computed for that tone with its noise off. Those bits come from the model with the networks' measured capacitors and an ideal OTA, so that the transistor run can start beside the OTA, clock and comparator runs. The whole model's first integrator then gets the same tone and bits and starts from the transistors' states when reset ends. model.error_pct is the largest difference in x1 at the end of phase 2, in % of the 0.5 V full scale.
 
 ## Run time
 
@@ -143,6 +143,8 @@ Two commands set everything up on a fresh machine with the design tools installe
 | `make crossings` | each block's shortest bench at the crossings of the ranges (doc/crossings.md), outside CI |
 | `make mismatch` | the whole macro at +0.25 of full scale with 5 fixed-seed mismatch samples at typical, outside CI |
 | `make convert` | the whole macro converting four DC inputs at typical |
+| `make model CORNER=slow` | the model bench at one corner: block runs, the model's parameters (build/model/CORNER/spec/model/CORNER/params.json), its SNDR and its agreement with the transistor first integrator |
+| `make spectrum CORNER=slow` | the whole macro on transistors converting a coherent -6 dBFS tone for 2048 cycles after ready (about two hours at slow), then the model for the same tone with its noise off, outside CI |
 | `make datasheet` | writes doc/datasheet.md and its plots in doc/datasheet/ from finished runs (RUN, CORE_RUN, SPECTRUM and POWER_RUN, see mk/datasheet.mk) |
 | `make test` | the Python unit tests |
 | `make check` | everything that CI runs |
@@ -182,7 +184,7 @@ The script departs from the kit deck in four places. Every part of an N+ area mu
 | crossings/ | the configurations of the crossing and mismatch runs, kept out of signoff/ because CI runs every configuration there |
 | bench/ | ngspice testbenches |
 | rtl/ | the wake-up sequencer and its d_cosim wrapper |
-| src/maasigmadelta/ | sizing, measurements, the layout rule script, the finger merger, the writer of the sequencer's stdcell netlist and (later) the behavioural model |
+| src/maasigmadelta/ | sizing, measurements, the behavioural model and its bench, the layout rule script, the finger merger, the writer of the sequencer's stdcell netlist and the datasheet's run reader |
 | signoff/ | the sign-off configurations (the modulator and the drawn OTA core), the locked limits and the open items |
 | tests/ | unit tests, logic benches, planted faults, the generator of the rule-check layouts (tests/cases/) |
 | doc/ | the design review's findings and their tests (design_review.rst), design failures (failures.md), switch on-resistance at slow (switches.md), the crossing runs (crossings.md), the layout's picture, the datasheet's generator and plots (datasheet/) |
