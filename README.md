@@ -27,33 +27,31 @@ Every switch is an sg13_lv transmission gate, every capacitor a cap_cmim and eve
 
 ## Results
 
-The analog figures below come from transistor-level netlists in which the OTA core of each integrator is its drawn layout, extracted with capacitance only and with its parallel fingers merged, and every other block is its schematic with the kit's cparasitic as estimated wire loads. The behavioural model is not built yet, so there is no SNDR figure. The sequencer's figures come from its RTL benches and from the stock stdcell flow. In the whole-macro benches the sequencer runs as its Verilator model through d_cosim, which draws no supply current, so powerdown runs its synthesised stdcell netlist instead and counts its leakage. The power-down row below predates that change, and signoff/pending holds its newer figure. Corners: typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V, 85 C.
+The analog figures below come from transistor-level netlists in which the OTA core of each integrator is its drawn layout, extracted with capacitance only and with its parallel fingers merged, and every other block is its schematic with the kit's cparasitic as estimated wire loads. The SNDR rows are judged on the behavioural model, whose parameters come from block runs at the same corner on those netlists and whose noise is estimated from .noise. The sequencer's figures come from its RTL benches and from the stock stdcell flow. In the whole-macro benches the sequencer runs as its Verilator model through d_cosim, which draws no supply current, so powerdown runs its synthesised stdcell netlist instead and counts its leakage. Corners: typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V, 85 C.
 
-The tables below are signoff's own tables of the rows (build/signoff/modulator/spec/table.md and build/signoff/ota_core/spec/table.md), copied unchanged from the CI run of commit 14e914d on a clean clone with an empty HOME, 2026-12-25: the modulator's configuration ended SIGNOFF OPEN and the drawn core's SIGNOFF PASS. The commits after it change the documents, the text of signoff/pending and one shared input check in the measurement code, and the CI run of commit 657ad18, which holds all of those but the last documents, printed the same tables, row for row. After it, the distortion command fits the harmonics once instead of twice and two comments changed, and the CI run of commit 70d5f28, which holds those, printed the same tables again. signoff writes "met" where every block in a row's bench is drawn or is the kit's, and "met on the schematic" where any is not. The OTA core is the extracted one in every bench that holds it, so int1_settle, loop and the whole-macro rows judge the extracted core among schematic blocks (the integrators' networks, the clock generator, the bias, the comparator and the power-on pulse are not drawn). "Worst" is the worst corner's figure, and "Least" and "Greatest" span all corners (or the 40 mismatch samples) that the row runs.
-
-The sampler rows read "not measured" because one run of each stopped with 'timestep too small' (at slow for -6 dBFS, at typical for full scale). The other runs of the same CI gave -61.4 dB at typical and -55.3 dB at fast for -6 dBFS against -64 dB, and -62.5 dB at slow and -63.6 dB at fast at full scale. The first integrator settles in 21.8 ns at slow on the extracted core, 3.2 ns inside the 25 ns row.
+The tables below are signoff's own tables of the rows (build/signoff/modulator/spec/table.md and build/signoff/ota_core/spec/table.md), copied unchanged from the CI run of commit e42e966 on a clean clone with an empty HOME, 2026-12-26: the modulator's configuration ended SIGNOFF OPEN, with the two rows that fail standing in signoff/pending, and the drawn core's SIGNOFF PASS. The commits after it change documents, signoff/pending and the datasheet only. signoff writes "met" where every block in a row's bench is drawn or is the kit's, and "met on the schematic" where any is not. The OTA core is the extracted one in every bench that holds it, so int1_settle, loop, the model and the whole-macro rows judge the extracted core among schematic blocks (the integrators' networks, the clock generator, the bias, the comparator and the power-on pulse are not drawn). "Worst" is the worst corner's figure, and "Least" and "Greatest" span all corners (or the 40 mismatch samples) that the row runs. The model prints four SNDR figures at each corner, one for each tone, so its rows hold 12 values. doc/datasheet.md gives every row at every corner, with the curves.
 
 The modulator:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| OTA DC gain with its common-mode feedback, extracted | at least 55 | 57.918 | dB | fast | 57.918 | 61.422 | met |
-| OTA input offset, untrimmed, 40 fixed-seed mismatch samples at typical, extracted | at least -8, at most 8 | -4.1808 | mV | typical sample 5 | -4.1808 | 3.5752 | met |
-| First integrator settling to 0.1% of a 0.4 V differential output step, extracted | at most 25 | 21.821 | ns | slow | 7.7737 | 21.821 | met on the schematic |
-| Differential loop phase margin of each integrator in its integrating phase, with its real load | at least 60 | 64.419 | deg | fast | 64.419 | 74.315 | met on the schematic |
-| Common-mode feedback loop phase margin of each integrator, with its real load | at least 45 | 70.459 | deg | typical | 70.459 | 70.663 | met on the schematic |
+| OTA DC gain with its common-mode feedback, extracted | at least 55 | 57.931 | dB | fast | 57.931 | 61.354 | met |
+| OTA input offset, untrimmed, 40 fixed-seed mismatch samples at typical, extracted | at least -8, at most 8 | 3.9914 | mV | typical sample 28 | -3.3903 | 3.9914 | met |
+| First integrator settling to 0.1% of a 0.4 V differential output step, extracted | at most 25 | 16.569 | ns | slow | 9.1326 | 16.569 | met on the schematic |
+| Differential loop phase margin of each integrator in its integrating phase, with its real load | at least 60 | 60.959 | deg | fast | 60.959 | 70.661 | met on the schematic |
+| Common-mode feedback loop phase margin of each integrator, with its real load | at least 45 | 71.723 | deg | fast | 71.723 | 72.276 | met on the schematic |
 | Ones-fraction of the bitstream for a +0.25 full-scale DC input over 128 cycles, transistors | at least 0.605, at most 0.645 | 0.625 |  | typical | 0.625 | 0.625 | met on the schematic |
 | Ones-fraction error against (1 + x)/2 for DC inputs x of -0.5, 0 and +0.5 of full scale over 128 cycles, transistors | at most 0.02 | 0.007812 |  | typical vin_fs=-0.5 | 0 | 0.007812 | met on the schematic |
-| Supply power while converting, transistors | at most 1.6 | 0.73451 | mW | typical | 0.73451 | 0.73451 | met on the schematic |
+| Supply power while converting, transistors | at most 1.6 | 0.73624 | mW | typical | 0.73624 | 0.73624 | met on the schematic |
 | Time from power-down release to ready, transistors with the sequencer | at most 2 | 1.589 | us | slow | 1.5888 | 1.589 | met on the schematic |
-| Bias current error against its final value when ready rises, transistors | at most 1 | 0.058858 | % | slow | 0.021812 | 0.058858 | met on the schematic |
+| Bias current error against its final value when ready rises, transistors | at most 1 | 0.058969 | % | slow | 0.020492 | 0.058969 | met on the schematic |
 | Bias current error against its final value 2 us after a 10 us supply ramp with power-down low, transistors | at most 1 | 4.6713e-08 | % | typical | 1.3592e-08 | 4.6713e-08 | met on the schematic |
-| Supply current in power-down with the clock running, transistors | at most 1 | 3.7046 | uA | fast | 3.7046 | 3.7046 | missed on the schematic (stretch) |
+| Supply current in power-down with the clock running, transistors | at most 1 | 4.1697 | uA | fast | 4.1697 | 4.1697 | missed on the schematic (stretch) |
 | Comparator input offset, untrimmed, sigma of 40 fixed-seed mismatch samples at typical | no limit | 3.6231 | mV | typical, sigma of 40 samples | 3.6231 | 3.6231 | measured on the schematic (stretch) |
-| Area of the drawn OTA and common-mode feedback core | no limit | 37687 | um2 | the bounding box of ota_core | 37687 | 37687 | measured (stretch) |
-| SNDR in 250 kHz for a -6 dBFS tone, model with block parameters and .noise estimates from the same corner | at least 54 |  | dB |  |  |  | not measured |
-| SNDR stretch goal, model | at least 57 |  | dB |  |  |  | not measured (stretch) |
-| Largest difference between the model and the transistor first-integrator waveform over 64 cycles | at most 2 |  | % FS |  |  |  | not measured |
+| Area of the drawn OTA and common-mode feedback core | no limit | 37908 | um2 | the bounding box of ota_core | 37908 | 37908 | measured (stretch) |
+| SNDR in 250 kHz for a -6 dBFS tone, model with block parameters and .noise estimates from the same corner | at least 54 | 58.043 | dB | fast | 58.043 | 58.476 | met on the schematic |
+| SNDR stretch goal, model | at least 57 | 58.043 | dB | fast | 58.043 | 58.476 | met on the schematic (stretch) |
+| Largest difference between the model and the transistor first-integrator waveform over 64 cycles | at most 2 | 1.086 | % FS | fast | 0.4807 | 1.086 | met on the schematic |
 | Failed checks of the self-checking sequencer bench | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Checks made by the self-checking sequencer bench | at least 20 | 284 |  | typical | 284 | 284 | met |
 | Outputs that are unknown after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
@@ -64,9 +62,9 @@ The modulator:
 | Power-on pulse that clears the sequencer while the supply ramps with pd low, transistors | at least 1000 | 6761.6 | ns | fast | 6761.6 | 7444.1 | met on the schematic |
 | End of the power-on pulse after a 10 us supply ramp, transistors | at least 0.5, at most 5 | 1.7623 | us | fast | 1.7623 | 2.9996 | met on the schematic |
 | Power-on pulse generator supply current after power-up, transistors | at most 100 | 10.629 | nA | fast | 0.19921 | 10.629 | met on the schematic (stretch) |
-| Largest output common-mode error of either integrator against vcm at the end of each phase over the first 8 cycles after ready, transistors | at most 20 | 25.655 | mV | fast | 8.1634 | 25.655 | missed on the schematic |
-| Distortion of the first integrator's per-cycle increments for a 250 kHz tone at -6 dBFS, transistors | at most -64 |  | dB |  |  |  | not measured |
-| Distortion of the first integrator's per-cycle increments for a 250 kHz tone at full scale, transistors | no limit |  | dB |  |  |  | not measured (stretch) |
+| Largest output common-mode error of either integrator against vcm at the end of each phase over the first 8 cycles after ready, transistors | at most 20 | 26.317 | mV | fast | 9.2379 | 26.317 | missed on the schematic |
+| Distortion of the first integrator's per-cycle increments for a 250 kHz tone at -6 dBFS, transistors | at most -64 | -62.791 | dB | slow level_fs=0.5 | -64.791 | -62.791 | missed on the schematic |
+| Distortion of the first integrator's per-cycle increments for a 250 kHz tone at full scale, transistors | no limit | -65.136 | dB | typical level_fs=1.0 | -67.044 | -64.162 | measured on the schematic (stretch) |
 | N+ areas outside a well farther than 20 um from a substrate tie, the project's own measurement of LU.b on the drawn core | at most 0 | 0 |  | typical | 0 | 0 | met |
 | gaps beside wide lines on Metal1 to Metal5 and TopMetal2 narrower than 0.22, 0.24, 0.6 or 5 um, the project's own measurement on the drawn core | at most 0 | 0 |  | typical | 0 | 0 | met |
 
@@ -74,7 +72,7 @@ The drawn OTA core on its own:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| OTA DC gain with its common-mode feedback, on the extracted layout of the OTA core | at least 55 | 57.918 | dB | fast | 57.918 | 61.422 | met |
+| OTA DC gain with its common-mode feedback, on the extracted layout of the OTA core | at least 55 | 57.931 | dB | fast | 57.931 | 61.354 | met |
 
 Open items, each with its figure and reason, are in signoff/pending; CI prints them. The switch on-resistances at slow against the plan's budgets are in doc/switches.md.
 
@@ -105,7 +103,8 @@ It prints model.sndr_db for a -6 dBFS tone at four frequencies in the band, each
 ## Run time
 
 - Ten whole-macro cycles at slow cost 51.8 s with the extracted OTA cores (fingers merged), 48.9 s with their schematics and 153.5 s with Magic's own extraction of one device a finger, so Magic's netlist costs three times as much and the sign-off simulates the merged one. Each figure is the difference between runs of `signoff sim signoff/modulator.toml mod_dc --corner slow -j 1 --at vin_fs=0.25 --at count_to=T` with T = 0.725e-6 and T = 0.1e-6 (`--schematic` for the schematics, and a copy of the configuration without the `extracted` key for Magic's netlist), 2026-12-25, with three to seven other runs on the machine. On an otherwise idle machine the schematic had taken 37.2 s (3.7 s a cycle) before this issue's changes. The plan's 3 s a cycle is missed and stays open as macro-speed.
-- `bash .ci/run` on a clean clone of commit 14e914d took 28 min 56 s of wall time on 8 cores with nothing else running, on a clean clone of commit 657ad18 37 min 56 s with five whole-macro mismatch runs beside it for most of that time, and on a clean clone of commit 70d5f28 28 min 48 s with nothing else running, all 2026-12-25. The whole-macro runs of mod_dc are the longest, about 13 minutes each.
+- `bash .ci/run` on a clean clone of commit e42e966 took 48 min 38 s of wall time on 8 cores, 2026-12-26, with one whole-macro spectrum run beside it. signoff's spec group took 39.5 minutes of that, in which each of the six mod_dc runs took 20 to 21 minutes (about 13 in the earlier runs of 14e914d and 70d5f28; the cause of the difference was not found), and the planted model fault then reran the model bench at three corners for 8.5 minutes. The same run of commit 8bd28e6 took 57 min 38 s with up to five other runs beside it. Before the model, its fault and the sampler bench at slow were added, CI took 28 min 48 s on an idle machine (commit 70d5f28, 2026-12-25). The 30 minutes that CI aims at are missed and stand in signoff/pending as ci-time, with what was tried.
+- The model bench took 7 to 8 minutes a corner in that run, most of it in its transistor run of the first integrator (77 cycles), which runs beside its block runs.
 
 ## Pins
 

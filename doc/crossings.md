@@ -1,6 +1,6 @@
 # Crossings of the ranges
 
-The sign-off corners pair slow devices with the low supply, cold and the worst-case passives, and fast devices with the high supply, hot and the best-case passives. The specification's ranges allow other pairings, so each block's shortest bench was run once more at the crossings below, outside CI, from crossings/crossings.toml (CI runs every configuration in signoff/, so the file lives apart). The OTA core is its extracted netlist with parallel fingers merged, as in the sign-off. Every other block is its schematic.
+The sign-off corners pair slow devices with the low supply, cold and the worst-case passives, and fast devices with the high supply, hot and the best-case passives. The specification's ranges allow other pairings, so each block's shortest bench was run once more at the crossings below, outside CI, from crossings/crossings.toml (CI runs every configuration in signoff/, so the file lives apart). The OTA core is its extracted netlist with parallel fingers merged, as in the sign-off. Every other block is its schematic. These runs were made on the core as drawn before commit 58cd2f6, which reordered the tracks of each routing channel, and they were not run again after it.
 
 | Corner | Devices | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|

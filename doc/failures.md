@@ -311,5 +311,13 @@ The core first kept 1.0 pF behind 450 Ohm, which met the 21 ns aim with no more 
 
 **Cause.** A least-squares fit of the transistor increments found about 0.6 mV a cycle on x1 and 2 mV on x2 that the model did not have, most of it while phase 1 held the integrator. The same bench with the schematic core (`--schematic`) gave 0.43% and no such term. In the drawn core the tracks of each channel ran in stub order, and ph2 and ph2b lay beside sensep only: 7.2 and 8.2 fF to sensep against 1.9 and 2.0 fF to sensen. Each phase-2 edge then kicked the two outputs unequally, a dynamic offset of about 2.4 mV at the first integrator's input that the DC offset in ota_ac cannot show.
 
-**Fix.** The layout script orders each channel's tracks with the shared nets first, then the p nets, then their n partners mirrored, and the clocks last behind an empty track. The couplings became 0.88 and 0.93 fF to sensep and 1.29 and 1.40 fF to sensen, and the agreement at fast 1.09% (`signoff sim signoff/modulator.toml model --corner fast`, 2026-12-26, extracted core of 58cd2f6). The core grew from 37687 to 37908 um2 and `signoff run signoff/ota_core.toml` still passes.
+**Fix.** The layout script orders each channel's tracks with the shared nets first, then the p nets, then their n partners mirrored, and the clocks last behind an empty track. The couplings became 0.88 and 0.93 fF to sensep and 1.29 and 1.40 fF to sensen, and the agreement at fast 1.09% (`signoff sim signoff/modulator.toml model --corner fast`, 2026-12-26, extracted core of 58cd2f6). The core grew from 37687 to 37908 um2 and `signoff run signoff/ota_core.toml` still passes. In the CI run of e42e966 the first integrator settled in 16.6 ns at slow (21.8 ns before), and the worst differential loop margin fell from 64.4 to 61.0 degrees at fast, 1 degree above its row, so the next change to the core's routing must rerun `loop` at fast.
+
+## CI time
+
+**Failure.** `bash .ci/run` on a clean clone of e42e966 took 48 min 38 s on 8 cores against the 30 minutes aimed at (2026-12-26, one whole-macro spectrum run beside it). The run of 8bd28e6, with up to five other runs beside it, took 57 min 38 s.
+
+**Cause.** The model bench adds three runs of 7 to 8 minutes, and its planted fault reruns them after signoff's spec group, where nothing else runs beside them. Each mod_dc run took 20 to 21 minutes against about 13 in the idle runs of the day before, and signoff starts the project's own rows (the sampler) and the model's late, after the long whole-macro runs.
+
+**Fix.** Three changes went in: the model bench starts its transistor run of the first integrator beside its block runs, the sampler bench resets for 12 cycles instead of 24, and `make check` runs the two configurations side by side. Two more were timed and dropped. mod_dc at slow for 20 cycles (the difference of runs with count_to 2.45 us and 1.2 us) took 124 s at reltol 1e-4, and at 5e-5 the shorter run alone took 145 s against 116 s. A 4 ns step limit changed nothing (110.6 s against 110.5 s for the 20 cycles, both runs side by side). All were `signoff sim signoff/modulator.toml mod_dc --corner slow --at vin_fs=0.25 --at count_to=T` beside other runs. The miss stays open as ci-time.
 
