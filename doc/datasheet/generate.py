@@ -579,7 +579,7 @@ From {runs["spectrum"].cite()} (extracted OTA cores among schematic blocks).
 
 The model, given the same tone, record length and Hann window at {SPECTRUM_CORNER} with its noise off and the
 parameters of its own bench at that corner, gives {spectrum["model_sndr_db"]:.1f} dB
-(`{runs["spectrum"].model_command}`, the last step of `make spectrum`). The two differ by
+(`{runs["spectrum"].model_command}`; `make spectrum` ends with this command on its own model run). The two differ by
 {abs(spectrum["model_sndr_db"] - spectrum["sndr_db"]):.1f} dB, where a 2048-point SNDR scatters by 1 to 2 dB.
 
 {image(model["spectrum"], "Spectrum of the model at its worst corner")}
