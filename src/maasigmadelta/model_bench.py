@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, model
+from .stdcell_spice import logical_lines
 
 ROOT = Path(__file__).resolve().parents[2]
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -45,16 +46,6 @@ CAPACITOR_ROLES = {
 SUMMING_NODES = ("suma", "sumb")
 
 
-def _logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
 def _value(word):
     """A SPICE number with its scale suffix."""
     match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?[a-zA-Z]*", word.lower())
@@ -67,7 +58,7 @@ def _value(word):
 def subcircuit(netlist_text, name):
     """Element lines of one .subckt in a netlist, continuation lines joined."""
     body, inside = [], False
-    for line in _logical_lines(netlist_text):
+    for line in logical_lines(netlist_text):
         words = line.split()
         if not words:
             continue

@@ -26,18 +26,23 @@ class NetlistError(ValueError):
 
 # Kit cells
 
-def read_cells(text):
-    """Ports and input pins of every subcircuit in a SPICE library.
-
-    A pin is taken as an input when it reaches only MOS gates inside its cell.
-    """
+def logical_lines(text):
+    """SPICE lines with their continuation lines joined."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
+    return lines
 
+
+def read_cells(text):
+    """Ports and input pins of every subcircuit in a SPICE library.
+
+    A pin is taken as an input when it reaches only MOS gates inside its cell.
+    """
+    lines = logical_lines(text)
     cells = {}
     current = None
     for line in lines:
