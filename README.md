@@ -29,7 +29,7 @@ Every switch is an sg13_lv transmission gate, every capacitor a cap_cmim and eve
 
 The analog figures below come from transistor-level netlists in which the OTA core of each integrator is its drawn layout, extracted with capacitance only and with its parallel fingers merged, and every other block is its schematic with the kit's cparasitic as estimated wire loads. The SNDR rows are judged on the behavioural model, whose parameters come from block runs at the same corner on those netlists and whose noise is estimated from .noise. The sequencer's figures come from its RTL benches and from the stock stdcell flow. In the whole-macro benches the sequencer runs as its Verilator model through d_cosim, which draws no supply current, so powerdown runs its synthesised stdcell netlist instead and counts its leakage. Corners: typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V, 85 C.
 
-The tables below are signoff's own tables of the rows (build/signoff/modulator/spec/table.md and build/signoff/ota_core/spec/table.md), copied unchanged from the CI run of commit e42e966 on a clean clone with an empty HOME, 2026-12-26: the modulator's configuration ended SIGNOFF OPEN, with the two rows that fail standing in signoff/pending, and the drawn core's SIGNOFF PASS. The commits after it change documents, signoff/pending and the datasheet only. signoff writes "met" where every block in a row's bench is drawn or is the kit's, and "met on the schematic" where any is not. The OTA core is the extracted one in every bench that holds it, so int1_settle, loop, the model and the whole-macro rows judge the extracted core among schematic blocks (the integrators' networks, the clock generator, the bias, the comparator and the power-on pulse are not drawn). "Worst" is the worst corner's figure, and "Least" and "Greatest" span all corners (or the 40 mismatch samples) that the row runs. The model prints four SNDR figures at each corner, one for each tone, so its rows hold 12 values. doc/datasheet.md gives every row at every corner, with the curves.
+The tables below are signoff's own tables of the rows (build/signoff/modulator/spec/table.md and build/signoff/ota_core/spec/table.md), copied unchanged from the CI run of commit e42e966 on a clean clone with an empty HOME, 2026-12-26: the modulator's configuration ended SIGNOFF OPEN, with the two rows that fail standing in signoff/pending, and the drawn core's SIGNOFF PASS. The commits after it change documents, signoff/pending, the datasheet and its generator's wording, and let the model bench and the stdcell netlist writer share one helper that joins SPICE continuation lines (the unit tests cover both). signoff writes "met" where every block in a row's bench is drawn or is the kit's, and "met on the schematic" where any is not. The OTA core is the extracted one in every bench that holds it, so int1_settle, loop, the model and the whole-macro rows judge the extracted core among schematic blocks (the integrators' networks, the clock generator, the bias, the comparator and the power-on pulse are not drawn). "Worst" is the worst corner's figure, and "Least" and "Greatest" span all corners (or the 40 mismatch samples) that the row runs. The model prints four SNDR figures at each corner, one for each tone, so its rows hold 12 values. doc/datasheet.md gives every row at every corner, with the curves.
 
 The modulator:
 
