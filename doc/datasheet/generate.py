@@ -469,6 +469,8 @@ def write(arguments):
     }
     if not arguments.commit:
         raise DatasheetError("no commit given, and git gave none")
+    if not arguments.spectrum:
+        del runs["spectrum"]
     for run in runs.values():
         _require(run.folder, "run folder")
     picture = _require(arguments.layout_picture, "layout picture; run make layout")
@@ -491,12 +493,28 @@ def write(arguments):
     gmid_path, gain_path = gmid_figures(runs["gmid"].folder, figures)
     open_loop_path, open_loop = open_loop_figure(runs["modulator"], limits.corners, figures)
     settle_path, settle_ns = settling_figure(runs["modulator"], figures)
-    spectrum_path, spectrum = transistor_spectrum_figure(runs["spectrum"], figures)
+    spectrum_path, spectrum = transistor_spectrum_figure(runs["spectrum"], figures) if "spectrum" in runs else (None, None)
     model = model_figures(runs["modulator"].folder, figures)
 
     def image(path, text):
         return f"![{text}]({relative / Path(path).name})"
 
+    if spectrum:
+        spectrum_text = f"""{image(spectrum_path, "Spectrum of the transistor bitstream")}
+
+The bitstream of the whole macro on transistors at {SPECTRUM_CORNER}, converting a {spectrum["level_dbfs"]:.0f} dBFS
+tone at {spectrum["tone_hz"] / 1e3:.1f} kHz (bin {spectrum["tone_bin"]} of {spectrum["length"]}) after ready. The
+record is short, so its SNDR of {spectrum["sndr_db"]:.1f} dB is a check of the circuit and not the row's figure.
+From {runs["spectrum"].cite()} (extracted OTA cores among schematic blocks).
+
+The model, given the same tone, record length and Hann window at {SPECTRUM_CORNER} with its noise off and the
+parameters of its own bench at that corner, gives {spectrum["model_sndr_db"]:.1f} dB
+(`{runs["spectrum"].model_command}`; `make spectrum` ends with this command on its own model run). The two differ by
+{abs(spectrum["model_sndr_db"] - spectrum["sndr_db"]):.1f} dB, where a 2048-point SNDR scatters by 1 to 2 dB."""
+    else:
+        spectrum_text = ("The whole macro's transistor spectrum at slow (`make spectrum CORNER=slow`) had not finished when "
+                         "this datasheet was generated, so it is left out here and stands in signoff/pending as "
+                         "transistor-spectrum.")
     folders = ", ".join(str(run.folder) for run in runs.values())
     modulator, core = runs["modulator"], runs["core"]
     area_run = modulator if area_from == "modulator" else core
@@ -570,17 +588,7 @@ From the int1_settle testbench in {modulator.cite()} (extracted OTA core among s
 
 ### Output spectrum
 
-{image(spectrum_path, "Spectrum of the transistor bitstream")}
-
-The bitstream of the whole macro on transistors at {SPECTRUM_CORNER}, converting a {spectrum["level_dbfs"]:.0f} dBFS
-tone at {spectrum["tone_hz"] / 1e3:.1f} kHz (bin {spectrum["tone_bin"]} of {spectrum["length"]}) after ready. The
-record is short, so its SNDR of {spectrum["sndr_db"]:.1f} dB is a check of the circuit and not the row's figure.
-From {runs["spectrum"].cite()} (extracted OTA cores among schematic blocks).
-
-The model, given the same tone, record length and Hann window at {SPECTRUM_CORNER} with its noise off and the
-parameters of its own bench at that corner, gives {spectrum["model_sndr_db"]:.1f} dB
-(`{runs["spectrum"].model_command}`; `make spectrum` ends with this command on its own model run). The two differ by
-{abs(spectrum["model_sndr_db"] - spectrum["sndr_db"]):.1f} dB, where a 2048-point SNDR scatters by 1 to 2 dB.
+{spectrum_text}
 
 {image(model["spectrum"], "Spectrum of the model at its worst corner")}
 
