@@ -29,7 +29,7 @@ keeps every case with its fix and the test or run that covers it today.
        for the two gates together was not reached at slow in this first
        cut, so the settling row holds the switches to account meanwhile.
      - ``int1_settle`` at every corner (16.6 ns at slow on the extracted
-       core in the CI run of e42e966, with the first integrator's
+       core in the CI run of d7d9ee0, with the first integrator's
        virtual-ground gates at 64 um / 32 um). ``tgate_ron`` gives each
        gate over its signal range; its runs are recorded in
        doc/switches.md (0.77 kOhm for the phi2 path at slow). The
@@ -71,7 +71,7 @@ keeps every case with its fix and the test or run that covers it today.
        transistors hold when reset ends. The closed-loop model gives the
        SNDR only.
      - model_agreement at every corner: 1.09% at worst, at fast, in the CI run
-       of e42e966 (extracted core). The bench
+       of d7d9ee0 (extracted core). The bench
        found a dynamic offset in the drawn core, which was mended in the
        layout (doc/failures.md, "Behavioural model against the
        transistors").
@@ -90,7 +90,7 @@ keeps every case with its fix and the test or run that covers it today.
        51.8 s on the extracted cores beside other runs (37.2 s on the
        schematic of the first cut on an idle machine), against the plan's
        30 s (pending as macro-speed), and the CI wall time of the landing
-       (48 min 38 s on 8 cores for e42e966, beside one other run, pending
+       (33 min 41 s on 8 cores for d7d9ee0, beside one other run, pending
        as ci-time).
    * - R8
      - vcm sat 50 mV below the centre of the slow output window.
@@ -194,14 +194,14 @@ keeps every case with its fix and the test or run that covers it today.
        signoff's netlist and measures each size at the corner.
      - The planted fault cs1_tenth_area (Cs1 drawn at a tenth of its area)
        fails the sndr row through the model's parameters in CI
-       (CI run of e42e966).
+       (CI run of d7d9ee0).
    * - C6
      - A drawn core leaves no inner wire to break the loops.
      - Serious
      - ota_core has sense pins (sensep, sensen) apart from its outputs,
        joined by the networks, and ``loop`` injects between them.
      - ``loop`` at every corner on the extracted core (61.0 degrees at
-       worst, at fast, in the CI run of e42e966).
+       worst, at fast, in the CI run of d7d9ee0).
    * - C7
      - Flicker noise read as white would be 12 dB low in band.
      - Serious
@@ -210,7 +210,7 @@ keeps every case with its fix and the test or run that covers it today.
        the .noise density (K/f + W fitted below GBW/10).
      - The model's test of the flicker sequence's density in two decades;
        the sndr row at every corner (58.0 dB at worst, at fast, in the CI
-       run of e42e966, model).
+       run of d7d9ee0, model).
    * - C8
      - A common-mode row read at the instant ready rises reads zero by
        construction.
