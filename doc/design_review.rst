@@ -74,7 +74,11 @@ keeps every case with its fix and the test or run that covers it today.
        of d7d9ee0 (extracted core). The bench
        found a dynamic offset in the drawn core, which was mended in the
        layout (doc/failures.md, "Behavioural model against the
-       transistors").
+       transistors"). Closed loop, the whole macro's transistor
+       spectrum at slow gave 57.2 dB for a -6 dBFS tone over 2048
+       cycles and the model 56.2 dB for the same tone with its noise
+       off (``make spectrum CORNER=slow`` on commit 3ca4e3f,
+       extracted core).
    * - R6
      - The start-up rows could not fail on a bias stuck at zero current.
      - Serious

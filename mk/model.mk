@@ -12,7 +12,7 @@ model: all
 		> $(MODEL_DIR)/$(CORNER).log 2>&1; status=$$?; cat $(MODEL_DIR)/$(CORNER).log; exit $$status
 
 # The whole macro converting a coherent -6 dBFS tone for 2048 cycles after ready, outside CI
-# (about two hours at slow), then the model for the same tone, record and window with its noise off
+# (about three hours at slow), then the model for the same tone, record and window with its noise off
 spectrum: all
 	mkdir -p $(SPECTRUM_DIR)
 	signoff sim $(CONFIG) spectrum --corner $(CORNER) --samples 0 --out $(SPECTRUM_DIR)/$(CORNER) \
