@@ -321,7 +321,7 @@ The core first kept 1.0 pF behind 450 Ohm, which met the 21 ns aim with no more 
 
 **Fix.** Three changes went in: the model bench starts its transistor run of the first integrator beside its block runs, the sampler bench resets for 12 cycles instead of 24, and `make check` runs the two configurations side by side. Two more were timed and dropped. mod_dc at slow for 20 cycles (the difference of runs with count_to 2.45 us and 1.2 us) took 124 s at reltol 1e-4, and at 5e-5 the shorter run alone took 145 s against 116 s. A 4 ns step limit changed nothing (110.6 s against 110.5 s for the 20 cycles, both runs side by side). All were `signoff sim signoff/modulator.toml mod_dc --corner slow --at vin_fs=0.25 --at count_to=T` beside other runs. The miss stays open as ci-time.
 
-**Failure.** Two more ways to shorten the whole-macro runs failed (2026-12-26, commit 3ca4e3f with the deck changes below, extracted core, each `signoff sim signoff/modulator.toml BENCH --corner slow --samples 0` with up to seven other runs beside it). ngspice cuts trtol from 7 to 1 whenever XSPICE devices are present, and mod_dc, wake and spectrum carry the sequencer as d_cosim; the front-end variable `xtrtol` overrides that cut (the run log then says "Override trtol to 7 for xspice 'A' devices").
+**Failure.** Two more ways to shorten the whole-macro runs failed (2026-12-26, commit 3ca4e3f with the deck changes below, extracted core, each `signoff sim signoff/modulator.toml BENCH --corner CORNER --samples 0` with up to nine other runs on the machine). ngspice cuts trtol from 7 to 1 whenever XSPICE devices are present, and mod_dc, wake and spectrum carry the sequencer as d_cosim; the front-end variable `xtrtol` overrides that cut (the run log then says "Override trtol to 7 for xspice 'A' devices").
 
 **Cause.** With `set xtrtol=7` before `run`, mod_dc at slow took 449 s against 631 s for the unchanged deck beside it, with the same ones-fraction (0.625) and the same first 85 bits. But the same change stopped mod_dc at typical for vin_fs = -0.5 with 'timestep too small' at 3.44 us, and the spectrum bench at slow at 12.1 us, where the decks at trtol 1 run through; wake ran at all three corners and mod_dc at fast ran through. The longer steps that trtol 7 allows fall across the clock edges, as the reltol of 1e-3 did (entry "Whole-macro benches"). The sequencer as its synthesised stdcell netlist (build/synth/wakeup.spice, as powerdown has it) in place of d_cosim removes the XSPICE devices altogether, but the run at slow took 819 s, slower than with d_cosim; the 25 cells add 392 transistors (counted from the kit's stdcell netlist) to every time point.
 
