@@ -327,7 +327,7 @@ The core first kept 1.0 pF behind 450 Ohm, which met the 21 ns aim with no more 
 
 **Fix.** Neither was kept: a setting that lost two of ten runs (six of mod_dc, three of wake, one of spectrum) to 'timestep too small' fails CI more often than the time it saves is worth. The decks keep d_cosim at trtol 1, and the miss stays open as ci-time.
 
-**Failure.** `bash .ci/run` on a clean clone of d7d9ee0, with the same circuits and benches as e42e966, took 33 min 41 s on 8 cores (2026-12-26, one spectrum run beside it throughout and a power_split run for the first 6 minutes): the spec group 26.3 minutes, the faults group 6.9 minutes.
+**Failure.** `bash .ci/run` on a clean clone of d7d9ee0, with the same circuits and benches as e42e966, took 33 min 41 s on 8 cores (2026-12-26, one spectrum run beside it throughout and a power_split run for the first 6 minutes): the spec group 26.3 minutes, the faults group 6.9 minutes. The same run of f614fd5, whose changes since are documents only, took 33 min 39 s on an otherwise idle machine (spec group 25.5 minutes, faults 7.8 minutes).
 
 **Cause.** The mod_dc runs took 12.3 to 13.4 minutes each against 20 to 21 in the run of e42e966; why they were slower then was not found. The ngspice runs of the spec group, sampled every 30 s from its fifth minute to its end, add up to 163.5 core-minutes, about 7.4 of the 8 cores the whole time, so no other order of the runs would finish it much sooner. The model fault then reruns the model bench at three corners, 4.9 to 5.4 minutes each, after the spec group.
 
