@@ -7,7 +7,10 @@ import pytest
 
 from maasigmadelta import sizing
 
-CORNERS = {"typical": (1.2, 300.0, 0.0), "slow": (1.08, 233.0, 0.05), "fast": (1.32, 358.0, -0.05)}
+CORNERS = {
+    "typical": (1.2, 300.0, 0.0), "slow": (1.08, 233.0, 0.05), "fast": (1.32, 358.0, -0.05),
+    "fast_low": (1.08, 358.0, -0.05),
+}
 LENGTHS = (0.13, 0.25, 0.5, 1.0, 2.0)
 WIDTH = 5.0  # um, as the sweep draws its devices
 
@@ -146,3 +149,33 @@ def test_unreachable_gbw_fails(tables, tmp_path, capsys):
 def test_unreachable_gain_fails(tables, tmp_path, capsys):
     assert run(tables, tmp_path / "params.spice", gain="200") != 0
     assert "GAIN of 200 dB is out of the kit's reach" in one_error_line(capsys)
+
+
+def test_measured_corners_are_printed(tables, tmp_path):
+    assert run(tables, tmp_path / "params.spice") == 0
+    text = (tmp_path / "params.spice").read_text()
+    for corner in ("typical", "slow", "fast", "fast_low"):
+        assert f"*   {corner} " in text
+
+
+def test_low_supply_lowers_the_top_of_the_range(tables):
+    loaded = sizing.load_tables(tables)
+    devices, predicted = sizing.design(150e6, 1e-12, 60, loaded)
+    fast, fast_low = predicted["measured"]["fast"], predicted["measured"]["fast_low"]
+    # same devices and temperature, 0.24 V less supply and 7% less current: mostly the top of the range moves
+    assert fast["high"] - fast_low["high"] == pytest.approx(0.24, abs=0.02)
+    assert fast_low["low"] == pytest.approx(fast["low"], abs=0.02)
+
+
+def test_more_current_needs_more_headroom(tables):
+    loaded = sizing.load_tables(tables)
+    devices, predicted = sizing.design(150e6, 1e-12, 60, loaded)
+    tail = predicted["tail"]
+    low = sizing.measured(loaded, "typical", devices, tail)
+    sizing.CURRENT_SCALE["typical"] = 2.0
+    try:
+        high = sizing.measured(loaded, "typical", devices, tail)
+    finally:
+        sizing.CURRENT_SCALE["typical"] = 1.0
+    assert high["low"] > low["low"]
+    assert high["high"] < low["high"]

@@ -14,6 +14,7 @@ CORNERS = {
     "typical": ("tt", 1.2, 27),
     "slow": ("ss", 1.08, -40),
     "fast": ("ff", 1.32, 85),
+    "fast_low": ("ff", 1.08, 85),
 }
 DEVICES = ("nmos", "pmos")
 LENGTHS_UM = (0.13, 0.25, 0.5, 1.0, 2.0)

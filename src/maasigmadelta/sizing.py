@@ -16,8 +16,14 @@ import math
 import pathlib
 import sys
 
-CORNERS = {"typical": 1.2, "slow": 1.08, "fast": 1.32}
-CURRENT_SCALE = {"typical": 1.0, "slow": 0.8, "fast": 1.1}  # constant-gm bias: its current over typical
+CORNERS = {"typical": 1.2, "slow": 1.08, "fast": 1.32, "fast_low": 1.08}
+# The bias cell's current over typical: ib1 of the startup bench at each corner (6.33, 9.99, 14.39 and
+# 13.37 uA on the schematic bias cell). A constant-gm bias gives more current where mobility is low.
+CURRENT_SCALE = {"typical": 1.0, "slow": 0.634, "fast": 1.441, "fast_low": 1.338}
+# The drawn core was chosen at the first cut's estimate of that spread, at three corners. With the
+# measured spread no stack of this topology keeps GAIN within CORNER_SPREAD at fast and fast_low, so the
+# choice stays at the estimate and the header prints the gain and output range at the measured currents.
+CHOSEN_AT = {"typical": 1.0, "slow": 0.8, "fast": 1.1}
 INPUT_CM = 0.5
 OUTPUT_CM = 0.55
 VDS_LOW = 0.2  # the lower drain voltage of the tables
@@ -181,18 +187,18 @@ def sized(tables, kind, current, gm_id, length, drain="half"):
     return Device(kind, current, length, current / row["id_wl"], drain)
 
 
-def split(tables, input_device, load, tail):
-    """Currents of the direct and recycled input halves at typical.
+def split(tables, input_device, load, tail, corner="typical"):
+    """Currents of the direct and recycled input halves at a corner, for that corner's tail current.
 
     The direct half's drain sits at the folding node and the recycled half's at
     the diode's gate, a few hundred mV lower, so the direct half runs hotter.
     """
-    vdd = CORNERS["typical"]
-    vgs = input_device.point(tables, "typical", tail / 4)["vgs"]
+    vdd = CORNERS[corner]
+    vgs = input_device.point(tables, corner, tail / 4)["vgs"]
     source = INPUT_CM - vgs
-    gate = vdd - load.point(tables, "typical", RECYCLE * tail / 4)["vgs"]
-    direct = drain_current(tables, "typical", "nmos", input_device.length, input_device.aspect, vgs, vdd - VDS_LOW - source)
-    recycled = drain_current(tables, "typical", "nmos", input_device.length, input_device.aspect, vgs, gate - source)
+    gate = vdd - load.point(tables, corner, RECYCLE * tail / 4)["vgs"]
+    direct = drain_current(tables, corner, "nmos", input_device.length, input_device.aspect, vgs, vdd - VDS_LOW - source)
+    recycled = drain_current(tables, corner, "nmos", input_device.length, input_device.aspect, vgs, gate - source)
     ratio = direct / recycled
     return tail / 2 * ratio / (1 + ratio), tail / 2 / (1 + ratio)
 
@@ -207,9 +213,12 @@ def output_resistance(points, currents):
 
 
 def gain_db(tables, corner, devices, direct, recycled):
-    """A = (gm_direct + RECYCLE gm_recycled) R_out, with the split scaled to the corner's current."""
-    scale = CURRENT_SCALE[corner]
-    direct, recycled = direct * scale, recycled * scale
+    """A = (gm_direct + RECYCLE gm_recycled) R_out, with the typical split scaled as the core was chosen."""
+    scale = CHOSEN_AT[corner]
+    return stack_gain_db(tables, corner, devices, direct * scale, recycled * scale)
+
+
+def stack_gain_db(tables, corner, devices, direct, recycled):
     branch = RECYCLE * recycled - direct
     currents = {"input": direct, "load": RECYCLE * recycled, "pcascode": branch, "ncascode": branch, "sink": branch}
     points = {name: devices[name].point(tables, corner, current) for name, current in currents.items()}
@@ -218,10 +227,34 @@ def gain_db(tables, corner, devices, direct, recycled):
     return 20 * math.log10(gm * output_resistance(points, currents))
 
 
+def measured(tables, corner, devices, tail):
+    """Gain, output range and the mirror's and sink's drain margins at the bias cell's current.
+
+    The input halves split at the corner's own drain voltages. Each cascode bias diode carries its
+    branch's share of the bias cell's current, so the mirror's drain is the PMOS diode's VGS less the
+    cascode's, and the sink's the NMOS diode's less its cascode's (body effect left out).
+    """
+    vdd = CORNERS[corner]
+    direct, recycled = split(tables, devices["input"], devices["load"], tail * CURRENT_SCALE[corner], corner)
+    branch = RECYCLE * recycled - direct
+    bias = BIAS_BRANCH * CURRENT_SCALE[corner]
+    load = devices["load"].point(tables, corner, RECYCLE * recycled)
+    pcascode = devices["pcascode"].point(tables, corner, branch)
+    ncascode = devices["ncascode"].point(tables, corner, branch)
+    sink = devices["sink"].point(tables, corner, branch)
+    mirror_drain = devices["pbias"].point(tables, corner, bias)["vgs"] - pcascode["vgs"]
+    sink_drain = devices["nbias"].point(tables, corner, bias)["vgs"] - ncascode["vgs"]
+    return {
+        "gain": stack_gain_db(tables, corner, devices, direct, recycled),
+        "low": sink_drain + ncascode["vdsat"], "high": vdd - mirror_drain - pcascode["vdsat"],
+        "mirror": mirror_drain - load["vdsat"], "sink": sink_drain - sink["vdsat"],
+    }
+
+
 def bias_aspect(tables, device, target_vgs, current):
     """W/L of a diode of the device's length that sits at target_vgs at slow."""
     density = curve(tables, "slow", device.kind, device.length).at_vgs(target_vgs)["id_wl"]
-    return current * CURRENT_SCALE["slow"] / density
+    return current * CHOSEN_AT["slow"] / density
 
 
 def design(gbw, cl, gain, tables):
@@ -231,7 +264,7 @@ def design(gbw, cl, gain, tables):
 
     # tail from slew, or from gm where GBW asks for more
     tail_slow = 2 * SLEW_LOAD * SLEW_SWING / SLEW_TIME
-    tail = max(tail_slow / CURRENT_SCALE["slow"], 4 * gm_needed / ((1 + RECYCLE) * GM_ID["input"]))
+    tail = max(tail_slow / CHOSEN_AT["slow"], 4 * gm_needed / ((1 + RECYCLE) * GM_ID["input"]))
     tail = 2 * math.ceil(tail / REFERENCE / 2) * REFERENCE
     quarter = tail / 4
 
@@ -266,7 +299,7 @@ def design(gbw, cl, gain, tables):
                 "ncascode": sized(tables, "nmos", branch, GM_ID["ncascode"], ncascode_length, "nstack"),
                 "sink": sized(tables, "nmos", branch, GM_ID["sink"], sink_length, "edge"),
             }
-            gains = {corner: gain_db(tables, corner, devices, direct, recycled) for corner in CORNERS}
+            gains = {corner: gain_db(tables, corner, devices, direct, recycled) for corner in CHOSEN_AT}
         except SizingError:
             continue
         area = sum(device.width * device.length for device in devices.values())
@@ -292,10 +325,10 @@ def design(gbw, cl, gain, tables):
     devices["tail"] = tail_device
 
     # cascode bias diodes, denser than their cascodes so that the sources below keep their headroom at slow
-    load_slow = devices["load"].point(tables, "slow", RECYCLE * recycled * CURRENT_SCALE["slow"])
-    pcascode_slow = devices["pcascode"].point(tables, "slow", branch * CURRENT_SCALE["slow"])
-    sink_slow = devices["sink"].point(tables, "slow", branch * CURRENT_SCALE["slow"])
-    ncascode_slow = devices["ncascode"].point(tables, "slow", branch * CURRENT_SCALE["slow"])
+    load_slow = devices["load"].point(tables, "slow", RECYCLE * recycled * CHOSEN_AT["slow"])
+    pcascode_slow = devices["pcascode"].point(tables, "slow", branch * CHOSEN_AT["slow"])
+    sink_slow = devices["sink"].point(tables, "slow", branch * CHOSEN_AT["slow"])
+    ncascode_slow = devices["ncascode"].point(tables, "slow", branch * CHOSEN_AT["slow"])
     mirror_drain = load_slow["vdsat"] + MIRROR_MARGIN
     sink_drain = sink_slow["vdsat"] + SINK_MARGIN
     devices["pbias"] = Device("pmos", BIAS_BRANCH, devices["pcascode"].length,
@@ -318,7 +351,8 @@ def design(gbw, cl, gain, tables):
     predicted = {
         "tail": tail, "bias_current": bias_current, "direct": direct, "recycled": recycled, "branch": branch,
         "gm": GM_ID["input"] * quarter * (1 + RECYCLE), "gm_needed": gm_needed,
-        "gain": {corner: gain_db(tables, corner, devices, direct, recycled) for corner in CORNERS},
+        "gain": {corner: gain_db(tables, corner, devices, direct, recycled) for corner in CHOSEN_AT},
+        "measured": {corner: measured(tables, corner, devices, tail) for corner in CORNERS},
         "input_vgs_slow": input_vgs_slow,
         "swing_slow": (sink_drain + ncascode_slow["vdsat"], CORNERS["slow"] - mirror_drain - pcascode_slow["vdsat"]),
     }
@@ -412,9 +446,13 @@ def render(devices, predicted, command):
                  f"{predicted['recycled'] * 1e6:.1f} uA, output branches {predicted['branch'] * 1e6:.1f} uA")
     lines.append(f"* bias branches {predicted['bias_current'] * 1e6:.1f} uA each")
     lines.append(f"* gm {predicted['gm'] * 1e3:.2f} mS against {predicted['gm_needed'] * 1e3:.2f} mS from GBW and CL")
-    lines.append("* predicted gain " + ", ".join(f"{corner} {value:.1f} dB" for corner, value in predicted["gain"].items()))
+    lines.append("* chosen at the first cut's current estimate: gain " + ", ".join(f"{corner} {value:.1f} dB" for corner, value in predicted["gain"].items()))
     low, high = predicted["swing_slow"]
     lines.append(f"* output range at slow {low:.2f} V to {high:.2f} V, input VGS at slow {predicted['input_vgs_slow']:.2f} V")
+    lines.append("* at the bias cell's current: gain, output range, mirror and sink drain margins")
+    for corner, found in predicted["measured"].items():
+        lines.append(f"*   {corner} {found['gain']:.1f} dB, {found['low']:.2f} V to {found['high']:.2f} V, "
+                     f"{found['mirror'] * 1e3:.0f} mV, {found['sink'] * 1e3:.0f} mV")
     for entry in layout(devices, predicted):
         name = entry["name"]
         words = [f"w_{name}={entry['w']:.4g}u", f"l_{name}={entry['l']:.4g}u", f"ng_{name}={entry['ng']}"]
