@@ -1,14 +1,19 @@
 * OTA core input offset in unity feedback
 .include ../spice/ota_core.spice
+.include ../spice/bias.spice
 
-.param vcm=0.55 vcmi=0.5 iref=10u
+.param vcm=0.55 vcmi=0.5
 .param period=62.5n edge=150p
 
 * supplies and references
 Vdd vdd 0 {vdd}
 Vvcm vcm_source 0 {vcm}
 Rvcm vcm_source vcm 50
-Iref vdd ib {iref}
+
+* bias cell, powered up; the second output feeds a copy of the OTA's reference diode
+Vpd pd 0 0
+Xbias pd ib ib_second vdd 0 bias
+Xsecond ib_second ib_second 0 0 sg13_lv_nmos w=6.76u l=1u ng=2 as=2.298p ad=1.284p ps=14.88u pd=7.52u
 
 * two phases, 1 ns apart, starting in phase 2
 Vph1 ph1_source 0 PULSE(0 {vdd} 31.15n {edge} {edge} 29.9n {period})

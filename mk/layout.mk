@@ -4,14 +4,21 @@
 LAYOUT_DIR := build/layout
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: layout
+.PHONY: gds layout
 
-all: layout
+# Drawing only, for `all` and for the planted layout fault's build: a build that ran DRC would fail under
+# the fault itself, and a fault whose build fails counts as no catch.
+all: gds
 
-layout: $(LAYOUT_DIR)/ota_core.gds
+gds: $(LAYOUT_DIR)/ota_core.gds
 
 $(LAYOUT_DIR)/ota_core.gds doc/ota_core_layout.png &: layout/ota_core.py spice/ota_params.spice
 	$(KLAYOUT_PYTHON) layout/ota_core.py $(LAYOUT_DIR)/ota_core.gds --png doc/ota_core_layout.png
+
+# Drawing, the kit's DRC deck, netgen LVS and Magic's extraction with the fingers merged
+layout: gds
+	signoff run signoff/ota_core.toml --only drc,lvs,pex
+	$(MAKE) --no-print-directory extract
 
 # Magic's extraction, then its parallel fingers merged for simulation
 .PHONY: extract
