@@ -107,10 +107,12 @@ let const.points[1] = 2 * const.half
 let const.points[2] = -2 * const.half
 repeat 3
   let const.target = const.points[index]
+  * cmc is searched 150 mV either side of the clocked CMFB's value: at fast the bias cell's 14.4 uA puts
+  * the DC balance more than 50 mV away from it.
   repeat 2
-    let const.lo = const.vc - 0.05
-    let const.hi = const.vc + 0.05
-    repeat 22
+    let const.lo = const.vc - 0.15
+    let const.hi = const.vc + 0.15
+    repeat 26
       let const.vc = (const.lo + const.hi) / 2
       alter vholdc dc = const.vc
       op
