@@ -40,14 +40,18 @@ sim: all
 
 # Each block's shortest bench at the crossings of the ranges, outside CI
 CROSSING_BENCHES := ota_ac loop int1_settle startup comp_offset power_on
-CROSSING_CORNERS := slow_cold,fast_hot_low,slow_bcs,fast_wcs
+CROSSING_CORNERS := slow_bcs,fast_wcs,fast_cold,slow_hot
+CROSSING_MACRO_CORNERS := fast_cold,slow_hot
 JOBS ?= 4
 
 crossings: all
 	mkdir -p build/crossings
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
 		-j $(JOBS) --out build/crossings/signoff > build/crossings/summary.log 2>&1; \
-		status=$$?; cat build/crossings/summary.log; exit $$status
+		status=$$?; cat build/crossings/summary.log; \
+	signoff sim crossings/crossings.toml mod_dc --corner $(CROSSING_MACRO_CORNERS) --at vin_fs=0.25 --samples 0 \
+		-j $(JOBS) --out build/crossings/macro > build/crossings/macro.log 2>&1 || status=1; \
+		cat build/crossings/macro.log; exit $$status
 
 # The whole macro at +0.25 of full scale with 5 fixed-seed mismatch samples at typical, outside CI
 mismatch: all

@@ -102,6 +102,32 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Fix.** loop.sp includes the project's tgate and gives every switch the size that spice/modulator.spice draws for the same role, with the macro's estimated wire loads and the comparator's 0.5 um input gates on x2. Margins at slow, typical and fast after the change: differential 83.2, 75.7 and 74.2 degrees, common mode 69.9, 69.5 and 69.6 degrees at worst (`signoff sim signoff/modulator.toml loop --corner C`, schematic).
 
+## OTA at fast_low
+
+**Failure.** At fast_low (ff, 1.08 V, 85 C) ota_ac prints no figure on the extracted core: each held point misses by more than 2 mV, and the gains read 23.0 to 43.2 dB. The schematic core does the same. Runs: `signoff sim signoff/ota_core.toml ota_ac --corner fast_low` and the same with `--schematic`, 2026-12-26, at 10 uA. With the bias cell's own current (14.4 uA) ota_ac also lost its hold at fast (`signoff sim signoff/modulator.toml ota_ac --corner typical,slow,fast,fast_low -j 4`, 2026-12-26, extracted core).
+
+**Cause.** Two. The hold at fast was the bench's: ota_ac searched cmc only 50 mV either side of the clocked CMFB's settled value, and at 14.4 uA the DC balance lies further away. With a 150 mV window the same run holds every point at fast (58.2 dB at the output common mode, 56.9 dB at ±0.34 V differential). At fast_low the core itself runs out of headroom. A hand deck of the schematic core in ota_ac's load, with the summing nodes and cmc set by DC bisection to an output common mode of 0.55 V and to each differential point (no transient), at the bias cell's current at each corner (6.33, 9.99, 14.39 and 13.37 uA for slow, typical, fast and fast_low), gives these operating points at the output common mode:
+
+| Device at 0.55 V out | fast_low: vds, vdsat (V) | typical: vds, vdsat (V) | slow: vds, vdsat (V) |
+|---|---|---|---|
+| tail | 0.177, 0.173 | 0.151, 0.139 | 0.101, 0.103 |
+| PMOS mirror (load_mp) | 0.225, 0.204 | 0.202, 0.166 | 0.153, 0.120 |
+| PMOS cascode | 0.305, 0.175 | 0.448, 0.140 | 0.377, 0.100 |
+| NMOS cascode | 0.368, 0.176 | 0.385, 0.138 | 0.413, 0.098 |
+| sink | 0.182, 0.180 | 0.165, 0.141 | 0.137, 0.101 |
+
+and these gains at 0 and ±0.34 V differential output: 55.0, 48.0 and 47.6 dB at fast_low, 58.2 and 56.2 dB at fast, 63.0 and 61.8 dB at slow, 60.3 and 59.4 dB at typical. At fast_low the bias cell gives 1.34 times its typical current, and the output branches carry 1.53 times their typical current (88 against 58 uA), because the recycled half gains on the direct half at 85 C. Each of the four devices of the output stack then needs 0.175 to 0.204 V, where the weak-inversion floor at 85 C is about 0.125 V (`make gmid`, fast table). At +0.17 V on one output the PMOS mirror and cascode share 1.08 - 0.72 = 0.36 V and need 0.38 V, so the cascode enters triode, while the sink sits at the edge of saturation already at the common mode. The clocked CMFB also holds the output common mode 24 mV above vcm there (ota_ac's settled 0.574 V), which takes the same amount from the PMOS side.
+
+**Fix.** None found that holds 55 dB at ±0.34 V at fast_low. Attempts, each with the same hand deck at the four corners (schematic, 2026-12-26), changing only the named devices (fingers kept at their width):
+
+- PMOS mirror and diode 1.6 times wider, sinks and their replica 1.6 times, NMOS cascodes 1.5 times, the PMOS bias diode 0.7 and the NMOS one 0.8 of their width: 55.6, 49.0 and 48.5 dB at fast_low; 58.5 and 56.5 dB at fast.
+- The same with the PMOS cascodes at L = 0.25 um, the NMOS cascodes 1.5 times wider again and the sinks 1.3 times: 54.5, 48.5 and 48.0 dB at fast_low, and typical fell to 58.0 and 57.4 dB.
+- The first attempt at 0.8 and at 0.7 of the bias cell's current: 56.3 and 51.6 dB, then 56.6 and 52.9 dB at fast_low.
+- The first attempt with the PMOS cascodes 1.5 times wider, the mirror 1.25 times again, the NMOS cascodes and sinks 1.3 times, at 0.8 of the current: 57.7, 52.3 and 51.9 dB at fast_low, the best figure.
+- The cascode bias diodes chosen by `make size` to centre the mirror's and sink's margins over the four corners (pbias 1.5 um, nbias 1.12 um): 55.2, 49.6 and 49.4 dB at fast_low, and 0.2 dB lower at the other corners.
+
+`make size` now predicts the gain and output range at the bias cell's current at each corner (spice/ota_params.spice, header): 54.7 dB and a range of 0.36 V to 0.62 V at fast_low (body effect left out), against the 0.38 V to 0.72 V that the held points need. A search with the sizing's own functions over every length of the four stack devices (0.13 to 2 um), each at gm/ID 12 to 22 at typical, found no stack that leaves more than 7 mV for both PMOS devices together at fast_low with the outputs at 0.55 ± 0.17 V, taking 50 mV for the PMOS cascode's body effect (the difference between the tables and the operating points above). A lower current does not change this at a fixed gm/ID, since vdsat follows the current density. The weak-inversion floor of about 0.125 V a device leaves at most 0.11 V for both PMOS devices there before body effect. The fix that the analysis points to is a smaller swing at the OTA's outputs (the first integrator's states scaled further, so that x1 peaks at about ±0.13 V a side), or a supply floor above 1.08 V. Both change the plan and go to its review first. ota_gain stays open at fast_low.
+
 ## Integrator benches
 
 **Failure.** Once tgate_ron took its gates from the network cells, every point of its DC sweep fell back to a transient operating point, and the run at slow took 62 s instead of 4 s. Run: `signoff sim signoff/modulator.toml tgate_ron --corner slow`.
