@@ -249,6 +249,39 @@ def test_distortion_fits_out_dac_bits_and_resonator():
     assert measure.harmonic_distortion_db(record, 64, regressors=(bits,)) > -58
 
 
+def leaky_loop(leak, cycles=140):
+    # The bits come from the ideal loop, as in the sampler bench, and the integrator loses `leak` of x1 each cycle
+    angle = 2 * np.pi * np.arange(cycles) / 64 + 0.3
+    ideal_first = ideal_second = first = second = 0.0
+    increments, bits, resonator, states = [], [], [], []
+    for step in range(cycles):
+        bit = 1.0 if ideal_second > 0 else -1.0
+        ideal_first, ideal_second = (ideal_first + 0.25 * (0.5 * np.sin(angle[step]) - bit) - 0.006 * ideal_second,
+                                     ideal_second + 0.5 * ideal_first - 0.25 * bit)
+        increment = 0.25 * (0.5 * np.sin(angle[step]) - bit) - 0.006 * second - leak * first
+        increments.append(increment)
+        bits.append(bit)
+        resonator.append(second)
+        states.append(first)
+        second += 0.5 * first - 0.25 * bit
+        first += increment
+    return (np.array(values[12:140]) for values in (increments, states, bits, resonator))
+
+
+def test_integrator_leak_known_answer_and_sign():
+    record, states, bits, resonator = leaky_loop(8.5e-4)
+    assert measure.integrator_leak(record, states, 64, regressors=(bits, resonator)) == pytest.approx(-8.5e-4, rel=1e-6)
+    record, states, bits, resonator = leaky_loop(-4e-4)
+    assert measure.integrator_leak(record, states, 64, regressors=(bits, resonator)) == pytest.approx(4e-4, rel=1e-6)
+
+
+def test_unfitted_leak_reads_as_distortion():
+    record, _, bits, resonator = leaky_loop(8.5e-4)
+    assert measure.harmonic_distortion_db(record, 64, regressors=(bits, resonator)) > -70
+    with pytest.raises(MeasurementError):
+        measure.integrator_leak(record, np.ones(12), 64, regressors=(bits, resonator))
+
+
 def test_distortion_rejects_bad_records():
     with pytest.raises(MeasurementError):
         measure.harmonic_distortion_db(tone_record(cycles=100), 64)
@@ -343,6 +376,95 @@ def test_distortion_command_fails_on_missing_or_garbled_input(tmp_path):
     text[40] = "0.1 0.2 garbled"
     (tmp_path / "sampler.txt").write_text("\n".join(text))
     assert measure.main(["--folder", str(tmp_path), "distortion", "sampler.txt"]) == 1
+
+
+# Sampling apart from transfer
+
+def lagging_samples(fixed, peak, width, cycles=64, amplitude=0.25, full_scale=0.5):
+    times = (np.arange(cycles) + 1.49) * PERIOD
+    frequency = 1 / (64 * PERIOD)
+    position = amplitude * np.sin(2 * np.pi * frequency * times) / full_scale
+    delay = fixed + peak / (1 + (position / width) ** 2)
+    return times, amplitude * np.sin(2 * np.pi * frequency * (times - delay)), frequency
+
+
+def test_sampling_delay_known_answer():
+    times, samples, frequency = lagging_samples(0.8e-9, 1.5e-9, 0.16)
+    fixed, peak, width, left = measure.sampling_delay(times, samples, 0.25, frequency, 0.5)
+    assert fixed == pytest.approx(0.8e-9, rel=0.03)
+    assert peak == pytest.approx(1.5e-9, rel=0.03)
+    assert width == pytest.approx(0.16, rel=0.03)
+    assert left < 2e-6
+
+
+def test_sampling_delay_doubles_and_keeps_its_sign():
+    times, samples, frequency = lagging_samples(1.6e-9, 3.0e-9, 0.16)
+    fixed, peak, _, _ = measure.sampling_delay(times, samples, 0.25, frequency, 0.5)
+    assert fixed == pytest.approx(1.6e-9, rel=0.03)
+    assert peak == pytest.approx(3.0e-9, rel=0.03)
+    times, samples, frequency = lagging_samples(-0.5e-9, 0.0, 0.16)
+    fixed, peak, _, _ = measure.sampling_delay(times, samples, 0.25, frequency, 0.5)
+    assert fixed + peak == pytest.approx(-0.5e-9, rel=0.03)
+
+
+def test_sampling_delay_rejects_bad_input():
+    times, samples, frequency = lagging_samples(0.8e-9, 1.5e-9, 0.16)
+    with pytest.raises(MeasurementError):
+        measure.sampling_delay(times[:40], samples[:40], 0.25, frequency, 0.5)
+    with pytest.raises(MeasurementError):
+        measure.sampling_delay(times[:-1], samples, 0.25, frequency, 0.5)
+    with pytest.raises(MeasurementError):
+        measure.sampling_delay(times, samples, 0.0, frequency, 0.5)
+    with pytest.raises(MeasurementError):
+        measure.sampling_delay(times, np.zeros(64), 0.25, frequency, 0.5)
+    bad = samples.copy()
+    bad[9] = np.inf
+    with pytest.raises(MeasurementError):
+        measure.sampling_delay(times, bad, 0.25, frequency, 0.5)
+
+
+def write_sampling_files(folder, log=True):
+    # Cs1 holds each cycle's sample, with its 3rd harmonic 60 dB down, and the transfer adds a 5th
+    # harmonic 66 dB under the increments' tone
+    cycles = 65
+    readings = (np.arange(cycles) + 1.49) * PERIOD
+    angle = 2 * np.pi * readings / (64 * PERIOD)
+    samples = 0.25 * np.sin(angle) + 0.25e-3 * np.sin(3 * angle)
+    bits = (np.arange(cycles) + 1) % 2
+    steps = 0.25 * samples - 0.125 * (2 * bits - 1) + 0.5e-3 * 0.0625 * np.sin(5 * angle)
+    time, first, second, dac, phase1 = integrator_waveform(steps, np.zeros(cycles), bits, points_per_cycle=100)
+    held = np.concatenate([[0.0], samples, [0.0]])
+    across = held[np.minimum((time // PERIOD).astype(int), cycles + 1)]
+    columns = (first, second, dac, phase1, across)
+    rows = "\n".join(" ".join(f"{t:.12e} {column[index]:.12e}" for column in columns) for index, t in enumerate(time))
+    (folder / "sampling.txt").write_text(rows + "\n")
+    if log:
+        (folder / "run.log").write_text("supply_v = 1.2\nrecord_start_s = 3.125e-08\ntone_cycles = 64\n"
+                                        "record_cycles = 64\nlevel_fs_used = 0.5\nfull_scale_v = 0.5\n"
+                                        "tone_hz_used = 250000\n")
+
+
+def test_sampling_command_parts_known_answer(tmp_path, capsys):
+    write_sampling_files(tmp_path)
+    assert measure.main(["--folder", str(tmp_path), "sampling", "sampling.txt"]) == 0
+    printed = capsys.readouterr().out
+    assert f"distortion_db = {10 * math.log10(1e-6 + 0.25e-6):.3f}" in printed
+    assert "sampled_distortion_db = -60.000" in printed
+    assert "transfer_distortion_db = -66.021" in printed
+    assert "sampled_tone_mv = 250.0000" in printed
+    assert "transfer_scale = 0.25000" in printed
+    assert "leak_per_cycle = " in printed
+
+
+def test_sampling_command_fails_on_missing_or_garbled_input(tmp_path):
+    write_sampling_files(tmp_path, log=False)
+    assert measure.main(["--folder", str(tmp_path), "sampling", "sampling.txt"]) == 1
+    write_sampling_files(tmp_path)
+    assert measure.main(["--folder", str(tmp_path), "sampling", "missing.txt"]) == 1
+    text = (tmp_path / "sampling.txt").read_text().split("\n")
+    text[50] = " ".join(text[50].split()[:8])
+    (tmp_path / "sampling.txt").write_text("\n".join(text))
+    assert measure.main(["--folder", str(tmp_path), "sampling", "sampling.txt"]) == 1
 
 
 # SNDR

@@ -1,4 +1,4 @@
-"""Measurements on simulated waveforms: settling time, ones-fraction, common mode, distortion and SNDR."""
+"""Measurements on simulated waveforms: settling time, ones-fraction, common mode, distortion, sampling delay and SNDR."""
 
 import argparse
 import math
@@ -164,6 +164,17 @@ def common_mode_error(time, common_modes, phase1, phase2, ready, threshold, targ
 
 # Sampler distortion
 
+def phase_end_readings(time, phase, threshold, start, count, before=0.5e-9):
+    """Times `before` each of the first `count` falling edges of `phase` after `start`."""
+    if count < 1:
+        raise MeasurementError("count must be at least one")
+    ends = edges(time, phase, threshold, rising=False)
+    ends = ends[ends > start]
+    if len(ends) < count:
+        raise MeasurementError(f"only {len(ends)} phase ends after {start:g} s, where {count} were asked for")
+    return ends[:count] - before
+
+
 def sampler_record(time, first, second, dac, phase, threshold, start, count, before=0.5e-9):
     """Per-cycle increments of `first`, read `before` each end of `phase` after `start`.
 
@@ -172,11 +183,7 @@ def sampler_record(time, first, second, dac, phase, threshold, start, count, bef
     """
     if count < 1:
         raise MeasurementError("count must be at least one")
-    ends = edges(time, phase, threshold, rising=False)
-    ends = ends[ends > start]
-    if len(ends) < count + 1:
-        raise MeasurementError(f"only {len(ends)} phase ends after {start:g} s, where {count + 1} were asked for")
-    readings = ends[:count + 1] - before
+    readings = phase_end_readings(time, phase, threshold, start, count + 1, before)
     time, first = _check_trace(time, first)
     _, second = _check_trace(time, second)
     _, dac = _check_trace(time, dac)
@@ -187,13 +194,8 @@ def sampler_record(time, first, second, dac, phase, threshold, start, count, bef
     return increments, bits, np.interp(readings[:-1], time, second)
 
 
-def harmonic_amplitudes(samples, period, harmonics=7, regressors=()):
-    """Amplitudes of a tone and of its harmonics 2 to `harmonics`, fitted by least squares.
-
-    The record must hold whole periods of the tone, which repeats every `period` samples. Every harmonic
-    is fitted together with a constant, the Nyquist component and each of `regressors`, so that those
-    take up what is known not to come from the tone (the DAC's bits, say).
-    """
+def _harmonic_fit(samples, period, harmonics, regressors):
+    """Least-squares weights of the tone and harmonic columns (cosine, sine), a constant, Nyquist and regressors."""
     samples = _check_record(samples)
     length = len(samples)
     if int(period) != period or period < 4 or length % period:
@@ -214,8 +216,27 @@ def harmonic_amplitudes(samples, period, harmonics=7, regressors=()):
     if np.linalg.matrix_rank(matrix) != len(tones) + np.linalg.matrix_rank(np.column_stack(others)):
         raise MeasurementError("a regressor holds the tone or one of its harmonics, so they can't be told apart")
 
-    weights = np.linalg.lstsq(matrix, samples, rcond=None)[0][:len(tones)]
+    return np.linalg.lstsq(matrix, samples, rcond=None)[0]
+
+
+def harmonic_amplitudes(samples, period, harmonics=7, regressors=()):
+    """Amplitudes of a tone and of its harmonics 2 to `harmonics`, fitted by least squares.
+
+    The record must hold whole periods of the tone, which repeats every `period` samples. Every harmonic
+    is fitted together with a constant, the Nyquist component and each of `regressors`, so that those
+    take up what is known not to come from the tone (the DAC's bits, say).
+    """
+    weights = _harmonic_fit(samples, period, harmonics, regressors)[:2 * harmonics]
     return np.hypot(weights[0::2], weights[1::2])
+
+
+def integrator_leak(increments, state, period, harmonics=7, regressors=()):
+    """Coefficient of the integrator's state in its increments, fitted with the tone, harmonics and regressors.
+
+    A lossy integrator gives -(1 - pole) here. A leak is linear, but the state of a loop holds the tone's
+    harmonics, so an unfitted leak reads as distortion in harmonic_amplitudes.
+    """
+    return float(_harmonic_fit(increments, period, harmonics, tuple(regressors) + (state,))[-1])
 
 
 def harmonic_distortion_db(samples, period, harmonics=7, regressors=()):
@@ -230,6 +251,40 @@ def _distortion_db(amplitudes, samples):
     if not np.any(amplitudes[1:]):
         raise MeasurementError("no distortion at all in the record, which no simulation gives")
     return 10 * math.log10(np.sum(amplitudes[1:] ** 2) / amplitudes[0] ** 2)
+
+
+# Sampling delay
+
+def sampling_delay(times, samples, amplitude, frequency, full_scale):
+    """Delay with which `samples` lag the source amplitude sin(2 pi frequency t), as a function of the source.
+
+    The delay is tau0 + tau1 / (1 + (x / width)^2), with x the source at each reading in units of
+    `full_scale`, which is the shape of an RC lag through a gate whose conductance grows with the square
+    of x. An offset and a gain error are fitted beside it. Returns tau0 and tau1 in seconds, width, and
+    the rms of what the fit leaves, in the units of the samples.
+    """
+    samples = _check_record(samples)
+    times = np.asarray(times, float)
+    if times.shape != samples.shape or not np.all(np.isfinite(times)):
+        raise MeasurementError("the reading times must be finite and as many as the samples")
+    if amplitude <= 0 or frequency <= 0 or full_scale <= 0:
+        raise MeasurementError("amplitude, frequency and full scale must be positive")
+    source = amplitude * np.sin(2 * np.pi * frequency * times)
+    slope = 2 * np.pi * frequency * amplitude * np.cos(2 * np.pi * frequency * times)
+    error = source - samples
+    if np.std(samples) < 0.1 * amplitude:
+        raise MeasurementError("the samples do not follow the source")
+    position = source / full_scale
+
+    best = None
+    for width in np.geomspace(0.01, 10, 600):
+        matrix = np.column_stack([np.ones_like(source), source, slope, slope / (1 + (position / width) ** 2)])
+        weights = np.linalg.lstsq(matrix, error, rcond=None)[0]
+        left = float(np.sqrt(np.mean((error - matrix @ weights) ** 2)))
+        if best is None or left < best[0]:
+            best = (left, width, weights)
+    left, width, weights = best
+    return float(weights[2]), float(weights[3]), float(width), left
 
 
 # SNDR
@@ -328,6 +383,51 @@ def _distortion(arguments):
     print(f"x1_peak_v = {np.max(np.abs(first[time > start])):.4f}")
 
 
+def _sampling(arguments):
+    folder = _folder(arguments)
+    time, (first, second, dac, phase1, sampled) = read_wrdata(folder / arguments.file, 5)
+    supply = _log_value(folder, "supply_v")
+    start = _log_value(folder, "record_start_s")
+    period = _log_value(folder, "tone_cycles")
+    count = _log_value(folder, "record_cycles")
+    level = _log_value(folder, "level_fs_used")
+    full_scale = _log_value(folder, "full_scale_v")
+    tone = _log_value(folder, "tone_hz_used")
+    if abs(period - round(period)) > 1e-6 or abs(count - round(count)) > 1e-6:
+        raise MeasurementError("tone_cycles and record_cycles must be whole numbers")
+    period, count = round(period), round(count)
+
+    # Sampling and transfer together, as the row sees them
+    increments, bits, resonator = sampler_record(time, first, second, dac, phase1, supply / 2, start, count)
+    together = harmonic_amplitudes(increments, period, arguments.harmonics, (bits, resonator))
+
+    # Sampling alone: the voltage across Cs1 as phase 1 ends, paired with the increment that it makes
+    readings = phase_end_readings(time, phase1, supply / 2, start, count)
+    samples = np.interp(readings, time, sampled)
+    alone = harmonic_amplitudes(samples, period, arguments.harmonics)
+
+    # Transfer alone: what the sampled values, scaled to the increments, leave in them
+    others = np.column_stack([samples, bits, resonator, np.ones(count), (-1.0) ** np.arange(count)])
+    scale = np.linalg.lstsq(others, increments, rcond=None)[0][0]
+    transfer = harmonic_amplitudes(increments - scale * samples, period, arguments.harmonics, (bits, resonator))
+
+    # Leak: the share of x1 that each cycle loses, fitted beside the tone and its harmonics
+    state = np.interp(readings, time, first)
+    leak = -integrator_leak(increments, state, period, arguments.harmonics, (bits, resonator))
+
+    tau0, tau1, width, left = sampling_delay(readings, samples, level * full_scale, tone, full_scale)
+    print(f"distortion_db = {_distortion_db(together, increments):.3f}")
+    print(f"sampled_distortion_db = {_distortion_db(alone, samples):.3f}")
+    print(f"transfer_distortion_db = {10 * math.log10(np.sum(transfer[1:] ** 2) / together[0] ** 2):.3f}")
+    print(f"sampled_tone_mv = {alone[0] * 1e3:.4f}")
+    print(f"transfer_scale = {scale:.5f}")
+    print(f"leak_per_cycle = {leak:.4e}")
+    print(f"delay_fixed_ps = {tau0 * 1e12:.1f}")
+    print(f"delay_peak_ps = {tau1 * 1e12:.1f}")
+    print(f"delay_width_fs = {width:.4f}")
+    print(f"delay_fit_rms_uv = {left * 1e6:.3f}")
+
+
 def _spectrum(arguments):
     folder = _folder(arguments)
     time, (bit, clock, ready) = read_wrdata(folder / arguments.file, 3)
@@ -359,6 +459,9 @@ def main(argv=None):
     distortion = commands.add_parser("distortion", help="distortion of the first integrator's per-cycle increments")
     distortion.add_argument("file")
     distortion.add_argument("--harmonics", type=int, default=7)
+    sampling = commands.add_parser("sampling", help="distortion of the first integrator's sampling apart from its transfer")
+    sampling.add_argument("file")
+    sampling.add_argument("--harmonics", type=int, default=7)
     spectrum = commands.add_parser("spectrum", help="SNDR of the bitstream of a coherent tone after ready")
     spectrum.add_argument("file")
     spectrum.add_argument("--clock", type=float, default=16e6, help="sample rate, Hz")
@@ -366,7 +469,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         {"settle": _settle, "ones": _ones, "cm": _common_mode, "distortion": _distortion,
-         "spectrum": _spectrum}[arguments.command](arguments)
+         "sampling": _sampling, "spectrum": _spectrum}[arguments.command](arguments)
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
