@@ -7,7 +7,7 @@
 
 * a side, feeds x1p
 XCsa ta ba cap_cmim w=18.2u l=18.2u $ Cs1 0.5 pF, a quarter of Ci1, kT/C well under the quantisation noise
-XSina ba inp ph1d ph1db vdd vss tgate wn=48u wp=96u $ whole input range 0.3 to 0.8 V; at 16u/32u its 2 to 6 kOhm at slow made the sampling delay follow the signal, -55 dB at 250 kHz
+XSina ba inp ph1d ph1db vdd vss tgate wn=96u wp=192u $ both halves are weak near vcm at slow (1 kOhm there, 0.1 kOhm at the -6 dBFS peaks). At 48u/96u Cs1 lagged the input by 1.0 to 2.3 ns with the signal, -63.6 dB
 XSrpa ba vrefp dacp dacpb vdd vss tgate wn=8u wp=48u $ vrefp sits high, so the PMOS half carries
 XSrna ba vrefn dacn dacnb vdd vss tgate wn=24u wp=8u $ vrefn sits low, so the NMOS half carries
 XCra tra bra cap_cmim w=2.8u l=2.8u $ Cr one 12 fF unit, 0.006 of Ci1
@@ -22,7 +22,7 @@ XSresa suma x1p rsti rstib vdd vss tgate wn=16u wp=32u $ 6 kOhm at slow near vcm
 
 * b side, feeds x1n
 XCsb tb bb cap_cmim w=18.2u l=18.2u
-XSinb bb inn ph1d ph1db vdd vss tgate wn=48u wp=96u
+XSinb bb inn ph1d ph1db vdd vss tgate wn=96u wp=192u
 XSrpb bb vrefn dacp dacpb vdd vss tgate wn=24u wp=8u
 XSrnb bb vrefp dacn dacnb vdd vss tgate wn=8u wp=48u
 XCrb trb brb cap_cmim w=2.8u l=2.8u

@@ -105,6 +105,7 @@ It prints model.sndr_db for a -6 dBFS tone at four frequencies in the band, each
 - Ten whole-macro cycles at slow cost 51.8 s with the extracted OTA cores (fingers merged), 48.9 s with their schematics and 153.5 s with Magic's own extraction of one device a finger, so Magic's netlist costs three times as much and the sign-off simulates the merged one. Each figure is the difference between runs of `signoff sim signoff/modulator.toml mod_dc --corner slow -j 1 --at vin_fs=0.25 --at count_to=T` with T = 0.725e-6 and T = 0.1e-6 (`--schematic` for the schematics, and a copy of the configuration without the `extracted` key for Magic's netlist), 2026-12-25, with three to seven other runs on the machine. On an otherwise idle machine the schematic had taken 37.2 s (3.7 s a cycle) before this issue's changes. The plan's 3 s a cycle is missed and stays open as macro-speed.
 - `bash .ci/run` on a clean clone of commit d7d9ee0 took 33 min 41 s of wall time on 8 cores, 2026-12-26, with one whole-macro spectrum run beside it throughout and a power_split run for its first 6 minutes. signoff's spec group took 26.3 minutes of that, in which each of the six mod_dc runs took 12.3 to 13.4 minutes, and its faults group 6.9 minutes, nearly all of it the planted model fault rerunning the model bench at three corners after the spec group. Sampled every 30 s from its fifth minute to its end, the spec group's ngspice runs add up to 163.5 core-minutes, so with 8 at a time it is bound by the amount of simulation and not by the order of the runs. The same command on a clean clone of f614fd5 (documents changed only), with nothing else running, took 33 min 39 s (spec group 25.5 minutes, faults 7.8 minutes), and its tables equal those above. The run of commit e42e966, whose circuits and benches are the same, took 48 min 38 s with one spectrum run beside it, its mod_dc runs 20 to 21 minutes each; the cause of the difference was not found. Before the model, its fault and the sampler bench at slow were added, CI took 28 min 48 s on an idle machine (commit 70d5f28, 2026-12-25). The 30 minutes that CI aims at are missed and stand in signoff/pending as ci-time, with what was tried.
 - The model bench took 4.9 to 5.4 minutes a corner in that run, most of it in its transistor run of the first integrator (77 cycles), which runs beside its block runs.
+- sampler took 4.0 to 4.6 minutes a corner and its design deck sampler_split, which saves the plates of Cs1 as well, 4.3 to 5.7 minutes, each run with `-j 1` beside three to six other runs on the machine (2026-12-26). sampler_split is not in CI.
 
 ## Pins
 

@@ -132,6 +132,44 @@ The gates are 48 um / 96 um. On the extracted core with 1.25 pF sense capacitors
 
 **Fix.** None yet. The bench keeps the whole-macro tolerances. With the default ones the figure at typical and -6 dBFS moved from -61.0 dB to -58.7 dB, and the part of the increments that the fit leaves unexplained grew from 184 uV to 251 uV rms, so at typical and fast the figure is set by that remainder and not by clean harmonics. At slow the remainder is 57 uV rms.
 
+**Failure.** With 48 um / 96 um input gates the sampler row still missed at slow, -62.791 dB at -6 dBFS against -64 dB, while typical, fast and fast_low read -64.342, -64.791 and -65.307 dB, as in the CI run of d7d9ee0 at slow, typical and fast. Runs: `signoff sim signoff/modulator.toml sampler_split --corner C --at level_fs=0.5 --out build/h/split-C` for each corner C, 2026-12-26, extracted OTA core. sampler_split simulates the same circuit as sampler and prints the same distortion_db. These runs used the deck's first version, which wrote x1's traces and the voltage across Cs1 into two files that were then joined into its sampling.txt for `python3 -m maasigmadelta.measure sampling`.
+
+**Cause.** The sampling, through the input gates. sampler_split reads the differential voltage across Cs1 0.5 ns before each end of phase 1, while the top plates still sit at vcmi, and fits its harmonics apart from those of x1's increments. What the sampled values leave in the increments is the transfer's share.
+
+| Corner | Increments | Sampled voltage | Transfer's share |
+|---|---|---|---|
+| slow | -62.8 dB | -63.6 dB | -74.0 dB |
+| typical | -64.3 dB | -104.0 dB | -64.3 dB |
+| fast | -64.8 dB | -123.2 dB | -64.8 dB |
+| fast_low | -65.3 dB | -106.4 dB | -65.3 dB |
+
+At slow the 3rd and 5th harmonics of the sampled voltage (142 uV and 76 uV) match those of the increments scaled back to Cs1 (148 uV and 75 uV). All of the sampled error is the voltage across the input gate while Cs1 tracks the tone, since the drops across the 100 Ohm source and the top-plate gate are linear to about 0.5 uV. Both halves of the gate are in weak inversion near vcm at slow, where a 48 um / 96 um gate has 2.07 kOhm against 0.30 kOhm at 0.45 V, so Cs1 lags the input by 2.3 ns at the tone's zero crossings and by 1.0 ns at its peaks (doc/switches.md, "Sampling delay of the input gates"). The earlier finding that harmonics of the input gates do not explain the part left at slow came from fits of the increments alone, which can't tell the sampling from the transfer.
+
+**Fix.** Wider input gates. Each attempt was run as `signoff sim signoff/modulator.toml sampler_split --corner C --at level_fs=0.5 --out build/h/aN-C`, 2026-12-26, extracted OTA core, and the chosen one again with the row's own command, `signoff sim signoff/modulator.toml sampler --corner C --at level_fs=0.5 --out build/h/sampler-C`, which gave the same figures to the last digit.
+
+| Attempt | Change | slow | typical | fast | fast_low | Sampled voltage at slow |
+|---|---|---|---|---|---|---|
+| 1 | input gates 96 um / 192 um | -67.337 dB | -63.690 dB | -64.553 dB | -64.936 dB | -68.6 dB |
+| 2 | input gates 72 um / 144 um | -65.570 dB | -63.743 dB | | | -66.6 dB |
+| 3 | as 1, virtual-ground gates 32 um / 16 um (typical only) | | -62.848 dB | | | |
+
+The gates are 96 um / 192 um. The first integrator's settling at slow stays at 16.6 ns and the differential loop margin at fast at 60.96 degrees (`signoff sim signoff/modulator.toml int1_settle --corner slow --out build/h/a1-settle-slow` and `signoff sim signoff/modulator.toml loop --corner fast --out build/h/a1-loop-fast`). The row now holds at slow, fast and fast_low and misses at typical by 0.3 dB, for the reason in the next entry. Attempt 3 tested whether the virtual-ground gates' charge injection sets the figure at typical. It does not.
+
+**Failure.** At typical, fast and fast_low the sampler row stays within 1.3 dB of its limit although the sampled voltage there is clean, and it moves by about 0.6 dB when the input gates change (-64.342 dB at typical with 48 um / 96 um, -63.690 dB with 96 um / 192 um, -63.743 dB with 72 um / 144 um). Runs as in the entry above.
+
+**Cause.** A leak of the first integrator, most of it from the OTA core's CMFB. sampler_split fits the coefficient of x1 in its own increments beside the tone and prints it as leak_per_cycle. A leak is linear, but x1 holds the tone's harmonics, so the row's fit, which takes out the bits and x2 but not x1, reads a leak as distortion. The ideal loop with the bench's forced bits and a leak of 8.5e-4 a cycle alone gives -63.4 dB in the same measurement, and 2.5e-4 gives -74.1 dB (the loop equations in Python through maasigmadelta.measure.harmonic_distortion_db, as in the unit test test_unfitted_leak_reads_as_distortion, 2026-12-26). The OTA's finite gain accounts for only part of the leak, (Cs1 + Cr) / (Ci1 A), with A read as the ratio of x1 to the summing node's differential voltage 0.5 ns before phase 2 ends in the 48 um / 96 um runs, whose first deck also saved the summing nodes.
+
+| Corner | OTA gain in the loop | Leak from the gain | Leak, 48 um / 96 um | Leak, 96 um / 192 um |
+|---|---|---|---|---|
+| slow | 62.8 dB | 1.9e-4 | 1.6e-4 | 1.1e-4 |
+| typical | 60.1 dB | 2.5e-4 | 8.5e-4 | 8.7e-4 |
+| fast | 58.0 dB | 3.2e-4 | 6.8e-4 | 7.6e-4 |
+| fast_low | 53.7 dB | 5.3e-4 | 7.0e-4 | 6.2e-4 |
+
+Following the coefficient of x1 in the summing node's charge through the cycle, in the traces of the run `--out build/h/split-typical`, shows that the extra leak arrives when phase 2 ends. The CMFB's phase-2 gates on the sense side (8 um / 16 um, in the OTA core) switch on the same edges as the virtual-ground gate. They put a charge that follows x1 onto the outputs while the virtual-ground gate still conducts, and Cs1 takes its share of that charge away. Halving the virtual-ground gate (attempt 3) left the leak as it was. That fits, because ph2b rises before ph2 falls, so the CMFB's PMOS halves release their charge while the virtual-ground gate's NMOS half is still fully on, whatever its size. To confirm it, the run folder of `--out build/h/a1-typical` was copied with its run.sp and cells.spice, the four sense-side gates in the extracted core (X7 and X143, NMOS 8 um with 4 fingers, X91 and X152, PMOS 16 um with 4 fingers) were cut to one finger of 1 um and 2 um, and the copy was run by hand with `PDK=ihp-sg13g2 ngspice -b run.sp` beside the kit's .spiceinit, then `python3 -m maasigmadelta.measure --folder . sampling sampling.txt` (2026-12-26). The leak fell from 8.7e-4 to 2.7e-4 and the row's figure at typical from -63.690 dB to -70.205 dB. An unchanged copy of the 48 um / 96 um run at typical (`--out build/h/split-typical`, the deck's first version, with its two trace files joined), run the same way, gives -64.342 dB as signoff did, and with the cut gates -70.058 dB.
+
+**Fix.** None in the integrator networks. The CMFB is part of the OTA core and is left as it is here. The row stays pending at typical with -63.690 dB until the core's sense-side gates or their timing change.
+
 ## Bias
 
 **Failure.** In power-down at fast and 85 C the bias still drew current through the wide side of the beta multiplier, with its gate clamped off.
