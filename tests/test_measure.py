@@ -282,6 +282,15 @@ def test_unfitted_leak_reads_as_distortion():
         measure.integrator_leak(record, np.ones(12), 64, regressors=(bits, resonator))
 
 
+def test_fitted_leak_leaves_a_known_harmonic():
+    record, states, bits, resonator = leaky_loop(8.5e-4)
+    angle = 2 * np.pi * np.arange(12, 140) / 64 + 0.3
+    # the increments carry the tone at 0.125; a 3rd harmonic 60 dB under it must read as such
+    distorted = record + 0.125e-3 * np.sin(3 * angle)
+    assert measure.harmonic_distortion_db(distorted, 64, regressors=(bits, resonator, states)) == pytest.approx(-60.0, abs=0.05)
+    assert measure.harmonic_distortion_db(record, 64, regressors=(bits, resonator, states)) < -120
+
+
 def test_distortion_rejects_bad_records():
     with pytest.raises(MeasurementError):
         measure.harmonic_distortion_db(tone_record(cycles=100), 64)
@@ -347,11 +356,19 @@ def test_sampler_record_reads_after_the_settling_phase():
 
 
 def write_sampler_files(folder, third=1e-3, log=True):
+    # the ideal loop's bits and x2 (in volts of a 0.5 V reference), with a 3rd harmonic `third` of the tone
     cycles = 129
     angle = 2 * np.pi * np.arange(cycles) / 64
-    steps = 0.0625 * np.sin(angle) + third * 0.0625 * np.sin(3 * angle) + 0.03 * (-1.0) ** np.arange(cycles)
-    bits = (np.arange(cycles) + 1) % 2
-    time, first, second, dac, phase1 = integrator_waveform(steps, np.zeros(cycles), bits, points_per_cycle=100)
+    first = second = 0.0
+    steps, levels, bits = [], [], []
+    for step in range(cycles):
+        bit = 1.0 if second > 0 else -1.0
+        increment = 0.25 * (0.25 * np.sin(angle[step]) - 0.5 * bit) - 0.006 * second
+        steps.append(increment + third * 0.0625 * np.sin(3 * angle[step]))
+        levels.append(second)
+        bits.append(1 if bit > 0 else 0)
+        first, second = first + increment, second + 0.5 * first - 0.125 * bit
+    time, first, second, dac, phase1 = integrator_waveform(steps, levels, bits, points_per_cycle=100)
     columns = (first, second, dac, phase1)
     rows = "\n".join(" ".join(f"{t:.12e} {column[index]:.12e}" for column in columns) for index, t in enumerate(time))
     (folder / "sampler.txt").write_text(rows + "\n")

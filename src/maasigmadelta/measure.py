@@ -377,8 +377,14 @@ def _distortion(arguments):
         raise MeasurementError("tone_cycles and record_cycles must be whole numbers")
     period, count = round(period), round(count)
     increments, bits, resonator = sampler_record(time, first, second, dac, phase1, supply / 2, start, count)
-    amplitudes = harmonic_amplitudes(increments, period, arguments.harmonics, (bits, resonator))
+
+    # x1 at the start of each cycle is fitted with the bits and x2. An integrator's leak is linear, but x1
+    # holds the bits' pattern, so an unfitted leak reads as harmonics of the tone.
+    state = np.interp(phase_end_readings(time, phase1, supply / 2, start, count), time, first)
+    amplitudes = harmonic_amplitudes(increments, period, arguments.harmonics, (bits, resonator, state))
+    leak = -integrator_leak(increments, state, period, arguments.harmonics, (bits, resonator))
     print(f"distortion_db = {_distortion_db(amplitudes, increments):.3f}")
+    print(f"leak_per_cycle = {leak:.4e}")
     print(f"tone_increment_mv = {amplitudes[0] * 1e3:.4f}")
     print(f"x1_peak_v = {np.max(np.abs(first[time > start])):.4f}")
 

@@ -196,6 +196,12 @@ Following the coefficient of x1 in the summing node's charge through the cycle, 
 
 **Fix.** None in the integrator networks. The CMFB is part of the OTA core and is left as it is here. The row stays pending at typical with -63.690 dB until the core's sense-side gates or their timing change.
 
+**Failure.** The measurement behind that figure was wrong for a case with a known answer: a linear integrator with a leak and no nonlinearity at all read as -63.4 dB of distortion.
+
+**Cause.** The distortion command fitted the tone, its harmonics, the bits and x2, but not x1. A leak adds a multiple of x1 to every increment, and x1 holds the integral of the bits, whose pattern has components at the tone's harmonics.
+
+**Fix.** The distortion command fits x1 at the start of each cycle beside the bits and x2, and prints the fitted leak as leak_per_cycle. Its tests check that the ideal loop with a leak of 8.5e-4 a cycle now reads under -120 dB, and that a 3rd harmonic 60 dB under the tone still reads -60.0 dB with that leak present. On the row's own run folders above (96 um / 192 um gates, `--out build/h/sampler-C`), the corrected command gives -68.3, -79.7, -80.5 and -75.3 dB at slow, typical, fast and fast_low, with leaks of 1.1e-4, 8.7e-4, 7.6e-4 and 6.2e-4 a cycle (`python3 -m maasigmadelta.measure --folder FOLDER distortion sampler.txt`, 2026-12-26). The leak itself stays in the circuit. It is the pole of a 49 dB integrator at typical, where the OTA alone would give 55 to 60 dB, and the model does not take it yet, since it reads its poles from the OTA's gain.
+
 ## Bias
 
 **Failure.** In power-down at fast and 85 C the bias still drew current through the wide side of the beta multiplier, with its gate clamped off.
