@@ -65,6 +65,14 @@ let hi = 0
 let icm = 0
 let vid = 0
 let ocm = 0
+let cmc = 0
+let centre = 0
+let slope = 0
+let out = 0
+let before = 0
+let outbefore = 0
+let miss = 0
+let tries = 0
 let drift = 0
 let error = 0
 let target = 0
@@ -72,9 +80,11 @@ let points = vector(3)
 let index = 0
 
 * cmc that puts the output at vcm before the clocks start
-let const.lo = 0.1
-let const.hi = 0.9
-repeat 24
+* At 85 C the CMFB's switches leak enough to move cmc up to 0.3 V away from its source through the
+* 1 GOhm hold, so every search of the hold source spans -0.5 to 1.5 V and none starts from a node voltage.
+let const.lo = -0.5
+let const.hi = 1.5
+repeat 26
   let const.vc = (const.lo + const.hi) / 2
   alter vholdc dc = const.vc
   op
@@ -90,7 +100,7 @@ destroy all
 tran 0.2n $&const.tend
 meas tran cmc_end find v(xcore.cmc) at=$&const.tend
 meas tran cmc_before find v(xcore.cmc) at=$&const.tbefore
-let const.vc = cmc_end
+let const.cmc = cmc_end
 let const.icm = (v(sump)[length(v(sump)) - 1] + v(sumn)[length(v(sumn)) - 1]) / 2
 let const.vid = v(sump)[length(v(sump)) - 1] - v(sumn)[length(v(sumn)) - 1]
 let const.ocm = (v(outp)[length(v(outp)) - 1] + v(outn)[length(v(outn)) - 1]) / 2
@@ -101,41 +111,86 @@ if const.drift > 0.5m
 end
 destroy all
 
+* hold source that puts cmc where the transient left it
+let const.lo = -0.5
+let const.hi = 1.5
+repeat 30
+  let const.vc = (const.lo + const.hi) / 2
+  alter vholdc dc = const.vc
+  op
+  if v(xcore.cmc) > const.cmc
+    let const.hi = const.vc
+  else
+    let const.lo = const.vc
+  end
+end
+alter vholdc dc = const.vc
+
+* differential gain for the first secant step below
+alter vholdp dc = const.icm + const.vid / 2
+alter vholdn dc = const.icm - const.vid / 2
+op
+let const.out = v(outp) - v(outn)
+alter vholdp dc = const.icm + (const.vid + 0.1m) / 2
+alter vholdn dc = const.icm - (const.vid + 0.1m) / 2
+op
+let const.slope = (v(outp) - v(outn) - const.out) / 0.1m
+let const.centre = const.vid
+destroy all
+
 * hold each output point and read the open-loop gain at 1 kHz
+* cmc is bisected on the output common mode, and at each trial cmc the differential input is brought
+* to its target by secant steps first. Bisecting the two in turn converged too slowly at fast_low,
+* where the common mode moves with the differential output.
 let const.points[0] = 0
 let const.points[1] = 2 * const.half
 let const.points[2] = -2 * const.half
 repeat 3
   let const.target = const.points[index]
-  repeat 2
-    let const.lo = const.vc - 0.05
-    let const.hi = const.vc + 0.05
-    repeat 22
-      let const.vc = (const.lo + const.hi) / 2
-      alter vholdc dc = const.vc
-      op
-      if (v(outp) + v(outn)) / 2 > const.ocm
-        let const.lo = const.vc
-      else
-        let const.hi = const.vc
-      end
-    end
+  let const.lo = const.vc - 0.05
+  let const.hi = const.vc + 0.05
+  repeat 24
+    let const.vc = (const.lo + const.hi) / 2
     alter vholdc dc = const.vc
-    let const.lo = const.vid - 5m
-    let const.hi = const.vid + 5m
-    repeat 26
-      let const.vid = (const.lo + const.hi) / 2
+    let const.tries = 0
+    let const.miss = 1
+    while const.miss > 20u
       alter vholdp dc = const.icm + const.vid / 2
       alter vholdn dc = const.icm - const.vid / 2
       op
-      if v(outp) - v(outn) > const.target
-        let const.hi = const.vid
-      else
-        let const.lo = const.vid
+      let const.out = v(outp) - v(outn)
+      let const.miss = abs(const.target - const.out)
+      if const.tries > 0
+        if abs(const.vid - const.before) > 1n
+          if (const.out - const.outbefore) / (const.vid - const.before) > 1
+            let const.slope = (const.out - const.outbefore) / (const.vid - const.before)
+          end
+        end
       end
+      let const.tries = const.tries + 1
+      if const.tries > 5
+        break
+      end
+      if const.miss > 20u
+        let const.before = const.vid
+        let const.outbefore = const.out
+        let const.vid = const.vid + (const.target - const.out) / const.slope
+        if const.vid > const.centre + 5m
+          let const.vid = const.centre + 5m
+        end
+        if const.vid < const.centre - 5m
+          let const.vid = const.centre - 5m
+        end
+      end
+    end
+    if (v(outp) + v(outn)) / 2 > const.ocm
+      let const.lo = const.vc
+    else
+      let const.hi = const.vc
     end
     destroy all
   end
+  alter vholdc dc = const.vc
   op
   let const.error = abs(v(outp) - v(outn) - const.target) + abs((v(outp) + v(outn)) / 2 - const.ocm)
   if const.error > 2m
