@@ -141,7 +141,8 @@ destroy all
 * hold each output point and read the open-loop gain at 1 kHz
 * cmc is bisected on the output common mode, and at each trial cmc the differential input is brought
 * to its target by secant steps first. Bisecting the two in turn converged too slowly at fast_low,
-* where the common mode moves with the differential output.
+* where the common mode moves with the differential output. A common mode more than 50 mV off decides
+* its step at once, because the differential output moves it by less than that.
 let const.points[0] = 0
 let const.points[1] = 2 * const.half
 let const.points[2] = -2 * const.half
@@ -160,6 +161,9 @@ repeat 3
       op
       let const.out = v(outp) - v(outn)
       let const.miss = abs(const.target - const.out)
+      if abs((v(outp) + v(outn)) / 2 - const.ocm) > 50m
+        break
+      end
       if const.tries > 0
         if abs(const.vid - const.before) > 1n
           if (const.out - const.outbefore) / (const.vid - const.before) > 1
