@@ -105,6 +105,115 @@ def test_gain_of_40_db_costs_what_the_leaky_ntf_predicts():
     assert abs(measured - predicted) < 0.5
 
 
+# Gain that falls with output swing
+
+def test_incremental_gain_is_the_slope_of_the_static_transfer():
+    curve = model.StaticGain(1000.0, 2.0)
+    for output in (-0.3, -0.1, 0.0, 0.2, 0.34):
+        step = 1e-6
+        slope = 2 * step / (curve.input_for(output + step) - curve.input_for(output - step))
+        assert curve.incremental(output) == pytest.approx(slope, rel=1e-6)
+    # about A0 (1 - 3 a x^2) for a small swing
+    assert curve.incremental(0.05) == pytest.approx(1000 * (1 - 3 * 2.0 * 0.05 ** 2), rel=1e-3)
+    assert curve.input_for(0.3) == pytest.approx(0.3 / (1000 * (1 - 2.0 * 0.09)))
+    assert curve.reach == pytest.approx(1 / math.sqrt(2.0))
+    assert curve.scaled(0.5).input_for(0.6) == pytest.approx(curve.input_for(0.3) / 0.5)
+
+
+@pytest.mark.parametrize("outputs", [(0.0, 0.34, -0.34), (0.0, 0.1, -0.34, 0.25)])
+@pytest.mark.parametrize("gain, curvature", [(900.0, 1.5), (1200.0, -0.4), (500.0, 0.0)])
+def test_gain_curve_fit_recovers_a_known_curve(outputs, gain, curvature):
+    gains = model.StaticGain(gain, curvature).incremental(np.array(outputs))
+    found = model.fit_static_gain(outputs, gains)
+    assert found.gain == pytest.approx(gain, rel=1e-6)
+    assert found.curvature == pytest.approx(curvature, rel=1e-5, abs=1e-6)
+
+
+def test_gain_curve_of_three_held_points():
+    """60 dB at zero output and 57 dB at +-0.34 V: a from (1 - u)^2 = r (1 + u), u = a h^2."""
+    ratio = 10 ** (-3 / 20)
+    square = ((2 + ratio) - math.sqrt(ratio ** 2 + 8 * ratio)) / 2
+    found = model.fit_static_gain([0.0, 0.34, -0.34], [1000.0, 1000 * ratio, 1000 * ratio])
+    assert found.gain == pytest.approx(1000.0, rel=1e-9)
+    assert found.curvature == pytest.approx(square / 0.34 ** 2, rel=1e-6)
+    assert found.curvature == pytest.approx(1.0, abs=0.12)
+
+
+@pytest.mark.parametrize("outputs, gains, message", [
+    ([0.0, 0.34, -0.34], [1000.0, math.nan, 900.0], "finite"),
+    ([0.0, 0.34, -0.34], [1000.0, -900.0, 900.0], "positive"),
+    ([0.0, 0.34], [1000.0, 900.0, 900.0], "one gain for each"),
+    ([0.34, -0.34, 0.34], [900.0, 900.0, 900.0], "two magnitudes"),
+    ([0.0, 0.34, -0.34], ["high", 900.0, 900.0], "numbers"),
+    ([0.0, 0.34, -0.34], [1000.0, 1e-6, 1e-6], "no curve"),
+])
+def test_gain_curve_fit_refuses_bad_points(outputs, gains, message):
+    with pytest.raises(model.ModelError, match=message):
+        model.fit_static_gain(outputs, gains)
+
+
+def test_static_gain_refuses_bad_values():
+    with pytest.raises(model.ModelError):
+        model.StaticGain(0.0, 1.0)
+    with pytest.raises(model.ModelError):
+        model.StaticGain(1000.0, math.inf)
+
+
+def test_curved_integrator_settles_on_the_static_transfer():
+    """DC input u: at rest S g(y) = Cs u, so with one sampling capacitor y / (A0 (1 - a y^2)) = u."""
+    gain, curvature, reference = 20.0, 1.0, 0.5
+    stage = model.Integrator.build((0.25,), 1.0, 0.0, gain, math.inf, math.inf, 28e-9, reference, curvature)
+    for level in (0.05, -0.08):
+        state = 0.0
+        for _ in range(3000):
+            state = stage.transfer(state, (level,))
+        # in volts: a u y^2 A0 + y - A0 u = 0
+        volts = level * reference
+        expected = (-1 + math.sqrt(1 + 4 * curvature * gain ** 2 * volts ** 2)) / (2 * curvature * gain * volts)
+        assert state * reference == pytest.approx(expected, rel=1e-9)
+        assert abs(state * reference) < abs(gain * volts) * 0.9
+
+
+def test_third_harmonic_of_a_curved_integrator():
+    """A slow sine through an integrator whose OTA has the static gain A0 (1 - a y^2).
+
+    Far below the leak's corner the output follows y = A0 u (1 - a y^2), about A0 u - a (A0 u)^3, so a
+    sine of output amplitude Y carries a third harmonic of a Y^3 / 4 in phase with sin(3 wt).
+    """
+    gain, curvature, amplitude, period = 20.0, 0.2, 0.1, 16384
+    stage = model.Integrator.build((1.0,), 1.0, 0.0, gain, math.inf, math.inf, 28e-9, 1.0, curvature)
+    inputs = amplitude / gain * np.sin(2 * np.pi * np.arange(3 * period) / period)
+    states = np.zeros(len(inputs) + 1)
+    for n, level in enumerate(inputs):
+        states[n + 1] = stage.transfer(states[n], (level,))
+    record = states[1 + period:1 + 3 * period]
+    spectrum = np.fft.rfft(record) * 2 / len(record)
+    assert -spectrum[2].imag == pytest.approx(amplitude, rel=0.01)
+    assert -spectrum[6].imag == pytest.approx(curvature * amplitude ** 3 / 4, rel=0.03)
+    flat = model.Integrator.build((1.0,), 1.0, 0.0, gain, math.inf, math.inf, 28e-9, 1.0)
+    assert flat.transfer(0.05, (0.001,)) == pytest.approx(flat.pole * 0.05 + flat.weights[0] * 0.001, abs=1e-15)
+
+
+def test_curved_integrator_refuses_a_state_beyond_its_reach():
+    stage = model.Integrator.build((0.25,), 1.0, 0.0, 100.0, math.inf, math.inf, 28e-9, 0.5, 4.0)
+    with pytest.raises(model.ModelError, match="reach"):
+        stage.transfer(1.01, (0.0,))
+
+
+def test_curved_gain_lowers_the_loop_sndr_only_a_little():
+    """A gain that halves at 0.34 V in both OTAs costs the ideal loop under 1.5 dB at -6 dBFS."""
+    tone_bin = 257
+    inputs = model.tone(0.5, tone_bin, LENGTH)
+    flat = replace(model.ideal(), gain1=1000.0, gain2=1000.0)
+    curved = replace(flat, curvature1_v2=1.8, curvature2_v2=1.8)
+    first, _ = model.integrators(curved)
+    assert first.amplifier.incremental(0.34 / 0.5) / 1000 == pytest.approx(0.5, abs=0.06)
+    plain = model.sndr_db(model.simulate(flat, inputs, noise=False).bits, tone_bin)
+    bent = model.simulate(curved, inputs, noise=False)
+    assert np.max(np.abs(bent.x1)) * 0.5 < first.amplifier.reach * 0.5
+    assert abs(plain - model.sndr_db(bent.bits, tone_bin)) < 1.5
+
+
 # Settling
 
 def test_settling_is_linear_for_small_steps_and_slews_for_large():
@@ -175,7 +284,7 @@ def test_comparator_offset_shifts_x2_and_not_the_bits():
 
 def stored(tmp_path, **changes):
     data = asdict(model.ideal())
-    data.update(gain1=1000.0, gain2=800.0, gbw1_hz=150e6, gbw2_hz=100e6, slew1_v_s=2e8, slew2_v_s=1e8)
+    data.update(gain1=1000.0, gain2=800.0, curvature1_v2=1.2, curvature2_v2=0.9, gbw1_hz=150e6, gbw2_hz=100e6, slew1_v_s=2e8, slew2_v_s=1e8)
     data.update(changes)
     path = tmp_path / "params.json"
     path.write_text(json.dumps(data))
@@ -187,10 +296,12 @@ def test_parameter_file_round_trip(tmp_path):
     parameters.save(tmp_path / "again.json")
     assert model.Parameters.load(tmp_path / "again.json") == parameters
     assert parameters.gain2 == 800.0
+    assert parameters.curvature1_v2 == 1.2
 
 
 @pytest.mark.parametrize("changes, message", [
     ({"gain1": "high"}, "not a finite number"),
+    ({"curvature2_v2": math.inf}, "not a finite number"),
     ({"gbw1_hz": -1.0}, "must be positive"),
     ({"flicker_v2": -1e-12}, "must not be negative"),
     ({"extra": 1.0}, "unknown"),
@@ -212,6 +323,11 @@ def test_missing_or_garbled_parameter_file_fails(tmp_path):
     del data["transfer_s"]
     path.write_text(json.dumps(data))
     with pytest.raises(model.ModelError, match="transfer_s"):
+        model.Parameters.load(path)
+    data = asdict(model.ideal())
+    del data["curvature1_v2"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(model.ModelError, match="curvature1_v2"):
         model.Parameters.load(path)
 
 

@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from maasigmadelta import model
 from maasigmadelta import model_bench as bench
 
 NETLIST = """* two networks
@@ -127,18 +128,73 @@ def test_drive_include_sets_each_bit_in_its_phase_1():
     assert lines[-1] == "+ )"
 
 
-def test_deck_drops_listed_cells_and_makes_includes_absolute(tmp_path):
+def test_deck_drops_listed_cells_inlines_bodies_and_makes_includes_absolute():
     source = bench.ROOT / "bench/ota_ac.sp"
-    text = bench.deck(source, "/run/header.spice", "/run/cells.spice",
-                      [(".param iref=10u noise_run=0\n", ".param iref=5u noise_run=1\n")])
-    assert ".include ../spice/ota_core.spice" not in text
-    assert ".param iref=5u noise_run=1" in text
+    text = bench.deck(source, "/run/header.spice", "/run/cells.spice", [(".param noise_run=0\n", ".param noise_run=1\n")])
+    assert "ota_core.spice" not in text and "bias.spice" not in text
+    assert "ota_ac.inc" not in text and "tran 0.2n $&const.tend" in text
+    assert ".param noise_run=1\n" in text and ".param noise_run=0" not in text
+    assert "Xbias pd ib ib_second vdd 0 bias" in text
     assert text.splitlines()[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
     integrator = bench.deck(bench.ROOT / "bench/model/integrator.sp", "h", "n")
     assert f".include {bench.ROOT / 'spice/modulator.spice'}" in integrator
     assert ".include drive.inc" in integrator
     with pytest.raises(bench.BenchError, match="expected one line"):
         bench.deck(source, "h", "n", [("no such line\n", "x\n")])
+
+
+def test_drive_decks_take_the_bias_cell_outputs():
+    first, second = (bench.deck(decks[1], "h", "n") for decks in (bench.FIRST_OTA, bench.SECOND_OTA))
+    assert "Xbias pd ib ib_second vdd 0 bias" in first
+    assert "Xbias pd ib_first ib vdd 0 bias" in second
+    for text in (first, second):
+        assert "Iref" not in text and "ota_drive.inc" not in text and "wrdata ota_drive.txt drive" in text
+
+
+def test_second_ota_gets_its_own_load():
+    sizes, _ = bench.network_capacitors(NETLIST)
+    line = bench.second_load(sizes)
+    assert line == ".param side_integrating=25.77u side_sampling=18.2u side_resonator=12.86u side_load=2.8u"
+    body = (bench.ROOT / "bench/ota_ac.inc").read_text()
+    old = bench.load_line(body)
+    text = bench.deck(bench.SECOND_OTA[0], "h", "n", [(old + "\n", line + "\n")])
+    assert text.count(line) == 1 and old not in text
+    assert "Xbias pd ib_first ib vdd 0 bias" in text
+    assert "Xcomparator outp outn 0 0 q qb vdd 0 comparator" in text and "comparator.spice" not in text
+    with pytest.raises(bench.BenchError, match="load sides 0 times"):
+        bench.load_line(body.replace(".param side_", "* "))
+
+
+def test_square_sides_of_a_role():
+    sizes, _ = bench.network_capacitors(NETLIST)
+    assert bench.square_side(sizes, "integrating1") == pytest.approx(36.46e-6)
+    with pytest.raises(bench.BenchError, match="2 different"):
+        bench.square_side(sizes, "sampling1")
+    with pytest.raises(bench.BenchError, match="not square"):
+        bench.square_side({"resonator": [(2.8e-6, 3.0e-6)]}, "resonator")
+    with pytest.raises(bench.BenchError, match="0 different"):
+        bench.square_side(sizes, "absent")
+
+
+def test_held_outputs_of_the_ota_deck():
+    text = (bench.ROOT / "bench/ota_ac.inc").read_text()
+    assert bench.held_outputs(text) == pytest.approx((0.0, 0.34, -0.34))
+    with pytest.raises(bench.BenchError, match="0 times"):
+        bench.held_outputs(text.replace("let half =", "let whole ="))
+    with pytest.raises(bench.BenchError, match="2 times"):
+        bench.held_outputs(text + "\nlet half = 0.2\n")
+
+
+def test_gain_curve_from_printed_gains():
+    outputs = (0.0, 0.34, -0.34)
+    gains_db = 20 * np.log10(model.StaticGain(1000.0, 1.2).incremental(np.array(outputs)))
+    curve = bench.gain_curve(outputs, list(gains_db))
+    assert curve.gain == pytest.approx(1000.0, rel=1e-6)
+    assert curve.curvature == pytest.approx(1.2, rel=1e-5)
+    with pytest.raises(bench.BenchError, match="2 gains printed for 3"):
+        bench.gain_curve(outputs, list(gains_db[:2]))
+    with pytest.raises(model.ModelError):
+        bench.gain_curve(outputs, [60.0, math.nan, 57.0])
 
 
 def test_printed_values_and_missing_ones():

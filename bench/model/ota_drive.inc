@@ -1,11 +1,10 @@
 * OTA core output current against differential input, outputs held at vcm, for the model's slew rate
+* The deck that includes this body feeds ib from the bias cell.
 
 .param vcm=0.55 vcmi=0.5
-.param iref=10u
 
 Vdd vdd 0 {vdd}
 Vvcm vcm 0 {vcm}
-Iref vdd ib {iref}
 
 * Static phase 2, reset off
 Vph1 ph1 0 0
@@ -24,13 +23,14 @@ Voutn vcm outn 0
 Xcore inp inn outp outn outp outn vcm ib ph1 ph1b ph2 ph2b rst rstb vdd 0 ota_core
 
 * cmc is found so that the two outputs draw no common-mode current
+* At 85 C leakage moves cmc up to 0.3 V away from its source through 1 GOhm, hence the wide search.
 Vholdc holdc 0 0.4
 Rholdc holdc xcore.cmc 1g
 
 .control
-let lo = 0.05
-let hi = 1.0
-repeat 30
+let lo = -0.5
+let hi = 1.5
+repeat 32
   let vc = (lo + hi) / 2
   alter vholdc dc = vc
   op
@@ -50,4 +50,3 @@ let vid = 2 * v(inp, icm)
 wrdata ota_drive.txt drive
 quit
 .endc
-.end

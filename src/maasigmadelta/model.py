@@ -38,9 +38,12 @@ class Parameters:
     integrating2_f: float
     parasitic2_f: float
 
-    # the OTA in each integrator
+    # the OTA in each integrator; gain at zero output and the curvature a of its static gain
+    # A0 (1 - a x^2), x the differential output in volts
     gain1: float
     gain2: float
+    curvature1_v2: float
+    curvature2_v2: float
     gbw1_hz: float
     gbw2_hz: float
     slew1_v_s: float
@@ -117,27 +120,114 @@ def ideal(corner="ideal"):
         corner=corner, temperature_c=27.0, reference_v=0.5,
         sampling1_f=0.5e-12, resonator_f=0.012e-12, integrating1_f=2e-12, parasitic1_f=0.0,
         sampling2a_f=0.5e-12, sampling2b_f=0.25e-12, integrating2_f=1e-12, parasitic2_f=0.0,
-        gain1=math.inf, gain2=math.inf, gbw1_hz=math.inf, gbw2_hz=math.inf,
+        gain1=math.inf, gain2=math.inf, curvature1_v2=0.0, curvature2_v2=0.0, gbw1_hz=math.inf, gbw2_hz=math.inf,
         slew1_v_s=math.inf, slew2_v_s=math.inf, offset1_v=0.0, offset2_v=0.0,
         transfer_s=28e-9, white_v2_hz=0.0, flicker_v2=0.0,
         comparator_offset_v=0.0, comparator_noise_v=0.0)
+
+
+# OTA static transfer
+
+@dataclass(frozen=True)
+class StaticGain:
+    """Static transfer of an OTA: the output x needs the input x / (A0 (1 - a x^2)).
+
+    A0 (1 - a x^2) is the static gain, output over input. Its slope, the incremental gain that an AC run
+    reads at a held output, is A0 (1 - a x^2)^2 / (1 + a x^2), about A0 (1 - 3 a x^2). With a > 0 the
+    output never reaches 1 / sqrt(a), which stands for the OTA's swing.
+    """
+
+    gain: float
+    curvature: float = 0.0
+
+    def __post_init__(self):
+        if not (self.gain > 0) or not math.isfinite(self.curvature):
+            raise ModelError(f"a static gain needs A0 > 0 and a finite curvature, not {self.gain} and {self.curvature}")
+
+    @property
+    def reach(self):
+        """Largest output magnitude where the incremental gain is still positive."""
+        return math.inf if self.curvature == 0 else 1 / math.sqrt(abs(self.curvature))
+
+    def input_for(self, output):
+        return output / (self.gain * (1 - self.curvature * output ** 2))
+
+    def incremental(self, output):
+        square = self.curvature * np.asarray(output, float) ** 2
+        return self.gain * (1 - square) ** 2 / (1 + square)
+
+    def scaled(self, unit):
+        """The same curve with its output counted in units of `unit` volts."""
+        return StaticGain(self.gain, self.curvature * unit ** 2)
+
+
+def _curvature_misfit(curvature, outputs, log_gains):
+    square = curvature * outputs ** 2
+    shape = 2 * np.log1p(-square) - np.log1p(square)
+    offset = np.mean(log_gains - shape)
+    return float(np.sum((log_gains - offset - shape) ** 2)), offset
+
+
+def fit_static_gain(outputs, gains):
+    """A0 and a of the static gain A0 (1 - a x^2) from incremental gains read at held outputs x (volts).
+
+    The fit is least squares on the logarithm of the gain. With one point at zero output and two at +-h
+    it gives A0 the gain at zero exactly, and the mean of the logarithms at +-h.
+    """
+    try:
+        outputs = np.asarray(outputs, float)
+        gains = np.asarray(gains, float)
+    except (TypeError, ValueError):
+        raise ModelError("held outputs and gains must be numbers") from None
+    if outputs.ndim != 1 or outputs.shape != gains.shape:
+        raise ModelError("one gain for each held output is needed")
+    if not (np.all(np.isfinite(outputs)) and np.all(np.isfinite(gains)) and np.all(gains > 0)):
+        raise ModelError("held outputs must be finite and gains finite and positive")
+    if len(np.unique(np.round(np.abs(outputs), 9))) < 2:
+        raise ModelError("the gain curve needs held outputs at two magnitudes at least")
+    log_gains = np.log(gains)
+    widest = float(np.max(outputs ** 2))
+
+    # golden-section search of a over the range where the slope stays positive at the widest point
+    low, high = -(1 - 1e-9) / widest, (1 - 1e-9) / widest
+    ratio = (math.sqrt(5) - 1) / 2
+    left, right = high - ratio * (high - low), low + ratio * (high - low)
+    for _ in range(200):
+        if _curvature_misfit(left, outputs, log_gains)[0] < _curvature_misfit(right, outputs, log_gains)[0]:
+            high, right = right, left
+            left = high - ratio * (high - low)
+        else:
+            low, left = left, right
+            right = low + ratio * (high - low)
+    curvature = (low + high) / 2
+    if abs(curvature) * widest > 0.999:
+        raise ModelError("the held gains follow no curve A0 (1 - a x^2) inside its range")
+    return StaticGain(float(math.exp(_curvature_misfit(curvature, outputs, log_gains)[1])), float(curvature))
 
 
 # Integrators
 
 @dataclass(frozen=True)
 class Integrator:
-    """One switched-capacitor integrator: y' = pole y + sum(weight x), settled through its OTA."""
+    """One switched-capacitor integrator, y' = pole y + sum(weight x) at the OTA's gain A0 at zero output.
+
+    With its capacitors and its OTA's curve given, the charge transfer follows the curve instead.
+    States are in units of the reference, and so is the curve.
+    """
 
     pole: float
     weights: tuple
     tau_s: float
     slew: float
     window_s: float
+    integrating: float = 1.0
+    sampling: tuple = ()
+    parasitic: float = 0.0
+    amplifier: StaticGain = None
 
     @classmethod
-    def build(cls, sampling, integrating, parasitic, gain, gbw_hz, slew_v_s, window_s, reference_v):
-        """Finite gain A: charge balance at a summing node that sits at -y/A instead of ground."""
+    def build(cls, sampling, integrating, parasitic, gain, gbw_hz, slew_v_s, window_s, reference_v, curvature_v2=0.0):
+        """Finite gain A0: charge balance at a summing node that sits at -y/A0 instead of ground."""
         total = sum(sampling)
         leak = 0.0 if math.isinf(gain) else 1.0 / gain
         denominator = integrating + (integrating + total + parasitic) * leak
@@ -145,7 +235,47 @@ class Integrator:
         weights = tuple(capacitor / denominator for capacitor in sampling)
         feedback = integrating / (integrating + total + parasitic)
         tau = 0.0 if math.isinf(gbw_hz) else 1.0 / (2 * math.pi * feedback * gbw_hz)
-        return cls(pole, weights, tau, slew_v_s / reference_v, window_s)
+        amplifier = None if math.isinf(gain) else StaticGain(gain, curvature_v2).scaled(reference_v)
+        return cls(pole, weights, tau, slew_v_s / reference_v, window_s, integrating, tuple(sampling), parasitic, amplifier)
+
+    def transfer(self, previous, samples):
+        """Output after the charge transfer of phase 2, fully settled.
+
+        The summing node sits at -g(y) with g(y) = y / (A0 (1 - a y^2)) before and after, so charge
+        balance gives Ci y' + (Ci + Cp + S) g(y') = Ci y + (Ci + Cp) g(y) + sum(Cs s), solved for y'.
+        """
+        linear = self.pole * previous
+        for weight, sample in zip(self.weights, samples):
+            linear += weight * sample
+        if self.amplifier is None or self.amplifier.curvature == 0:
+            return linear
+        gain, curvature, integrating = self.amplifier.gain, self.amplifier.curvature, self.integrating
+        loaded = integrating + sum(self.sampling) + self.parasitic
+        reach = self.amplifier.reach
+        if abs(previous) >= reach:
+            raise ModelError(f"the integrator state {previous:.3g} lies beyond its OTA's reach {reach:.3g}")
+        balance = integrating * previous + (integrating + self.parasitic) * self.amplifier.input_for(previous)
+        for capacitor, sample in zip(self.sampling, samples):
+            balance += capacitor * sample
+
+        # Newton's method inside a bracket, which shrinks to the side of each trial
+        low, high = -reach, reach
+        output = min(max(linear, -reach * 0.999), reach * 0.999)
+        for _ in range(60):
+            square = curvature * output * output
+            residual = integrating * output + loaded * output / (gain * (1 - square)) - balance
+            if residual > 0:
+                high = output
+            else:
+                low = output
+            slope = integrating + loaded * (1 + square) / (gain * (1 - square) ** 2)
+            step = output - residual / slope if slope > 0 else math.nan
+            if not low < step < high:
+                step = (low + high) / 2
+            if abs(step - output) <= 1e-13 * (1 + abs(output)):
+                return step
+            output = step
+        raise ModelError(f"no charge balance for the integrator near {output:.3g}")
 
     def settle(self, previous, target):
         """Output at the end of phase 2: slewing at the OTA's limit, then one pole with the closed-loop tau."""
@@ -164,9 +294,9 @@ class Integrator:
 def integrators(parameters):
     p = parameters
     first = Integrator.build((p.sampling1_f, p.resonator_f), p.integrating1_f, p.parasitic1_f, p.gain1,
-                             p.gbw1_hz, p.slew1_v_s, p.transfer_s, p.reference_v)
+                             p.gbw1_hz, p.slew1_v_s, p.transfer_s, p.reference_v, p.curvature1_v2)
     second = Integrator.build((p.sampling2a_f, p.sampling2b_f), p.integrating2_f, p.parasitic2_f, p.gain2,
-                              p.gbw2_hz, p.slew2_v_s, p.transfer_s, p.reference_v)
+                              p.gbw2_hz, p.slew2_v_s, p.transfer_s, p.reference_v, p.curvature2_v2)
     return first, second
 
 
@@ -252,7 +382,6 @@ def simulate(parameters, inputs, seed=1, noise=True, bits=None, start=(0.0, 0.0)
     first, second = integrators(p)
     sequences = Noise.draw(p, length, seed) if noise else Noise.silent(length)
     scale = 1.0 / p.reference_v
-    (input_weight, resonator_weight), (second_weight, dac2_weight) = first.weights, second.weights
 
     x1 = np.zeros(length + 1)
     x2 = np.zeros(length + 1)
@@ -270,9 +399,9 @@ def simulate(parameters, inputs, seed=1, noise=True, bits=None, start=(0.0, 0.0)
         passed = x1[n] + (sequences.second[n] + p.offset2_v) * scale
         dac2 = v + sequences.dac2[n] * scale
 
-        # phase 2: charge transfer with finite gain, then settling with slew
-        target1 = first.pole * x1[n] + input_weight * (u - v) - resonator_weight * fed_back
-        target2 = second.pole * x2[n] + second_weight * passed - dac2_weight * dac2
+        # phase 2: charge transfer through each OTA's static curve, then settling with slew
+        target1 = first.transfer(x1[n], (u - v, -fed_back))
+        target2 = second.transfer(x2[n], (passed, -dac2))
         x1[n + 1] = first.settle(x1[n], target1)
         x2[n + 1] = second.settle(x2[n], target2)
     return Result(out, x1, x2)

@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
@@ -29,6 +30,9 @@ RESET_CYCLES = 12
 COMPARED_CYCLES = 64
 COMPARED_TONE_HZ = 250e3
 PERIOD_S = 1 / model.CLOCK_HZ
+
+# Differential output at which the printed swing gain is read, ota_ac's outer held points
+HELD_SWING_V = 0.34
 
 
 class BenchError(RuntimeError):
@@ -105,31 +109,41 @@ def network_capacitors(netlist_text):
 
 # Running ngspice
 
+def _resolved(line, folder):
+    """One deck line as the run folder needs it: listed cells dropped, bench bodies (.inc) inlined, other
+    relative includes made absolute."""
+    words = line.split()
+    if len(words) != 2 or words[0].lower() != ".include":
+        return [line]
+    target = (folder / words[1]).resolve()
+    if target.parent == ROOT / "spice" and target.stem in LISTED_CELLS:
+        return []
+    if not target.is_file():
+        return [line]
+    if target.suffix == ".inc":
+        return [inner for body in target.read_text().splitlines() for inner in _resolved(body, target.parent)]
+    return [f".include {target}"]
+
+
 def deck(source, header, netlist, replacements=()):
     """A bench deck set up to run from the run folder: signoff's header and cells, the kit's stdcells.
 
     The deck's own includes of listed cells are dropped, because the netlist holds them (extracted or
-    schematic, as signoff chose), and its other relative includes are made absolute.
+    schematic, as signoff chose). Bench bodies (.inc) are inlined, so that a replacement can reach their
+    lines too, and other relative includes are made absolute.
     """
     source = Path(source)
-    text = source.read_text()
+    lines = source.read_text().splitlines()
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS
+    out = [lines[0], f".include {header}", f".include {netlist}", f".include {kit}"]
+    for line in lines[1:]:
+        out += _resolved(line, source.parent)
+    text = "\n".join(out) + "\n"
     for old, new in replacements:
         if text.count(old) != 1:
             raise BenchError(f"{source}: expected one line {old!r}")
         text = text.replace(old, new)
-    lines = text.splitlines()
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS
-    out = [lines[0], f".include {header}", f".include {netlist}", f".include {kit}"]
-    for line in lines[1:]:
-        words = line.split()
-        if len(words) == 2 and words[0].lower() == ".include":
-            target = (source.parent / words[1]).resolve()
-            if target.parent == ROOT / "spice" and target.stem in LISTED_CELLS:
-                continue
-            if target.is_file():
-                line = f".include {target}"
-        out.append(line)
-    return "\n".join(out) + "\n"
+    return text
 
 
 def run(folder, name, text):
@@ -137,9 +151,12 @@ def run(folder, name, text):
     work = Path(folder) / name
     work.mkdir(parents=True, exist_ok=True)
     (work / "run.sp").write_text(text)
+    start = time.monotonic()
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (work / "run.log").write_text(log)
+    with open(Path(folder) / "run_times.txt", "a") as times:
+        times.write(f"{name} {time.monotonic() - start:.1f}\n")
     errors = [line for line in log.splitlines() if line.lstrip().lower().startswith("error")
               or "timestep too small" in line.lower() or "simulation(s) aborted" in line.lower()]
     if result.returncode != 0 or errors:
@@ -215,12 +232,58 @@ def transfer_window(time, phase2, dac_positive, dac_negative, threshold, after):
     return float(min(windows))
 
 
-def ota_figures(folder, header, netlist, name, current, noise):
-    """Lowest gain of the three held points, GBW, offset, slew rate and, if asked, the noise fit."""
-    text = deck(ROOT / "bench/ota_ac.sp", header, netlist,
-                [(".param iref=10u noise_run=0\n", f".param iref={current} noise_run={1 if noise else 0}\n")])
+def held_outputs(text):
+    """Differential outputs at which ota_ac reads its gains, in the order that it prints them."""
+    halves = re.findall(r"^\s*let half = ([-+0-9.eE]+)\s*$", text, re.M)
+    if len(halves) != 1:
+        raise BenchError(f"the OTA deck sets its held half swing {len(halves)} times where once was expected")
+    swing = 2 * float(halves[0])
+    if not swing > 0:
+        raise BenchError(f"the held swing {swing} V is not positive")
+    return (0.0, swing, -swing)
+
+
+def gain_curve(outputs, gains_db):
+    """The OTA's static gain curve from the incremental gains read at the held outputs."""
+    if len(gains_db) != len(outputs):
+        raise BenchError(f"{len(gains_db)} gains printed for {len(outputs)} held outputs")
+    return model.fit_static_gain(outputs, [10 ** (gain / 20) for gain in gains_db])
+
+
+def square_side(sizes, role):
+    """The side of a role's cap_cmim, each of which must be the same square."""
+    pairs = set(sizes.get(role, ()))
+    if len(pairs) != 1:
+        raise BenchError(f"{role}: {len(pairs)} different capacitor sizes where one was expected")
+    (width, length), = pairs
+    if not math.isclose(width, length, rel_tol=1e-9):
+        raise BenchError(f"{role}: {width:.4g} by {length:.4g} is not square")
+    return width
+
+
+def second_load(sizes):
+    """ota_ac's load sides for the second OTA: Ci2, Cs2a, Cs2b in the place of Cr, and Cr as the load."""
+    slots = (("integrating", "integrating2"), ("sampling", "sampling2a"), ("resonator", "sampling2b"),
+             ("load", "resonator"))
+    return ".param " + " ".join(f"side_{slot}={square_side(sizes, role) * 1e6:.6g}u" for slot, role in slots)
+
+
+def load_line(text):
+    """The .param line of the load sides in a deck."""
+    lines = [line for line in text.splitlines() if line.startswith(".param side_integrating=")]
+    if len(lines) != 1:
+        raise BenchError(f"the OTA deck gives its load sides {len(lines)} times where once was expected")
+    return lines[0]
+
+
+def ota_figures(folder, header, netlist, name, decks, replacements=(), noise=False):
+    """Gain curve from the three held points, GBW, offset, slew rate and, if asked, the noise fit."""
+    ac_deck, drive_deck = decks
+    replacements = list(replacements) + ([(".param noise_run=0\n", ".param noise_run=1\n")] if noise else [])
+    text = deck(ac_deck, header, netlist, replacements)
     work, log = run(folder, name, text)
-    figures = {"gain": 10 ** (min(printed(log, "gain_db")) / 20), "gbw_hz": printed(log, "gbw_mhz")[-1] * 1e6,
+    curve = gain_curve(held_outputs(text), printed(log, "gain_db"))
+    figures = {"gain": curve.gain, "curvature": curve.curvature, "gbw_hz": printed(log, "gbw_mhz")[-1] * 1e6,
                "offset_v": printed(log, "input_offset_mv")[-1] * 1e-3}
     if noise:
         frequency, (gain,) = measure.read_wrdata(work / "ota_gain.txt", 1)
@@ -228,8 +291,7 @@ def ota_figures(folder, header, netlist, name, current, noise):
         if len(frequency) != len(noise_frequency) or not np.allclose(frequency, noise_frequency):
             raise BenchError("the gain and noise sweeps are not on one grid")
         figures["white"], figures["flicker"] = noise_fit(frequency, gain, output_noise, figures["gbw_hz"] / 10)
-    text = deck(ROOT / "bench/model/ota_drive.sp", header, netlist, [(".param iref=10u\n", f".param iref={current}\n")])
-    work, _ = run(folder, name + "_drive", text)
+    work, _ = run(folder, name + "_drive", deck(drive_deck, header, netlist))
     half_input, (current_out,) = measure.read_wrdata(work / "ota_drive.txt", 1)
     largest, slope = drive_figures((half_input, current_out))
     figures["slew_v_s"] = 2 * math.pi * figures["gbw_hz"] * largest / slope
@@ -237,30 +299,34 @@ def ota_figures(folder, header, netlist, name, current, noise):
 
 
 def network(folder, header, netlist):
-    """Each role's capacitance at the corner and the summing-node wire loads, each side."""
+    """Each role's capacitance at the corner and the summing-node wire loads, each side, and the sizes."""
     sizes, wires = network_capacitors(Path(netlist).read_text())
     capacitors = capacitances(folder, header, netlist, sizes)
     capacitors["parasitic1"] = sum(wires["parasitic1"]) / 2
     capacitors["parasitic2"] = sum(wires["parasitic2"]) / 2
-    return capacitors
+    return capacitors, sizes
 
 
 def with_capacitors(parameters, capacitors):
     return replace(parameters, **{f"{role}_f": value for role, value in capacitors.items()})
 
 
-def parameters(folder, header, netlist, corner, temperature, supply, capacitors):
-    first = ota_figures(folder, header, netlist, "ota1", "10u", noise=True)
+FIRST_OTA = (ROOT / "bench/ota_ac.sp", ROOT / "bench/model/ota_drive.sp")
+SECOND_OTA = (ROOT / "bench/model/ota2_ac.sp", ROOT / "bench/model/ota2_drive.sp")
 
-    # The second OTA is the same cell at half the bias current. Its own gain is higher and its GBW and
-    # slew rate are about 0.6 of the first's (typical and slow), so the model takes the first's gain and
-    # half its GBW and slew rate. ota_ac cannot hold it: at fast its summing nodes drift to 0.79 V.
-    second = {"gain": first["gain"], "gbw_hz": first["gbw_hz"] / 2, "slew_v_s": first["slew_v_s"] / 2,
-              "offset_v": first["offset_v"]}
+
+def second_ota(folder, header, netlist, sizes):
+    """The second OTA core on the bias cell's ib2, in its own phase 2 load."""
+    load = load_line((ROOT / "bench/ota_ac.inc").read_text())
+    return ota_figures(folder, header, netlist, "ota2", SECOND_OTA, [(load + "\n", second_load(sizes) + "\n")])
+
+
+def parameters(folder, header, netlist, corner, temperature, supply, capacitors, second):
+    first = ota_figures(folder, header, netlist, "ota1", FIRST_OTA, noise=True)
 
     work, _ = run(folder, "clock", deck(ROOT / "bench/model/clock.sp", header, netlist))
-    time, (phase2, dac_positive, dac_negative) = measure.read_wrdata(work / "clock.txt", 3)
-    transfer = transfer_window(time, phase2, dac_positive, dac_negative, supply / 2, 1.5 * PERIOD_S)
+    instants, (phase2, dac_positive, dac_negative) = measure.read_wrdata(work / "clock.txt", 3)
+    transfer = transfer_window(instants, phase2, dac_positive, dac_negative, supply / 2, 1.5 * PERIOD_S)
 
     _, log = run(folder, "comparator_offset", deck(ROOT / "bench/comp_offset.sp", header, netlist))
     comparator_offset = printed(log, "offset_mv")[-1]
@@ -273,7 +339,8 @@ def parameters(folder, header, netlist, corner, temperature, supply, capacitors)
         corner=corner, temperature_c=temperature, reference_v=0.5,
         sampling1_f=1.0, resonator_f=1.0, integrating1_f=1.0, parasitic1_f=0.0,
         sampling2a_f=1.0, sampling2b_f=1.0, integrating2_f=1.0, parasitic2_f=0.0,
-        gain1=first["gain"], gain2=second["gain"], gbw1_hz=first["gbw_hz"], gbw2_hz=second["gbw_hz"],
+        gain1=first["gain"], gain2=second["gain"], curvature1_v2=first["curvature"],
+        curvature2_v2=second["curvature"], gbw1_hz=first["gbw_hz"], gbw2_hz=second["gbw_hz"],
         slew1_v_s=first["slew_v_s"], slew2_v_s=second["slew_v_s"],
         offset1_v=first["offset_v"], offset2_v=second["offset_v"], transfer_s=transfer,
         white_v2_hz=first["white"], flicker_v2=first["flicker"],
@@ -356,17 +423,23 @@ def main():
         # The compared bits come from the model with the networks' capacitors and an ideal OTA, so that
         # the transistor run can start while the OTA, clock and comparator runs go on beside it. The
         # comparison then drives the whole model with the same bits.
-        capacitors = network(folder, header, netlist)
+        capacitors, sizes = network(folder, header, netlist)
         bits = model.simulate(with_capacitors(model.ideal(corner), capacitors), compared_inputs(), noise=False).bits
         with ThreadPoolExecutor(max_workers=1) as pool:
             states = pool.submit(transistor_integrator, folder, header, netlist, bits, supply)
-            found = parameters(folder, header, netlist, corner, temperature, supply, capacitors)
+            second = second_ota(folder, header, netlist, sizes)
+            found = parameters(folder, header, netlist, corner, temperature, supply, capacitors, second)
             states = states.result()
         found.save(folder / "params.json")
         found = model.Parameters.load(folder / "params.json")
-        print(f"gain1_db = {20 * math.log10(found.gain1):.2f}")
+        for index in (1, 2):
+            curve = model.StaticGain(getattr(found, f"gain{index}"), getattr(found, f"curvature{index}_v2"))
+            print(f"gain{index}_db = {20 * math.log10(curve.gain):.2f}")
+            print(f"gain{index}_swing_db = {20 * math.log10(curve.incremental(HELD_SWING_V)):.2f}")
+            print(f"curvature{index}_v2 = {curve.curvature:.4f}")
+            print(f"gbw{index}_mhz = {getattr(found, f'gbw{index}_hz') * 1e-6:.1f}")
+            print(f"slew{index}_v_us = {getattr(found, f'slew{index}_v_s') * 1e-6:.1f}")
         print(f"transfer_ns = {found.transfer_s * 1e9:.3f}")
-        print(f"slew1_v_us = {found.slew1_v_s * 1e-6:.1f}")
         print(f"white_nv_rthz = {math.sqrt(found.white_v2_hz) * 1e9:.2f}")
         for seed, tone_bin in enumerate(SNDR_BINS, 1):
             record = model.simulate(found, model.tone(LEVEL_FS, tone_bin, SNDR_LENGTH), seed=seed).bits
