@@ -1,6 +1,10 @@
 * OTA core open-loop gain in phase 2, with the summing nodes and cmc held at their settled values
 * The deck that includes this body feeds ib and sets the vector currents (see ota_ac.sp).
 
+* At slow the second OTA's 3 uA core let gmin stepping fail within the default 100 iterations, and
+* the transient operating point that ngspice falls back to left the outputs in another state.
+.option itl1=500
+
 .param vcm=0.55 vcmi=0.5
 .param noise_run=0
 .csparam noise_run={noise_run}
@@ -226,6 +230,10 @@ repeat 3
       noise v(outp,outn) vdrivep dec 10 1k 1g
       setplot previous
       wrdata ota_noise.txt onoise_spectrum
+
+      * back to the differential drive, which the next held points' gains are read with
+      alter vdrivep acmag = 0.5
+      alter vdriven acmag = -0.5
     end
   end
   destroy all
