@@ -70,7 +70,9 @@ XWdacnb dacnb 0 cparasitic c=40f
 XWx2p x2p 0 cparasitic c=20f
 XWx2n x2n 0 cparasitic c=20f
 
-.tran 1n {(reset_cycles+compared_cycles+1)*period}
+* A 0.5 ns step limit: without it the run at fast_low stopped with 'timestep too small' at node vrefp
+* in the 69th cycle, and a reltol of 3e-5 in its place ran through but took longer.
+.tran 1n {(reset_cycles+compared_cycles+1)*period} 0 0.5n
 .save v(x1p) v(x1n) v(x2p) v(x2n) v(ph2)
 
 .control
