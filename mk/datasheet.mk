@@ -10,11 +10,15 @@ SPECTRUM_MODEL ?= build/spectrum/slow-model.txt
 SPECTRUM_MODEL_COMMAND ?= python3 -m maasigmadelta.model build/model/slow/spec/model/slow/params.json --level 0.5 --bin 9 --length 2048 --no-noise
 POWER_RUN ?= build/power_split
 POWER_COMMAND ?= signoff sim signoff/modulator.toml power_split --corner typical --out build/power_split
+MODEL_RUNS ?=
+MODEL_COMMAND ?= signoff sim signoff/modulator.toml model --corner {corner} --out {folder}
 GMID_TABLES ?= $(GMID_DIR)
 LAYOUT_PICTURE ?= doc/ota_core_layout.png
 
+# MODEL_RUNS lists model bench run folders (spaces between them) that hold the model's parameters at
+# every corner; when it is empty the model's curves take them from RUN.
 # Every run is cited at this commit unless its own variable (RUN_COMMIT, CORE_COMMIT, SPECTRUM_COMMIT,
-# POWER_COMMIT, GMID_COMMIT) gives another.
+# POWER_COMMIT, GMID_COMMIT, MODEL_COMMIT) gives another.
 COMMIT ?= $(shell git rev-parse --short HEAD 2>/dev/null)
 
 .PHONY: datasheet
@@ -27,4 +31,5 @@ datasheet:
 		--spectrum-model '$(SPECTRUM_MODEL)' --spectrum-model-command '$(SPECTRUM_MODEL_COMMAND)' \
 		--power-run '$(POWER_RUN)' --power-command '$(POWER_COMMAND)' --power-commit '$(POWER_COMMIT)' \
 		--gmid '$(GMID_TABLES)' --gmid-commit '$(GMID_COMMIT)' \
+		--model-runs '$(MODEL_RUNS)' --model-command '$(MODEL_COMMAND)' --model-commit '$(MODEL_COMMIT)' \
 		--layout-picture '$(LAYOUT_PICTURE)' --commit '$(COMMIT)'

@@ -250,6 +250,67 @@ def test_source_of_a_missing_bench_fails(limits):
         datasheet.source(Row("x", "nobench.x"), "schematic", limits.benches)
 
 
+# Model runs
+
+def model_run(folder, figures, parameters=True):
+    """A model bench's run folder with sndr figures by corner and, unless told, a parameter file for each."""
+    (folder / "spec").mkdir(parents=True)
+    lines = ["row,where,value,unit,netlist"]
+    lines += [f"sndr,{corner},{number},dB,schematic" for corner, numbers in figures.items() for number in numbers]
+    (folder / "spec/values.csv").write_text("\n".join(lines) + "\n")
+    for corner in figures if parameters else ():
+        (folder / "spec/model" / corner).mkdir(parents=True)
+        (folder / "spec/model" / corner / "params.json").write_text("{}\n")
+    return folder
+
+
+def test_model_runs_cover_every_corner(tmp_path, limits):
+    first = model_run(tmp_path / "a", {"typical": [58.1, 58.4], "fast": [57.0]})
+    second = model_run(tmp_path / "b", {"slow": [56.2, 56.9]})
+    runs = datasheet.model_runs([first, second], limits)
+    assert list(runs) == ["typical", "slow", "fast"]
+    assert runs["slow"].folder == second and runs["slow"].sndr == (56.2, 56.9)
+    assert runs["typical"].sndr == (58.1, 58.4)
+    assert runs["fast"].parameters == first / "spec/model/fast/params.json"
+
+
+def test_model_runs_of_the_whole_sign_off(tmp_path, limits):
+    spec = copy_run(tmp_path)
+    for corner in ("typical", "slow", "fast"):
+        (spec / "model" / corner).mkdir(parents=True)
+        (spec / "model" / corner / "params.json").write_text("{}\n")
+    runs = datasheet.model_runs([spec.parent], limits)
+    assert {corner: run.sndr for corner, run in runs.items()} == {"typical": (58.1,), "slow": (56.2,), "fast": (57.0,)}
+
+
+def test_model_runs_missing_a_corner_fail(tmp_path, limits):
+    folder = model_run(tmp_path / "a", {"typical": [58.1], "slow": [56.2]})
+    with pytest.raises(DatasheetError, match="no model run for fast"):
+        datasheet.model_runs([folder], limits)
+
+
+def test_model_runs_giving_a_corner_twice_fail(tmp_path, limits):
+    first = model_run(tmp_path / "a", {"typical": [58.1], "slow": [56.2]})
+    second = model_run(tmp_path / "b", {"slow": [56.0], "fast": [57.0]})
+    with pytest.raises(DatasheetError, match="slow come from both"):
+        datasheet.model_runs([first, second], limits)
+
+
+def test_model_runs_without_parameters_or_figures_fail(tmp_path, limits):
+    bare = model_run(tmp_path / "a", {"typical": [58.1], "slow": [56.2], "fast": [57.0]}, parameters=False)
+    with pytest.raises(DatasheetError, match="no model parameter file"):
+        datasheet.model_runs([bare], limits)
+    empty = model_run(tmp_path / "b", {})
+    with pytest.raises(DatasheetError, match="no sndr figure"):
+        datasheet.model_runs([empty], limits)
+    with pytest.raises(DatasheetError, match="no such file"):
+        datasheet.model_runs([tmp_path / "absent"], limits)
+    garbled = model_run(tmp_path / "c", {"typical": [58.1], "slow": [56.2], "fast": [57.0]})
+    (garbled / "spec/values.csv").write_text("row,where,value,unit,netlist\nsndr,typical,high,dB,schematic\n")
+    with pytest.raises(DatasheetError, match="not a number"):
+        datasheet.model_runs([garbled], limits)
+
+
 # Run logs
 
 def test_log_figures_known_answer():

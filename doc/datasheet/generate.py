@@ -47,7 +47,8 @@ MODEL_LEVEL_FS = 0.5
 MODEL_LEVELS_DBFS = np.arange(-78, 1, 3)
 
 FIGURE = {"dpi": 80, "bbox_inches": "tight"}
-CORNER_COLOURS = {"typical": "tab:blue", "slow": "tab:red", "fast": "tab:green"}
+NUMBERS = {2: "two", 3: "three", 4: "four", 5: "five", 6: "six"}
+CORNER_COLOURS = {"typical": "tab:blue", "slow": "tab:red", "fast": "tab:green", "fast_low": "tab:orange"}
 
 
 @dataclasses.dataclass
@@ -231,20 +232,21 @@ def transistor_spectrum_figure(run, folder):
         "level_dbfs": level_dbfs, "model_sndr_db": model_sndr}
 
 
-def model_figures(run, output_folder):
-    """Spectrum of the model at the worst corner of the sndr row, and SNDR against input level at every corner."""
+def model_figures(folders, output_folder):
+    """Spectrum of the model at the worst corner of the sndr row, and SNDR against input level at every corner.
+
+    Each corner takes the parameters that the model bench wrote in the run folder that holds its sndr figures.
+    """
     if importlib.util.find_spec("maasigmadelta.model") is None:
         raise DatasheetError("the behavioural model (maasigmadelta.model) is not there, so the model figures can't be made")
     from maasigmadelta import model
 
-    run, output_folder = Path(run), Path(output_folder)
+    output_folder = Path(output_folder)
     limits = datasheet.load_limits(CONFIG)
-    values = [value for value in datasheet.read_values(run / "spec/values.csv", limits) if value.row == "sndr"]
-    if not values:
-        raise DatasheetError(f"{run}/spec/values.csv: no sndr figure, so the model's worst corner is unknown")
-    worst = datasheet.worst_corner(values, limits.rows["sndr"])
-    parameters = {corner: model.Parameters.load(_require(run / "spec/model" / corner / "params.json", "model parameter file"))
-                  for corner in limits.corners}
+    runs = datasheet.model_runs(folders, limits)
+    row = limits.rows["sndr"]
+    worst = min(runs.values(), key=lambda run: min(row.margin(number) for number in run.sndr)).corner
+    parameters = {corner: model.Parameters.load(run.parameters) for corner, run in runs.items()}
 
     tone = model.tone(MODEL_LEVEL_FS, MODEL_TONE_BIN, MODEL_LENGTH)
     bits = np.asarray(model.simulate(parameters[worst], tone, seed=1, noise=True).bits, float)
@@ -263,7 +265,7 @@ def model_figures(run, output_folder):
             result = model.simulate(parameters[corner], inputs, seed=1, noise=True)
             curve.append(model.sndr_db(np.asarray(result.bits, float), MODEL_TONE_BIN))
         axis.plot(MODEL_LEVELS_DBFS, curve, "o-", markersize=3, color=_colour(corner), label=corner)
-    axis.axhline(limits.rows["sndr"].minimum, color="grey", linestyle="--", linewidth=0.8)
+    axis.axhline(row.minimum, color="grey", linestyle="--", linewidth=0.8)
     axis.axvline(20 * math.log10(MODEL_LEVEL_FS), color="grey", linestyle=":", linewidth=0.8)
     axis.set_xlabel("Input level (dBFS)")
     axis.set_ylabel("SNDR in 250 kHz (dB)")
@@ -271,7 +273,7 @@ def model_figures(run, output_folder):
     axis.legend(fontsize=8)
     figure.tight_layout()
     level_path = _save(figure, output_folder, "sndr_level.png")
-    return {"worst": worst, "sndr_db": sndr, "spectrum": spectrum_path, "levels": level_path}
+    return {"worst": worst, "sndr_db": sndr, "spectrum": spectrum_path, "levels": level_path, "runs": runs}
 
 
 # Text
@@ -494,7 +496,16 @@ def write(arguments):
     open_loop_path, open_loop = open_loop_figure(runs["modulator"], limits.corners, figures)
     settle_path, settle_ns = settling_figure(runs["modulator"], figures)
     spectrum_path, spectrum = transistor_spectrum_figure(runs["spectrum"], figures) if "spectrum" in runs else (None, None)
-    model = model_figures(runs["modulator"].folder, figures)
+    model_folders = arguments.model_runs.split() or [runs["modulator"].folder]
+    model = model_figures(model_folders, figures)
+    if arguments.model_runs:
+        model_commit = arguments.model_commit or arguments.commit
+        model_cites = {corner: f"`{arguments.model_command.format(corner=corner, folder=run.folder)}` on commit {model_commit}"
+                       for corner, run in model["runs"].items()}
+    else:
+        model_cites = {corner: runs["modulator"].cite() for corner in model["runs"]}
+    model_sources = "; ".join(f"{corner} from {cite}" for corner, cite in model_cites.items()) \
+        if len(set(model_cites.values())) > 1 else next(iter(model_cites.values()))
 
     def image(path, text):
         return f"![{text}]({relative / Path(path).name})"
@@ -529,7 +540,7 @@ parameters of its own bench at that corner, gives {spectrum["model_sndr_db"]:.1f
 
 {CONDITIONS}
 
-The results below are given at three corners.
+The results below are given at {NUMBERS.get(len(limits.corners), len(limits.corners))} corners.
 
 {corners_table(limits)}
 
@@ -592,16 +603,17 @@ From the int1_settle testbench in {modulator.cite()} (extracted OTA core among s
 
 {image(model["spectrum"], "Spectrum of the model at its worst corner")}
 
-The behavioural model at {model["worst"]}, the corner with the lowest sndr figure in the run, converting a -6 dBFS
+The behavioural model at {model["worst"]}, the corner with the lowest sndr figure, converting a -6 dBFS
 tone for {MODEL_LENGTH} cycles with noise, giving {model["sndr_db"]:.1f} dB. Its block parameters come from
-{modulator.cite()}.
+{model_cites[model["worst"]]}.
 
 ### SNDR against input level
 
 {image(model["levels"], "SNDR against input level, model")}
 
-SNDR in 250 kHz against the tone's level, from the behavioural model at every corner with the same parameters
-and noise, {MODEL_LENGTH} cycles a point. The dashed line is the {limits.rows["sndr"].minimum:g} dB row, which holds at -6 dBFS (dotted).
+SNDR in 250 kHz against the tone's level, from the behavioural model at each of the
+{NUMBERS.get(len(limits.corners), len(limits.corners))} corners with the parameters that its bench wrote there
+(params.json) and its noise, {MODEL_LENGTH} cycles a point. The parameters come from {model_sources}. The dashed line is the {limits.rows["sndr"].minimum:g} dB row, which holds at -6 dBFS (dotted).
 
 ### Drawn core
 
@@ -633,9 +645,14 @@ def main(argv=None):
     parser.add_argument("--power-command",
                         default="signoff sim signoff/modulator.toml power_split --corner typical --out build/power_split")
     parser.add_argument("--gmid", required=True, help="the folder of the gm/ID tables")
+    parser.add_argument("--model-runs", default="",
+                        help="run folders of the model bench, spaces between them, that hold every corner's "
+                             "parameters; the modulator's run when empty")
+    parser.add_argument("--model-command", default="signoff sim signoff/modulator.toml model --corner {corner} --out {folder}",
+                        help="the command of each model run, with {corner} and {folder}")
     parser.add_argument("--layout-picture", required=True)
     parser.add_argument("--commit", default="", help="commit of every run, unless one of its own is given")
-    for name in ("run", "core", "spectrum", "power", "gmid"):
+    for name in ("run", "core", "spectrum", "power", "gmid", "model"):
         parser.add_argument(f"--{name}-commit", default="")
     parser.add_argument("--output", required=True, help="the Markdown file")
     parser.add_argument("--figures", required=True, help="the folder of the plots")

@@ -303,6 +303,43 @@ def source(row, netlist, benches):
     return NETLISTS[netlist]
 
 
+# Model runs
+
+@dataclasses.dataclass(frozen=True)
+class ModelRun:
+    corner: str
+    folder: Path
+    parameters: Path
+    sndr: tuple
+
+
+def model_runs(folders, limits):
+    """For each corner of `limits`, the run folder that holds its model figures and parameters.
+
+    A run folder of the model bench (or of the whole sign-off) keeps the sndr figures in spec/values.csv and
+    the parameters in spec/model/CORNER/params.json. Every corner must come from exactly one folder.
+    """
+    if "sndr" not in limits.rows:
+        raise DatasheetError("the configuration has no sndr row")
+    found = {}
+    for folder in folders:
+        folder = Path(folder)
+        sndr = [value for value in read_values(folder / "spec/values.csv", limits) if value.row == "sndr"]
+        if not sndr:
+            raise DatasheetError(f"{folder}/spec/values.csv: no sndr figure; is it a run of the model bench?")
+        for corner in dict.fromkeys(value.corner for value in sndr):
+            if corner in found:
+                raise DatasheetError(f"the model's figures at {corner} come from both {found[corner].folder} and {folder}")
+            parameters = folder / "spec/model" / corner / "params.json"
+            if not parameters.is_file():
+                raise DatasheetError(f"{parameters}: no model parameter file for the sndr figures at {corner}")
+            numbers = tuple(value.value for value in sndr if value.corner == corner)
+            found[corner] = ModelRun(corner, folder, parameters, numbers)
+    if missing := [corner for corner in limits.corners if corner not in found]:
+        raise DatasheetError(f"no model run for {', '.join(missing)}")
+    return {corner: found[corner] for corner in limits.corners}
+
+
 # Run logs
 
 def log_figures(path, names):

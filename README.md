@@ -81,24 +81,56 @@ Open items, each with its figure and reason, are in signoff/pending; CI prints t
 The SNDR rows are judged on the behavioural model (src/maasigmadelta/model.py), because a record long enough for a stable SNDR costs days on transistors. It runs the loop above one clock cycle at a time, in units of the 0.5 V reference, with each integrator built from its own capacitors and OTA:
 
     v[n]    = sign(x2[n] + (Voff,c + e_c[n]) / Vref)
-    x1*     = p1 x1[n] + w1 (u[n] + (Voff,1 + e_1[n]) / Vref - v[n]) - wr (x2[n] + e_r[n] / Vref)
-    x2*     = p2 x2[n] + w2a (x1[n] + e_2a[n] / Vref) - w2b (v[n] + e_2b[n] / Vref)
+    q1      = Cs1 (u[n] + (Voff,1 + e_1[n]) / Vref - v[n]) - Cr (x2[n] + e_r[n] / Vref)
+    q2      = Cs2a (x1[n] + (Voff,2 + e_2a[n]) / Vref) - Cs2b (v[n] + e_2b[n] / Vref)
+    Ci x* + (Ci + S + Cp) g(x*) = Ci x[n] + (Ci + Cp) g(x[n]) + q
     x[n+1]  = settle(x[n], x*)
 
-For an integrator with integrating capacitor Ci, sampling capacitors Cs (their sum S), summing-node wire load Cp and OTA gain A, D = Ci + (Ci + S + Cp)/A, the pole is p = (Ci + (Ci + Cp)/A)/D and each weight is Cs/D, so a 40 dB OTA leaks (S/Ci)/(1 + A + S/Ci) a cycle. `settle` slews at the OTA's slew rate and then decays with the closed-loop time constant 1/(2 pi beta GBW), beta = Ci/(Ci + S + Cp), over the time from the DAC edge to the end of phase 2. e_1 holds the kT/C of Cs1 in both phases (4kT/Cs1 differential), the first OTA's white noise integrated over pi/2 beta GBW, and its flicker noise as a seeded 1/f sequence. e_r, e_2a and e_2b are the kT/C of Cr, Cs2a and Cs2b, and e_c is the comparator's noise. Every noise comes from its own seeded generator. ngspice has no periodic noise analysis and its devices are silent in transient, so every noise figure is an estimate from .noise.
+The fourth line is the charge balance of each integrator in phase 2, with integrating capacitor Ci, sampling capacitors Cs (their sum S) and summing-node wire load Cp. g(x) is the differential input that the OTA needs to hold its differential output at x. We describe the OTA by its static gain, which falls with the output swing:
 
-The model bench (`make model CORNER=slow`, src/maasigmadelta/model_bench.py) runs the blocks at signoff's corner through signoff's netlist, extracted core included, and takes the parameters from them:
+    A(x) = A0 (1 - a x^2),    g(x) = x / A(x),    dx/dg = A0 (1 - a x^2)^2 / (1 + a x^2)
+
+with x in volts. An AC run at a held output reads the slope dx/dg, the incremental gain, which is about A0 (1 - 3 a x^2), so A0 and a are fitted to ota_ac's three held points (0 and ±0.34 V) by least squares on the logarithm of that slope. With three such points the fit gives A0 the gain at zero output and the slope at ±0.34 V the geometric mean of the two outer gains. The balance is solved by Newton's method in every cycle. The output never reaches 1/sqrt(a), which stands for the OTA's swing. With a = 0 it is the linear integrator x* = p x[n] + q/D with D = Ci + (Ci + S + Cp)/A0 and pole p = (Ci + (Ci + Cp)/A0)/D, so a 40 dB OTA leaks (S/Ci)/(1 + A0 + S/Ci) a cycle. For example the first OTA at typical reads 60.25 dB at zero output and 59.29 dB at ±0.34 V, which gives a = 0.32 /V^2, so its static gain is 3.7% lower at the 0.34 V that x1 reaches at -6 dBFS. At fast_low the same OTA gives a = 3.2 /V^2, and its static gain falls by 37% there, yet the model's SNDR stays at 58 dB, because the loop keeps the in-band part of x1 small.
+
+`settle` slews at the OTA's slew rate and then decays with the closed-loop time constant 1/(2 pi beta GBW), beta = Ci/(Ci + S + Cp), over the time from the DAC edge to the end of phase 2. e_1 holds the kT/C of Cs1 in both phases (4kT/Cs1 differential), the first OTA's white noise integrated over pi/2 beta GBW, and its flicker noise as a seeded 1/f sequence. e_r, e_2a and e_2b are the kT/C of Cr, Cs2a and Cs2b, and e_c is the comparator's noise. Every noise comes from its own seeded generator. ngspice has no periodic noise analysis and its devices are silent in transient, so every noise figure is an estimate from .noise.
+
+The model bench (`make model CORNER=slow`, src/maasigmadelta/model_bench.py) runs the blocks at signoff's corner through signoff's netlist, extracted core included, and takes the parameters from them. Both OTA cores take their current from the bias cell, as in the macro, so each runs at its own current at every corner (ib1 is about 6.3, 10, 13.4 and 14.4 uA at slow, typical, fast_low and fast, and ib2 half of it). The other output of the bias cell feeds a copy of the OTA's reference diode.
 
 | Parameter | Block run |
 |---|---|
 | Cs1, Cr, Ci1, Cs2a, Cs2b, Ci2 and the summing-node wire loads | the cap_cmim and cparasitic instances of int1_network and int2_network in the netlist, each size measured in an AC run at the corner |
-| A, GBW, DC offset, noise density | ota_ac on the OTA core at 10 uA: the lowest gain of its three held points, and .noise (without KLU) fitted to K/f + W below GBW/10 |
-| slew rate | the core's output current against a large differential input with its outputs held at vcm: 2 pi GBW times the largest current over the transconductance |
+| first OTA: A0, a, GBW, DC offset, noise density | ota_ac (bench/ota_ac.sp) on the first OTA core, fed by ib1, in the first integrator's phase 2 load: A0 and a from its three held points, and .noise (without KLU) fitted to K/f + W below GBW/10 |
+| second OTA: A0, a, GBW, DC offset | the same deck body (bench/model/ota2_ac.sp) on the second OTA core, fed by ib2, in the second integrator's phase 2 load: Ci2, Cs2a and Cs2b on its summing nodes, and the first integrator's Cr and the comparator (strobe low) on its outputs |
+| slew rate of each OTA | each core's output current against a large differential input with its outputs held at vcm, on its own bias current: 2 pi GBW times the largest current over the transconductance |
 | transfer window | the clock generator driving both networks: DAC edge to the end of phase 2 |
 | comparator offset and noise | comp_offset, and .noise at the comparator's balance point integrated up to 8 MHz |
-| second OTA | the first's gain, and half its GBW and slew rate (its own gain is higher and its GBW about 0.6 of the first's) |
 
-It prints model.sndr_db for a -6 dBFS tone at four frequencies in the band, each from 262144 cycles with its own seed. At that length one tone's SNDR scattered by 0.12 dB (sigma) over six seeds, against 0.27 dB at 65536 cycles (model at fast, parameters from the model bench's run of 58cd2f6). It then runs the first integrator on transistors, with the second integrator, the comparator, the clock generator and the bias around it, open loop for 64 cycles after 12 cycles of reset, driven by a 250 kHz tone at -6 dBFS and by the bits that the model computed for that tone with its noise off. Those bits come from the model with the networks' measured capacitors and an ideal OTA, so that the transistor run can start beside the OTA, clock and comparator runs. The whole model's first integrator then gets the same tone and bits and starts from the transistors' states when reset ends. model.error_pct is the largest difference in x1 at the end of phase 2, in % of the 0.5 V full scale.
+The model bench at each corner gave these parameters and figures (`signoff sim signoff/modulator.toml model --corner C --samples 0 --out build/h/model-C` on commit 0a6b302, 2026-12-26, extracted OTA cores among schematic blocks):
+
+| Figure | typical | slow | fast | fast_low |
+|---|---|---|---|---|
+| First OTA: A0 (dB) | 60.25 | 63.04 | 58.25 | 54.56 |
+| First OTA: slope at ±0.34 V (dB) | 59.29 | 61.88 | 56.91 | 43.69 |
+| First OTA: a (1/V^2) | 0.316 | 0.383 | 0.441 | 3.230 |
+| First OTA: GBW (MHz) | 149.7 | 114.9 | 193.0 | 176.1 |
+| First OTA: slew rate (V/us) | 144.5 | 82.2 | 236.8 | 196.1 |
+| Second OTA: A0 (dB) | 61.89 | 65.65 | 59.19 | 56.77 |
+| Second OTA: slope at ±0.34 V (dB) | 61.27 | 64.83 | 58.52 | 53.57 |
+| Second OTA: a (1/V^2) | 0.205 | 0.271 | 0.222 | 1.036 |
+| Second OTA: GBW (MHz) | 110.8 | 82.6 | 147.7 | 133.7 |
+| Second OTA: slew rate (V/us) | 93.0 | 52.4 | 155.3 | 131.5 |
+| SNDR of the four tones (dB) | 58.33, 58.53, 58.59, 58.03 | 58.60, 58.15, 58.26, 58.13 | 58.28, 57.88, 58.23, 58.13 | 58.03, 58.30, 58.42, 58.33 |
+| model.error_pct (% FS) | 0.901 | 0.543 | 1.066 | 0.495 |
+| Second OTA's runs (s) | 127 | 182 | 104 | 77 |
+| All block runs (s) | 284 | 314 | 229 | 206 |
+| Transistor integrator (s) | 293 | 298 | 286 | 291 |
+| Whole bench (s) | 327 | 349 | 317 | 325 |
+
+The second OTA's gain is higher than the first's and its curve flatter, and its GBW and slew rate are about 0.75 and 0.65 of the first's, not the half that the model took before it had a run of its own.
+
+It prints model.sndr_db for a -6 dBFS tone at four frequencies in the band, each from 262144 cycles with its own seed. At that length one tone's SNDR scattered by 0.12 dB (sigma) over six seeds, against 0.27 dB at 65536 cycles (model at fast, parameters from the model bench's run of 58cd2f6). It then runs the first integrator on transistors, with the second integrator, the comparator, the clock generator and the bias around it, open loop for 64 cycles after 12 cycles of reset, driven by a 250 kHz tone at -6 dBFS and by the bits that the model computed for that tone with its noise off. Those bits come from the model with the networks' measured capacitors and an ideal OTA, so that the transistor run can start beside the block runs. The whole model's first integrator then gets the same tone and bits and starts from the transistors' states when reset ends. model.error_pct is the largest difference in x1 at the end of phase 2, in % of the 0.5 V full scale.
+
+The bench runs the second OTA's two runs first, then the first OTA's, the clock generator's and the comparator's, one after another in one thread beside the transistor integrator, so that no more than two ngspice runs go at once. In the runs above each of the second OTA's runs took at most 167 s against the transistor run's 286 to 298 s, and all block runs together took 206 to 314 s, so only at slow did they end after the transistor run, by 16 s. The whole bench took 5.3 to 5.8 minutes a corner, against 4.9 to 5.4 minutes in the CI run of d7d9ee0. The transistor run's 0.5 ns step limit, which fast_low needs, added most of that, and the curved charge balance makes the four SNDR records about 25 s slower.
 
 ## Run time
 

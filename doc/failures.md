@@ -313,6 +313,38 @@ The core first kept 1.0 pF behind 450 Ohm, which met the 21 ns aim with no more 
 
 **Fix.** The layout script orders each channel's tracks with the shared nets first, then the p nets, then their n partners mirrored, and the clocks last behind an empty track. The couplings became 0.88 and 0.93 fF to sensep and 1.29 and 1.40 fF to sensen, and the agreement at fast 1.09% (`signoff sim signoff/modulator.toml model --corner fast`, 2026-12-26, extracted core of 58cd2f6). The core grew from 37687 to 37908 um2 and `signoff run signoff/ota_core.toml` still passes. In the CI run of e42e966 the first integrator settled in 16.6 ns at slow (21.8 ns before), and the worst differential loop margin fell from 64.4 to 61.0 degrees at fast, 1 degree above its row, so the next change to the core's routing must rerun `loop` at fast.
 
+**Failure.** Once ota_ac took its current from the bias cell (14.4 uA for the first OTA at fast, 13.4 uA at fast_low), it lost its hold at both 85 C corners. At fast it read 23.5 dB at zero output and missed that held point by more than 2 mV, and at fast_low it read 16.7, 27.5 and 35.2 dB and missed all three (`signoff sim signoff/modulator.toml ota_ac --corner fast,fast_low -j 2 --samples 0 --out build/h/ota_ac-fast`, 2026-12-26, commit f83b563, extracted core). The model bench could not run at all, because it still replaced the line `.param iref=10u noise_run=0`, which the split of ota_ac had removed, and its slew deck still had an ideal 10 uA source.
+
+**Cause.** Leakage through the 1 GOhm holds. At 85 C the CMFB's switches leak enough to put cmc 0.1 to 0.3 V away from its hold source, and the node follows the source only weakly: at fast a source of 0.45 V gave cmc 0.27 V, and 0.25 to 0.6 V at the source moved cmc from 0.238 to 0.283 V (operating points of the same deck by hand). The held points searched the source within 50 mV of the transient's cmc, which is a node voltage, so the source that they needed (about 0.47 V) lay outside the window and the output common mode stayed at 0.6 to 1 V. The earlier failure of the second OTA at an ideal 5 uA at fast had the same cause from the other side. There the leakage into cmc kept the node above 0.2 V, while the sinks needed less, so the first search ended at its lower edge (0.1 V) with the outputs at 0.18 V. When the clocks started, the CMFB lifted the outputs by 0.38 V, Ci1 carried that step onto the summing nodes, and the 1 GOhm holds could not pull them back within the 2.5 us transient (0.796 V at its end; the deck of f83b563 with a 5 uA source in place of the bias cell, at fast by hand).
+
+**Fix.** Every search of the cmc hold source spans -0.5 to 1.5 V, and after the transient a bisection finds the source that puts cmc where the transient left it. fast then read 58.25, 56.91 and 56.91 dB (`signoff sim signoff/modulator.toml ota_ac --corner fast,fast_low -j 2 --samples 0 --out build/h/ota_ac-final-ff`, commit d21c4d8). Typical and slow print the figures of before within 0.005 dB: 60.247, 59.294 and 59.286 dB at typical against 60.246, 59.293 and 59.285 dB, and a GBW of 149.72 MHz as before (`--corner typical,slow --out build/h/ota_ac-final-ts` on d21c4d8 against `--out build/h/ota_ac-base` on f83b563). The summing nodes also sit below their sources, by 5.5 mV at typical, 18 mV at fast and 28 mV at fast_low (by hand, printed from the same deck). Correcting their sources for it moved the gain at typical by 0.03 dB, so that correction was dropped to keep ota_ac's figures.
+
+**Failure.** With cmc reachable, the two outer held points at fast_low still missed their output common mode, by 12.3 and 2.8 mV (the same deck with each pass printed, at fast_low by hand).
+
+**Cause.** At fast_low the common mode moves with the differential output, by 34 mV between zero and 0.34 V, and the bench bisected cmc and the differential input in turn, two passes each. Each pass left about a third of the error before it.
+
+**Fix.** At each trial cmc the differential input is brought to its target by secant steps first, and then the common mode decides the bisection. A trial whose common mode is more than 50 mV off is decided at once, which took the run at typical from 337 to 243 operating points with the same figures (commit 7b49b4c). fast_low then held all three points at 54.56, 43.71 and 43.67 dB (`--out build/h/ota_ac-final-ff`), so the ota_gain row now misses at fast_low on the core itself.
+
+**Failure.** The second OTA's run missed its +0.34 V point at slow (`signoff sim signoff/modulator.toml model --corner slow --samples 0 --out build/h/model-slow`, 2026-12-26, commit 4b5ce37, extracted core).
+
+**Cause.** Three of its operating points failed gmin stepping within ngspice's default 100 iterations, and then source stepping too. ngspice fell back to a transient operating point, which left the outputs at 0.36 V with no differential gain, and the bisection took the wrong side there. A DC sweep of the same hold source (each point starting from the last) showed a smooth common mode through its target.
+
+**Fix.** `.option itl1=500` in ota_ac's body. The same run then needed no fallback, and held 65.65, 64.83 and 64.83 dB. The second OTA's ac run at slow takes about 167 s this way, because every operating point of its 3 uA core goes through gmin stepping.
+
+**Failure.** With noise_run set, ota_ac read its two outer gains with the single-sided drive that its noise run sets up, 58.66 and 59.97 dB at typical against 59.29 and 59.29 dB without it (`signoff sim signoff/modulator.toml model --corner typical --samples 0 --out build/h/model-typical` on commit 4b5ce37, against ota_ac at typical). The model took the lowest of the three gains before, so it took 58.66 dB in place of 59.29 dB at typical.
+
+**Fix.** The differential drive is restored after the noise run (commit c8dfaed).
+
+**Failure.** The transistor integrator run stopped at fast_low with 'timestep too small' at node vrefp at 4.31 us, in the 69th cycle (`signoff sim signoff/modulator.toml model --corner fast_low --samples 0 --out build/h/model-fast_low`, 2026-12-26, commit c8dfaed).
+
+**Fix.** A 0.5 ns step limit on its transient. By hand, the deck ran through in 266 s that way, and in 295 s with a reltol of 3e-5 in its place.
+
+**Failure.** A unit test of the model's leaky integrator (its in-band noise against the linear NTF, within 0.5 dB) failed at 0.52 dB when the integrator's charge transfer summed its terms in another order, although the sum was the same.
+
+**Cause.** The loop is chaotic, so a last-digit change in x1 gives another bitstream, and this test sat close to its limit.
+
+**Fix.** The linear transfer adds its terms in the old order, and the test passes as before.
+
 ## CI time
 
 **Failure.** `bash .ci/run` on a clean clone of e42e966 took 48 min 38 s on 8 cores against the 30 minutes aimed at (2026-12-26, one whole-macro spectrum run beside it). The run of 8bd28e6, with up to five other runs beside it, took 57 min 38 s.
