@@ -3,8 +3,9 @@
 .include ../spice/int1_network.spice
 .include ../spice/int2_network.spice
 .include ../spice/comparator.spice
+.include ../spice/bias.spice
 
-.param vcm=0.55 vcmi=0.5 vref=0.5 iref1=10u iref2=5u
+.param vcm=0.55 vcmi=0.5 vref=0.5
 .param period=62.5n edge=150p
 
 * supplies and references
@@ -20,8 +21,10 @@ Rrn vrefn_source vrefn 50
 Vin in_source 0 {vcm}
 Rinp in_source inp 100
 Rinn in_source inn 100
-Iref1 vdd ib1 {iref1}
-Iref2 vdd ib2 {iref2}
+
+* both cores fed from the bias cell, powered up, as in the macro
+Vpd pd 0 0
+Xbias pd ib1 ib2 vdd 0 bias
 
 * phases, starting in phase 2; the state sources move the DC level for the phase 1 and reset runs
 * The delayed phases of the networks share the plain ones here.
@@ -143,11 +146,13 @@ let sign = 0
 let scale = 0
 let worst_diff = 360
 let worst_cm = 360
-save v(vdd) v(x1p) v(x1n) v(o1p) v(o1n) v(sum1p) v(sum1n) v(xcore1.cmc) v(xcore1.vbcm) v(x2p) v(x2n) v(o2p) v(o2n) v(sum2p) v(sum2n) v(xcore2.cmc) v(xcore2.vbcm) i(vz1p) i(vz1n) i(vz2p) i(vz2n)
+save v(vdd) v(x1p) v(x1n) v(o1p) v(o1n) v(sum1p) v(sum1n) v(xcore1.cmc) v(xcore1.vbcm) v(x2p) v(x2n) v(o2p) v(o2n) v(sum2p) v(sum2n) v(xcore2.cmc) v(xcore2.vbcm) i(vz1p) i(vz1n) i(vz2p) i(vz2n) @n.xbias.xout1.nsg13_lv_pmos[ids]
 
 * start each integrator at its nominal CMFB target
 op
 let const.supply = v(vdd)
+let bias1_ua = 1e6 * abs(@n.xbias.xout1.nsg13_lv_pmos[ids])
+echo "bias1_ua = $&bias1_ua"
 alter vcm1p dc = 0.55 - v(xcore1.vbcm)
 alter vcm1n dc = 0.55 - v(xcore1.vbcm)
 alter vcm2p dc = 0.55 - v(xcore2.vbcm)
