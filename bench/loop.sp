@@ -1,4 +1,4 @@
-* Loop gain of both integrators in phase 2, phase 1 and reset
+* Loop gain of both integrators in phase 2, phase 1 and reset (common mode only in reset)
 .include ../spice/ota_core.spice
 .include ../spice/int1_network.spice
 .include ../spice/int2_network.spice
@@ -130,6 +130,8 @@ Rout2p ho2p x2p {hold}
 Vout2n ho2n 0 {vcm}
 Rout2n ho2n x2n {hold}
 
+.csparam summing_v={vcmi}
+
 .control
 let tend = 40 * 62.5e-9 + 29e-9
 let tphase1 = tend - 31e-9
@@ -146,6 +148,9 @@ let sign = 0
 let scale = 0
 let worst_diff = 360
 let worst_cm = 360
+let reset_cm = 360
+let reset_peak = 0
+let has_loop = 0
 save v(vdd) v(x1p) v(x1n) v(o1p) v(o1n) v(sum1p) v(sum1n) v(xcore1.cmc) v(xcore1.vbcm) v(x2p) v(x2n) v(o2p) v(o2n) v(sum2p) v(sum2n) v(xcore2.cmc) v(xcore2.vbcm) i(vz1p) i(vz1n) i(vz2p) i(vz2n) @n.xbias.xout1.nsg13_lv_pmos[ids]
 
 * start each integrator at its nominal CMFB target
@@ -253,22 +258,25 @@ let const.state[28] = node2p_1
 let const.state[29] = node2n_1
 let const.state[30] = out2p_1
 let const.state[31] = out2n_1
-let const.state[32] = 0
-let const.state[33] = 0
-let const.state[34] = cm1p_1
-let const.state[35] = cm1n_1
-let const.state[36] = out1n_1
-let const.state[37] = out1p_1
-let const.state[38] = out1p_1
-let const.state[39] = out1n_1
-let const.state[40] = 0
-let const.state[41] = 0
-let const.state[42] = cm2p_1
-let const.state[43] = cm2n_1
-let const.state[44] = out2n_1
-let const.state[45] = out2p_1
-let const.state[46] = out2p_1
-let const.state[47] = out2n_1
+* In reset the outputs are joined and the summing nodes sit at vcmi.
+let out1 = (out1p_1 + out1n_1) / 2
+let out2 = (out2p_1 + out2n_1) / 2
+let const.state[32] = out1 - summing_v
+let const.state[33] = out1 - summing_v
+let const.state[34] = (cm1p_1 + cm1n_1) / 2
+let const.state[35] = (cm1p_1 + cm1n_1) / 2
+let const.state[36] = summing_v
+let const.state[37] = summing_v
+let const.state[38] = out1
+let const.state[39] = out1
+let const.state[40] = out2 - summing_v
+let const.state[41] = out2 - summing_v
+let const.state[42] = (cm2p_1 + cm2n_1) / 2
+let const.state[43] = (cm2p_1 + cm2n_1) / 2
+let const.state[44] = summing_v
+let const.state[45] = summing_v
+let const.state[46] = out2
+let const.state[47] = out2
 destroy all
 alter rfb1p = 10meg
 alter rfb1n = 10meg
@@ -358,15 +366,27 @@ repeat 3
     let margin2 = 180 / pi * ph(-t2)
     let mhz = frequency / 1e6
     if mode eq 0
-      meas ac diff1_deg find margin1 when magnitude1=1
-      meas ac diff2_deg find margin2 when magnitude2=1
-      meas ac unity_diff1_mhz find mhz when magnitude1=1
-      meas ac unity_diff2_mhz find mhz when magnitude2=1
-      if diff1_deg lt worst_diff
-        let const.worst_diff = diff1_deg
+      * Reset joins each integrator's outputs and holds its summing nodes at vcmi, so there the
+      * differential return ratio stays far below one and only the common-mode loop has a margin.
+      * Its peak is printed, and a reset whose peak reaches one is measured like the other states.
+      if run eq 2
+        let const.reset_peak = vecmax(magnitude1)
+        if vecmax(magnitude2) gt reset_peak
+          let const.reset_peak = vecmax(magnitude2)
+        end
       end
-      if diff2_deg lt worst_diff
-        let const.worst_diff = diff2_deg
+      let const.has_loop = (run lt 2) + (reset_peak ge 1)
+      if has_loop > 0
+        meas ac diff1_deg find margin1 when magnitude1=1
+        meas ac diff2_deg find margin2 when magnitude2=1
+        meas ac unity_diff1_mhz find mhz when magnitude1=1
+        meas ac unity_diff2_mhz find mhz when magnitude2=1
+        if diff1_deg lt worst_diff
+          let const.worst_diff = diff1_deg
+        end
+        if diff2_deg lt worst_diff
+          let const.worst_diff = diff2_deg
+        end
       end
     else
       meas ac cm1_deg find margin1 when magnitude1=1
@@ -379,6 +399,12 @@ repeat 3
       if cm2_deg lt worst_cm
         let const.worst_cm = cm2_deg
       end
+      if run eq 2
+        let const.reset_cm = cm1_deg
+        if cm2_deg lt reset_cm
+          let const.reset_cm = cm2_deg
+        end
+      end
     end
     destroy all
     let const.mode = mode + 1
@@ -386,8 +412,10 @@ repeat 3
   let const.run = run + 1
 end
 
-* worst state and integrator
+* worst state and integrator; the reset's common-mode margin and differential peak on their own
 echo "pm_diff_deg = $&worst_diff"
 echo "pm_cm_deg = $&worst_cm"
+echo "pm_cm_reset_deg = $&reset_cm"
+echo "reset_diff_peak = $&reset_peak"
 .endc
 .end

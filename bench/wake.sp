@@ -68,6 +68,16 @@ else
 end
 echo "bias_error_pct = $&bias_error_pct"
 
+* Differential state of both integrators as reset ends
+let x1 = v(xdut.xmod.x1p) - v(xdut.xmod.x1n)
+let x2 = v(xdut.xmod.x2p) - v(xdut.xmod.x2n)
+meas tran x1_ready find x1 when v(ready)=$&half_supply rise=1
+meas tran x2_ready find x2 when v(ready)=$&half_supply rise=1
+let x1_ready_mv = 1e3 * x1_ready
+let x2_ready_mv = 1e3 * x2_ready
+echo "x1_ready_mv = $&x1_ready_mv"
+echo "x2_ready_mv = $&x2_ready_mv"
+
 * Output common mode of both integrators, for the post script
 echo "supply_v = $&supply_v"
 echo "vcm_v = $&vcm_v"

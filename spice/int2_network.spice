@@ -16,7 +16,7 @@ XSrna da vrefn dacn dacnb vdd vss tgate wn=12u wp=4u $ half of the first integra
 XSta ta vcmi ph1 ph1b vdd vss tgate wn=32u wp=8u $ at vcmi, NMOS-heavy, 1.35 kOhm at slow
 XSva ta suma ph2 ph2b vdd vss tgate wn=32u wp=8u $ virtual-ground gate, in series with the DAC gate in the settling path
 XCia suma x2p cap_cmim w=25.77u l=25.77u $ Ci2 1 pF
-XSresa suma x2p rsti rstib vdd vss tgate wn=8u wp=16u $ 12 kOhm at slow, 12 ns with Ci2
+XSresa suma vcmi rsti rstib vdd vss tgate wn=32u wp=8u $ reset at vcmi as in the first integrator
 
 * b side, feeds x2n
 XCsxb tb bb cap_cmim w=18.2u l=18.2u
@@ -29,7 +29,11 @@ XSrnb db vrefp dacn dacnb vdd vss tgate wn=4u wp=24u
 XStb tb vcmi ph1 ph1b vdd vss tgate wn=32u wp=8u
 XSvb tb sumb ph2 ph2b vdd vss tgate wn=32u wp=8u
 XCib sumb x2n cap_cmim w=25.77u l=25.77u
-XSresb sumb x2n rsti rstib vdd vss tgate wn=8u wp=16u
+XSresb sumb vcmi rsti rstib vdd vss tgate wn=32u wp=8u
+
+* reset, with the summing nodes at vcmi and the outputs joined as in the first integrator
+XSshort suma sumb rsti rstib vdd vss tgate wn=32u wp=8u
+XSjoin x2p x2n rsti rstib vdd vss tgate wn=24u wp=48u $ half the first integrator's join for half its OTA current
 
 * Wire loads
 XWsa suma vss cparasitic c=15f
