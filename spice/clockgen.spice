@@ -2,15 +2,44 @@
 
 * Phase driver pair from an active-low node. The true side has one more small
 * inverter, so yb leads y by one inv_1 delay.
-.subckt clockgen_driver an y yb vdd vss
-xtrue1 at an vdd vss sg13g2_inv_1
-xtrue2 ad at vdd vss sg13g2_inv_4 $ fanout of about 4 into inv_16
-xtrue3 y ad vdd vss sg13g2_inv_16 $ 0.4 pF in about 0.2 ns at slow
-xcomp1 bd an vdd vss sg13g2_inv_4
-xcomp2 yb bd vdd vss sg13g2_inv_16
+* In power-down every y is low and every yb high. The devices that are off then take
+* their supply through a PMOS header or their ground through an NMOS footer, which cuts
+* their leakage while each output stays held by its on device. The inverters are written
+* out with the stdcells' sizes because a stdcell ties its bulk to its supply pin, and an
+* NMOS bulk on a gated ground cannot be drawn on the common substrate. Only the edges
+* that turn a switch on pass the header or footer, so the non-overlap gaps can only grow.
+.subckt clockgen_driver an y yb enb en vdd vss
+
+* true side, inv_1, inv_4 and inv_16
+xt1n at an vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516p as=0.2516p pd=2.16u ps=2.16u
+xt1p at an vdd_gated vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.3808p as=0.3808p pd=2.92u ps=2.92u
+xt2n ad at vss_gated vss sg13_lv_nmos w=2.96u l=0.13u ng=4 ad=0.5624p as=0.7844p pd=4.48u ps=6.56u $ fanout of about 4 into the last stage
+xt2p ad at vdd vdd sg13_lv_pmos w=4.48u l=0.13u ng=4 ad=0.8512p as=1.187p pd=6u ps=8.84u
+xt3n y ad vss vss sg13_lv_nmos w=11.84u l=0.13u ng=16 ad=2.25p as=2.472p pd=17.92u ps=20u $ pulls 0.4 pF down in about 0.2 ns at slow
+xt3p y ad vdd_gated vdd sg13_lv_pmos w=17.92u l=0.13u ng=16 ad=3.405p as=3.741p pd=24u ps=26.84u
+
+* complement side, inv_4 and inv_16
+xc1n bd an vss vss sg13_lv_nmos w=2.96u l=0.13u ng=4 ad=0.5624p as=0.7844p pd=4.48u ps=6.56u
+xc1p bd an vdd_gated vdd sg13_lv_pmos w=4.48u l=0.13u ng=4 ad=0.8512p as=1.187p pd=6u ps=8.84u
+xc2n yb bd vss_gated vss sg13_lv_nmos w=11.84u l=0.13u ng=16 ad=2.25p as=2.472p pd=17.92u ps=20u
+xc2p yb bd vdd vdd sg13_lv_pmos w=17.92u l=0.13u ng=16 ad=3.405p as=3.741p pd=24u ps=26.84u
+
+* power-down header and footer
+* Each is as wide as the inv_16 device behind it, which draws up to 2.3 mA on its edge at
+* slow (6 mA at fast). The rise of ph1 at slow then takes 0.40 ns instead of 0.23 ns, and
+* the gated rail dips by about 0.18 V at typical. When off, the gated node moves only about
+* 60 mV before the switch's own leakage matches the stack's, so a driver leaks about a
+* quarter of what it did. A wider switch leaks more itself and a narrower one slows the
+* edges further. Both stay at minimum length, since longer sg13_lv devices leak more per um.
+xhead vdd_gated enb vdd vdd sg13_lv_pmos w=18u l=0.13u ng=4 ad=3.42p as=4.77p pd=19.52u ps=29.12u
+xfoot vss_gated en vss vss sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
+
+* wire loads
 xwire1 at vss cparasitic c=1f
 xwire2 ad vss cparasitic c=3f
 xwire3 bd vss cparasitic c=3f
+xwire4 vdd_gated vss cparasitic c=5f
+xwire5 vss_gated vss cparasitic c=3f
 .ends clockgen_driver
 
 .subckt clockgen clk en bit rst ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db dacp dacpb dacn dacnb cmp rsti rstib vdd vss
@@ -54,12 +83,15 @@ xqp qpn d2 bitp vdd vss sg13g2_nand2_1
 xqn qnn d2 bitn vdd vss sg13g2_nand2_1
 
 * phase drivers
-xph1 s1n ph1 ph1b vdd vss clockgen_driver
-xph2 s2n ph2 ph2b vdd vss clockgen_driver
-xph1d q1n ph1d ph1db vdd vss clockgen_driver
-xph2d q2n ph2d ph2db vdd vss clockgen_driver
-xdacp qpn dacp dacpb vdd vss clockgen_driver
-xdacn qnn dacn dacnb vdd vss clockgen_driver
+* gate_off is high and gate_on low in power-down
+xgate1 gate_off en vdd vss sg13g2_inv_2
+xgate2 gate_on gate_off vdd vss sg13g2_inv_2
+xph1 s1n ph1 ph1b gate_off gate_on vdd vss clockgen_driver
+xph2 s2n ph2 ph2b gate_off gate_on vdd vss clockgen_driver
+xph1d q1n ph1d ph1db gate_off gate_on vdd vss clockgen_driver
+xph2d q2n ph2d ph2db gate_off gate_on vdd vss clockgen_driver
+xdacp qpn dacp dacpb gate_off gate_on vdd vss clockgen_driver
+xdacn qnn dacn dacnb gate_off gate_on vdd vss clockgen_driver
 
 * comparator strobe, aligned with ph1, and held off in reset
 * rst is taken by a latch that is open in phase 2 only (rl is its inverted output), so

@@ -337,6 +337,51 @@ The core first kept 1.0 pF behind 450 Ohm, which met the 21 ns aim with no more 
 
 **Fix.** The 0 V source sits between the cells' ground and vss, where the same sequencer-alone run takes 63 time points and 151 iterations, and the whole powerdown run at fast takes 44 s. Averaged over whole clock periods the ground current equals the supply current, since the charge that clk puts on the cells' inputs comes back on the other edge.
 
+**Failure.** Of the 4.17 uA that the macro draws in power-down at fast, 1.03 uA is leakage in the clock generator. Runs: `signoff sim signoff/modulator.toml pd_split --corner fast --out build/h/pd_split-fast` (1033 nA in the clock generator, 1289 nA and 1282 nA in the two integrators, 3.71 uA for the blocks together) and `signoff sim signoff/modulator.toml powerdown --corner fast --out build/h/powerdown-fast` (4.17 uA), both on commit 3798899, 2026-12-26, schematic clock generator with the extracted OTA core.
+
+**Cause.** Most of it is channel leakage in the six phase drivers. In power-down every true phase is low and every complement high, so each driver has 23.5 um of PMOS and 14.8 um of NMOS turned off across the whole supply. At fast an off sg13_lv PMOS of minimum length leaks about 4.2 nA per um and an NMOS about 1.8 nA per um (operating point of the inv_16's two devices), and one driver alone with 0.4 pF on each output draws 130 nA. The six drivers take about 780 nA, and the other cells of the block share the remaining 250 nA.
+
+**Fix.** In each driver, the pull-ups of the three inverters whose outputs are low in power-down take their supply through a PMOS header, and the pull-downs of the two whose outputs are high take their ground through an NMOS footer. Both switches open while en is low (the header's gate is en inverted, the footer's en buffered by two inv_2). Each output is still held by its on device, so the phases stay low and the complements high as before. The gated inverters are written out as transistors with the stdcells' sizes, because a stdcell ties its bulk to its supply pin. The header is 18 um and the footer 12 um, both at 0.13 um.
+
+| Figure, run | Before | With the header and footer |
+|---|---|---|
+| Clock generator in power-down, pd_split at fast | 1033 nA | 447 nA |
+| All blocks in power-down, pd_split at fast | 3.71 uA | 3.12 uA |
+| Macro in power-down (idd_ua), powerdown at fast | 4.17 uA | 3.59 uA |
+| First integrator settling, int1_settle at slow | 16.57 ns | 16.54 ns |
+| First integrator settling, int1_settle at fast | 9.13 ns | 9.14 ns |
+| ready_us, bias_error_pct and cm_error_mv, wake at slow | 1.589 us, 0.059 %, 11.51 mV | 1.589 us, 0.059 %, 11.71 mV |
+| ready_us, bias_error_pct and cm_error_mv, wake at fast | 1.589 us, 0.020 %, 26.32 mV | 1.589 us, 0.021 %, 26.27 mV |
+
+The "before" figures of int1_settle and wake are the CI run of d7d9ee0 (doc/datasheet.md), whose circuits are those of 3798899. The new figures come from these runs on 2026-12-26, schematic clock generator with the extracted OTA core:
+
+    signoff sim signoff/modulator.toml pd_split --corner fast --out build/h/pd_split-fast-c2
+    signoff sim signoff/modulator.toml powerdown --corner fast --out build/h/powerdown-fast-c2
+    signoff sim signoff/modulator.toml int1_settle --corner slow --out build/h/int1_settle-slow-c2 -j 1
+    signoff sim signoff/modulator.toml int1_settle --corner fast --out build/h/int1_settle-fast-c2 -j 1
+    signoff sim signoff/modulator.toml wake --corner slow --out build/h/wake-slow-c2 -j 1
+    signoff sim signoff/modulator.toml wake --corner fast --out build/h/wake-fast-c2 -j 1
+
+In the two slow runs the post step failed because the shell had no installed maasigmadelta package. Their ngspice runs had finished, and the post commands were run by hand in the run folders (`python3 -m maasigmadelta.measure settle x1.txt` and `python3 -m maasigmadelta.measure cm cm.txt`, with PYTHONPATH at the clone's src and SIGNOFF_DIR at the run folder). ready_us and bias_error_pct come from the deck itself. The fast runs had PYTHONPATH set and ran whole. The cm_error_mv row was missed at fast before this change and still is.
+
+The non-overlap was checked with a scratch deck outside the repository: pd_split's netlist with pd low, rst released, both integrators and the macro's phase wire loads, run by hand with `ngspice -b` at 0.1 ns steps, edges of the eleventh cycle. Gaps are from the delayed phase of one side falling to the other side's phase rising, at half the supply.
+
+| Corner | Phase 1 gap, before / after | Phase 2 gap, before / after | Rise of ph1 (10 to 90 %), before / after |
+|---|---|---|---|
+| typical | 1.08 / 1.20 ns | 1.04 / 1.20 ns | 0.17 / 0.30 ns |
+| slow | 1.62 / 1.80 ns | 1.59 / 1.80 ns | 0.23 / 0.40 ns |
+| fast | 0.83 / 0.92 ns | 0.79 / 0.90 ns | 0.13 / 0.25 ns |
+
+Measured at the switches' own thresholds the gaps grow less. From ph2db rising to 90 % of the supply to ph1b falling to 90 %, the PMOS side's gap went from 0.93 to 0.94 ns at typical (phase 1) and from 0.58 to 0.61 ns at fast (phase 2, the smallest gap of all). In the fast power-down run of the same deck no true phase rose above 2 uV and no complement fell below 1.319996 V.
+
+Other sizes, from the same scratch decks and from one driver alone with 0.4 pF on each output (ff, 1.32 V, 85 C):
+
+- Stdcells left whole, their supply and ground pins on the gated rails, header 36 um and footer 24 um: 49 nA a driver, 562 nA for the clock generator, ph1 rising in 0.31 ns at slow. With a header that wide the gated rail settled only 50 mV below vdd, so the stack hardly worked. That netlist also put the NMOS bulks on the gated ground, which the common substrate does not allow.
+- 12 um and 8 um, inverters written out: 24 nA a driver, 411 nA for the clock generator, but ph1 rose in 0.48 ns at slow and the gated rail dipped to 0.90 V on the edge. The further 36 nA was not worth the slower edges.
+- 36 um and 24 um at 1 um length: 34 nA a driver. The long sg13_lv NMOS leaks more per um than a minimum one, and the footer carried 23 nA with only 5 mV across it.
+
+What is left is set by the stack effect. With the switch off, the gated node moves only about 60 mV before the switch's leakage equals that of the devices behind it, so each driver keeps about 30 nA of its 130 nA. A thick-oxide sg13_hv_pmos header leaks about 350 times less than an sg13_lv one of the same size at fast, but it drives 24 times less current at slow, so it would have to be several hundred um wide. The clock generator's other 250 nA are spread over about 30 small cells, the reset drivers' inv_8 pair and the comparator strobe's inv_4 being the largest. The macro still misses the stretch goal of 1 uA at 3.59 uA, because the two OTA cores take 2.57 uA of it.
+
 ## OTA core layout
 
 **Failure.** The first DRC run of the drawn core found 534 Metal2, 128 Metal3 and 28 Metal4 pieces under the 0.144 um2 minimum area (M2.d, M3.d, M4.d), and two ring contacts 0.18 um apart at a corner (Cnt.b). Run: `signoff run signoff/ota_core.toml --only drc,lvs`.
