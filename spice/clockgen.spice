@@ -104,7 +104,14 @@ xdacn qnn dacn dacnb gate_off gate_on vdd vss clockgen_driver
 xrl rlq rl rstn e2 en vdd vss sg13g2_dlhr_1 $ takes rst inverted while phase 2 runs, holds through phase 1; cleared by en low, so rl is high in power-down
 xcmp1 c1 s1n rl vdd vss sg13g2_nor2_1 $ ph1 and not rl
 xcmp2 c2 c1 vdd vss sg13g2_inv_2
-xcmp3 cmp c2 vdd vss sg13g2_inv_4 $ drives only the comparator clock input
+
+* last stage, an inv_4 that drives only the comparator clock input
+* cmp is low in power-down, so its pull-up takes its supply through a header as wide as
+* itself, as in the phase drivers.
+xcmp3n cmp c2 vss vss sg13_lv_nmos w=2.96u l=0.13u ng=4 ad=0.5624p as=0.7844p pd=4.48u ps=6.56u
+xcmp3p cmp c2 vdd_strobe vdd sg13_lv_pmos w=4.48u l=0.13u ng=4 ad=0.8512p as=1.187p pd=6u ps=8.84u
+xhead_cmp vdd_strobe gate_off vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u
+xw12 vdd_strobe vss cparasitic c=2f
 
 * integrator reset, also held while en is low
 * The phases keep running while rst is high. The shorted integrators then take
@@ -112,10 +119,20 @@ xcmp3 cmp c2 vdd vss sg13g2_inv_4 $ drives only the comparator clock input
 xrstn rstn rst vdd vss sg13g2_inv_1
 xrq rq rstn en vdd vss sg13g2_nand2_1
 xrt1 rt1 rq vdd vss sg13g2_inv_2
-xrt2 rsti rt1 vdd vss sg13g2_inv_8 $ reset switches are smaller than the phase switches
 xrb1 rb1 rq vdd vss sg13g2_inv_1
 xrb2 rb2 rb1 vdd vss sg13g2_inv_2
-xrb3 rstib rb2 vdd vss sg13g2_inv_8
+
+* last stages, inv_8 each, since the reset switches are smaller than the phase switches
+* rsti is high and rstib low in power-down, so the off device of each takes its ground or
+* supply through a switch as wide as itself, as in the phase drivers.
+xrt2n rsti rt1 vss_reset vss sg13_lv_nmos w=5.92u l=0.13u ng=8 ad=1.125p as=1.347p pd=8.96u ps=11.04u
+xrt2p rsti rt1 vdd vdd sg13_lv_pmos w=8.96u l=0.13u ng=8 ad=1.702p as=2.038p pd=12u ps=14.84u
+xfoot_rst vss_reset gate_on vss vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
+xrb3n rstib rb2 vss vss sg13_lv_nmos w=5.92u l=0.13u ng=8 ad=1.125p as=1.347p pd=8.96u ps=11.04u
+xrb3p rstib rb2 vdd_reset vdd sg13_lv_pmos w=8.96u l=0.13u ng=8 ad=1.702p as=2.038p pd=12u ps=14.84u
+xhead_rst vdd_reset gate_off vdd vdd sg13_lv_pmos w=9u l=0.13u ng=2 ad=1.71p as=3.06p pd=9.76u ps=19.36u
+xw13 vss_reset vss cparasitic c=2f
+xw14 vdd_reset vss cparasitic c=2f
 
 * wire loads
 xw1 clkn vss cparasitic c=2f

@@ -337,7 +337,7 @@ The core first kept 1.0 pF behind 450 Ohm, which met the 21 ns aim with no more 
 
 **Fix.** The 0 V source sits between the cells' ground and vss, where the same sequencer-alone run takes 63 time points and 151 iterations, and the whole powerdown run at fast takes 44 s. Averaged over whole clock periods the ground current equals the supply current, since the charge that clk puts on the cells' inputs comes back on the other edge.
 
-**Failure.** Of the 4.17 uA that the macro draws in power-down at fast, 1.03 uA is leakage in the clock generator. Runs: `signoff sim signoff/modulator.toml pd_split --corner fast --out build/h/pd_split-fast` (1033 nA in the clock generator, 1289 nA and 1282 nA in the two integrators, 3.71 uA for the blocks together) and `signoff sim signoff/modulator.toml powerdown --corner fast --out build/h/powerdown-fast` (4.17 uA), both on commit 3798899, 2026-12-26, schematic clock generator with the extracted OTA core.
+**Failure.** Of the 4.17 uA that the macro draws in power-down at fast, 1.03 uA is leakage in the clock generator. Runs: `signoff sim signoff/modulator.toml pd_split --corner fast --out build/h/pd_split-fast -j 1` (1033 nA in the clock generator, 1289 nA and 1282 nA in the two integrators, 3.71 uA for the blocks together) and `signoff sim signoff/modulator.toml powerdown --corner fast --out build/h/powerdown-fast -j 1` (4.17 uA), both on commit 3798899, 2026-12-26, schematic clock generator with the extracted OTA core.
 
 **Cause.** Most of it is channel leakage in the six phase drivers. In power-down every true phase is low and every complement high, so each driver has 23.5 um of PMOS and 14.8 um of NMOS turned off across the whole supply. At fast an off sg13_lv PMOS of minimum length leaks about 4.2 nA per um and an NMOS about 1.8 nA per um (operating point of the inv_16's two devices), and one driver alone with 0.4 pF on each output draws 130 nA. The six drivers take about 780 nA, and the other cells of the block share the remaining 250 nA.
 
@@ -355,8 +355,8 @@ The core first kept 1.0 pF behind 450 Ohm, which met the 21 ns aim with no more 
 
 The "before" figures of int1_settle and wake are the CI run of d7d9ee0 (doc/datasheet.md), whose circuits are those of 3798899. The new figures come from these runs on 2026-12-26, schematic clock generator with the extracted OTA core:
 
-    signoff sim signoff/modulator.toml pd_split --corner fast --out build/h/pd_split-fast-c2
-    signoff sim signoff/modulator.toml powerdown --corner fast --out build/h/powerdown-fast-c2
+    signoff sim signoff/modulator.toml pd_split --corner fast --out build/h/pd_split-fast-c2 -j 1
+    signoff sim signoff/modulator.toml powerdown --corner fast --out build/h/powerdown-fast-c2 -j 1
     signoff sim signoff/modulator.toml int1_settle --corner slow --out build/h/int1_settle-slow-c2 -j 1
     signoff sim signoff/modulator.toml int1_settle --corner fast --out build/h/int1_settle-fast-c2 -j 1
     signoff sim signoff/modulator.toml wake --corner slow --out build/h/wake-slow-c2 -j 1
@@ -380,7 +380,45 @@ Other sizes, from the same scratch decks and from one driver alone with 0.4 pF o
 - 12 um and 8 um, inverters written out: 24 nA a driver, 411 nA for the clock generator, but ph1 rose in 0.48 ns at slow and the gated rail dipped to 0.90 V on the edge. The further 36 nA was not worth the slower edges.
 - 36 um and 24 um at 1 um length: 34 nA a driver. The long sg13_lv NMOS leaks more per um than a minimum one, and the footer carried 23 nA with only 5 mV across it.
 
-What is left is set by the stack effect. With the switch off, the gated node moves only about 60 mV before the switch's leakage equals that of the devices behind it, so each driver keeps about 30 nA of its 130 nA. A thick-oxide sg13_hv_pmos header leaks about 350 times less than an sg13_lv one of the same size at fast, but it drives 24 times less current at slow, so it would have to be several hundred um wide. The clock generator's other 250 nA are spread over about 30 small cells, the reset drivers' inv_8 pair and the comparator strobe's inv_4 being the largest. The macro still misses the stretch goal of 1 uA at 3.59 uA, because the two OTA cores take 2.57 uA of it.
+What is left in each driver is set by the stack effect. With the switch off, the gated node moves only about 60 mV before the switch's leakage equals that of the devices behind it, so each driver keeps about 30 nA of its 130 nA. A thick-oxide sg13_hv_pmos header leaks about 350 times less than an sg13_lv one of the same width at fast, but it drives 24 times less current at slow, so it would have to be several hundred um wide.
+
+**Failure.** With the phase drivers gated, the clock generator still leaked 447 nA at fast (pd_split above). A scratch deck of the clock generator alone in power-down at fast (ff, 1.32 V, 85 C, clock running, rst high), with each cell's supply taken through its own 0 V source and averaged over 200 ns, gave 414 nA in all (`ngspice -b`, 2026-12-26). The largest shares were:
+
+| Cells | Leakage |
+|---|---|
+| each phase driver | 30 nA |
+| rstib's inv_8 | 37 nA |
+| the reset latch (dlhr) | 21 nA |
+| cmp's inv_4 | 19 nA |
+| the six delay cells together | 65 nA |
+| rsti's inv_8 | 12 nA |
+
+**Cause.** The last stages of cmp, rsti and rstib hold their outputs in power-down as the phase drivers do, with their off devices across the whole supply.
+
+**Fix.** These three stages are written out as transistors too, with a PMOS header under the pull-ups of cmp's inv_4 (4.5 um) and rstib's inv_8 (9 um) and an NMOS footer under the pull-down of rsti's inv_8 (6 um), each as wide as the device it cuts and switched by the drivers' gate_off and gate_on. Runs on 2026-12-26, schematic clock generator with the extracted OTA core:
+
+| Figure | Phase drivers gated | Reset and strobe stages gated as well |
+|---|---|---|
+| Clock generator in power-down, pd_split at fast | 447 nA | 393 nA |
+| All blocks in power-down, pd_split at fast | 3.12 uA | 3.07 uA |
+| Macro in power-down (idd_ua), powerdown at fast | 3.59 uA | 3.53 uA |
+| int1_settle at slow | 16.54 ns | 16.54 ns |
+| int1_settle at fast | 9.14 ns | 9.14 ns |
+| wake at slow (ready_us, bias_error_pct, cm_error_mv) | 1.589 us, 0.059 %, 11.71 mV | 1.589 us, 0.059 %, 11.79 mV |
+| wake at fast (ready_us, bias_error_pct, cm_error_mv) | 1.589 us, 0.021 %, 26.27 mV | 1.589 us, 0.021 %, 26.28 mV |
+
+The runs, each whole with PYTHONPATH set:
+
+    signoff sim signoff/modulator.toml pd_split --corner fast --out build/h/pd_split-fast-a2 -j 1
+    signoff sim signoff/modulator.toml powerdown --corner fast --out build/h/powerdown-fast-a2 -j 1
+    signoff sim signoff/modulator.toml int1_settle --corner slow --out build/h/int1_settle-slow-a2 -j 1
+    signoff sim signoff/modulator.toml int1_settle --corner fast --out build/h/int1_settle-fast-a2 -j 1
+    signoff sim signoff/modulator.toml wake --corner slow --out build/h/wake-slow-a2 -j 1
+    signoff sim signoff/modulator.toml wake --corner fast --out build/h/wake-fast-a2 -j 1
+
+The scratch deck of the non-overlap gave the same gaps at typical as before this step (1.20 and 1.20 ns), and in its power-down run at fast rsti stayed at 1.319996 V or above and rstib and cmp at 2 uV or below.
+
+The delay cells and the reset latch stay stdcells. The delay cells set the non-overlap gap, which a header would move. The macro still misses the stretch goal of 1 uA at 3.53 uA, because the two OTA cores take 2.57 uA of it.
 
 ## OTA core layout
 
