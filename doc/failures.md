@@ -418,6 +418,8 @@ The runs, each whole with PYTHONPATH set:
 
 The scratch deck of the non-overlap gave the same gaps at typical as before this step (1.20 and 1.20 ns), and in its power-down run at fast rsti stayed at 1.319996 V or above and rstib and cmp at 2 uV or below.
 
+Two rows that depend on the clock's edges were run on the same circuit as well. The sampler row at slow gave -68.39 dB at -6 dBFS (leak 1.4e-4 a cycle) against -68.3 dB before (`signoff sim signoff/modulator.toml sampler --corner slow --at level_fs=0.5 --out build/h/sampler-slow-a2 -j 1`, 2026-12-26). mod_dc at typical for +0.25 of full scale gave a ones-fraction of 0.617 (79 of 128 bits) against 0.625 in the CI run of d7d9ee0, one bit apart and inside the row's 0.605 to 0.645, and a supply power of 0.743 mW against 0.736 mW (`signoff sim signoff/modulator.toml mod_dc --corner typical --at vin_fs=0.25 --out build/h/mod_dc-typical-a2 -j 1`, 2026-12-26). The 6 uW more is likely the slower turn-on edges, which keep the drivers' crowbar current flowing longer, but it was not split out.
+
 The delay cells and the reset latch stay stdcells. The delay cells set the non-overlap gap, which a header would move. The macro still misses the stretch goal of 1 uA at 3.53 uA, because the two OTA cores take 2.57 uA of it.
 
 ## OTA core layout
