@@ -93,9 +93,9 @@ XWx2n x2n 0 cparasitic c=20f
 
 * Each settled charge (Ci and the sense capacitors) is held by a battery behind a large resistor, and each
 * summing node and output also by its own settled voltage. Without the absolute holds the operating point
-* can fall into a state where inputs, recycled currents and outputs all sit near 0 V, which reset allows.
-* Inductors made ngspice's transient fail here. For the ac runs the holds drop to 10 MOhm (1 MOhm at the
-* summing nodes), all open at the loops' unity-gain frequencies.
+* can fall into a state where inputs, recycled currents and outputs all sit near 0 V, which a DC path
+* from output to input allows. Inductors made ngspice's transient fail here. For the ac runs the holds
+* drop to 10 MOhm (1 MOhm at the summing nodes), all open at the loops' unity-gain frequencies.
 .param hold=1g
 Vfb1p x1p fb1p 0
 Rfb1p fb1p sum1n {hold}

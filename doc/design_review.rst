@@ -147,7 +147,11 @@ keeps every case with its fix and the test or run that covers it today.
        integrator's loop is much faster in phi1.
      - Serious
      - ``loop`` runs each integrator in phi1, in phi2 and in reset, each with
-       its real load, and every margin is judged.
+       its real load and fed from the bias cell, and every margin is judged.
+       Reset joins the outputs and holds the summing nodes at vcmi, so it
+       has no differential loop, and there the bench judges the
+       common-mode loop alone and prints the differential return ratio's
+       peak.
      - ``loop`` at every corner.
    * - C1
      - The output common mode was still settling when ready rose: 40 mV
@@ -156,12 +160,14 @@ keeps every case with its fix and the test or run that covers it today.
      - Serious
      - While rst is high a 450 fF pair with its own phase 1 gates joins
        each CMFB refresh capacitor, so the common mode has settled when
-       ready rises. What remains is an offset: in reset the common mode
-       sits 10 to 15 mV higher than in conversion, and at fast it is
-       25.7 mV off vcm on the extracted core, against 20 mV.
+       ready rises. Reset holds the summing nodes at vcmi and joins the
+       outputs, so the OTA's input common mode in reset is the one of
+       conversion. What remains is the conversion common mode itself,
+       which the replica's vbcm sets 21 mV above vcm at fast and 26 mV
+       above it at fast_low (extracted core).
      - The project's row cm_after_ready from ``wake`` at every corner, met
-       at slow and typical and pending at fast (doc/failures.md, "Common
-       mode at ready").
+       at slow and typical and pending at fast and fast_low
+       (doc/failures.md, "Common mode at ready").
    * - C2
      - Settling had no room left for extraction (23.0 ns at slow against
        25 ns).

@@ -18,7 +18,7 @@ XSva ta suma ph2 ph2b vdd vss tgate wn=64u wp=32u $ virtual-ground gate, in seri
 XStra tra vcmi ph1 ph1b vdd vss tgate wn=1u wp=1u
 XSvra tra suma ph2 ph2b vdd vss tgate wn=1u wp=1u
 XCia suma x1p cap_cmim w=36.46u l=36.46u $ Ci1 2 pF
-XSresa suma vcmi rsti rstib vdd vss tgate wn=32u wp=8u $ reset holds the summing node at vcmi, so the OTA input sits where it does in conversion; as the top-plate gate, 1.35 kOhm at slow
+XSresa suma vcmi rsti rstib vdd vss tgate wn=32u wp=8u $ reset holds the summing node at vcmi, where the OTA input sits in conversion, and is sized as the top-plate gate (1.35 kOhm at slow)
 
 * b side, feeds x1n
 XCsb tb bb cap_cmim w=18.2u l=18.2u
@@ -38,9 +38,9 @@ XSresb sumb vcmi rsti rstib vdd vss tgate wn=32u wp=8u
 * reset, with the summing nodes at vcmi and the outputs joined
 * The OTA runs open loop in reset, and its gain into the join multiplies Ci1 onto the summing nodes,
 * so the DAC charge that still arrives every reset cycle decays only as fast as these gates allow.
-* With a 16u/32u join and no short, x1 was still 41 mV off when reset ended at slow.
-XSshort suma sumb rsti rstib vdd vss tgate wn=32u wp=8u $ at vcmi like the top-plate gates, a third of the differential resistance of the two vcmi gates alone
-XSjoin x1p x1n rsti rstib vdd vss tgate wn=48u wp=96u $ about 2 kOhm at slow near vcm, so the OTA's gain in reset stays near 2
+* With a 16u/32u join and no short, x1 was still 41 mV off in int1_settle when reset ended at slow.
+XSshort suma sumb rsti rstib vdd vss tgate wn=32u wp=8u $ at vcmi like the top-plate gates, cuts the summing nodes' differential resistance to a third
+XSjoin x1p x1n rsti rstib vdd vss tgate wn=48u wp=96u $ 2 kOhm at slow near vcm like the input gates, which holds the OTA's gain in reset to about 5 there (15 at 16u/32u)
 
 * Wire loads
 XWsa suma vss cparasitic c=15f

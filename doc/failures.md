@@ -92,7 +92,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Failure.** Whenever the inputs were tied to the outputs at DC (the loop holds, unity feedback, reset), the operating point fell into a state with inputs, recycled currents and outputs all near 0 V.
 
-**Fix.** Weak absolute holds in those benches. The reset scheme of the integrators, which also ties output to input, is watched in the whole-macro benches.
+**Fix.** Weak absolute holds in those benches. The integrators' first reset also tied each output to its input and was watched in the whole-macro benches. The reset now holds the inputs at vcmi (see "Common mode at ready").
 
 **Failure.** Driving only half of each sink from cmc trapped the common mode at 0.29 V in reset.
 
@@ -101,6 +101,19 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 **Failure.** The loop bench built its switches from a private two-finger gate at sizes (4 um / 8 um and 8 um / 16 um) that no longer matched spice/modulator.spice, so its margins were for a load the macro does not have, and its 64 um gates would have been 32 um fingers.
 
 **Fix.** loop.sp includes the project's tgate and gives every switch the size that spice/modulator.spice draws for the same role, with the macro's estimated wire loads and the comparator's 0.5 um input gates on x2. Margins at slow, typical and fast after the change: differential 83.2, 75.7 and 74.2 degrees, common mode 69.9, 69.5 and 69.6 degrees at worst (`signoff sim signoff/modulator.toml loop --corner C`, schematic).
+
+**Failure.** The loop bench fed both OTA cores from ideal 10 uA and 5 uA sources, while the macro feeds them from the bias cell, which gives the first OTA about 6.3 uA at slow and 14.4 uA at fast. Its margins were therefore read at a current that no corner of the macro has.
+
+**Fix.** loop feeds both cores from the bias cell, powered up, and prints the first OTA's current as bias1_ua. With the reset of that time (each output tied to its own summing node) it read, on the extracted core:
+
+| Corner | bias1_ua | pm_diff_deg | pm_cm_deg |
+|---|---|---|---|
+| typical | 9.99 | 62.66 | 71.76 |
+| slow | 6.33 | 67.99 | 74.11 |
+| fast | 14.39 | 61.22 | 70.60 |
+| fast_low | 13.37 | 60.68 | 71.51 |
+
+The worst differential margin was the second integrator in reset at every corner. Runs: `signoff sim signoff/modulator.toml loop --corner C --out build/h/loop-C` for each corner C, 2026-12-26, on commit f326733. The CI run of d7d9ee0 had read 60.96 degrees at fast with the ideal 10 uA source.
 
 ## Integrator benches
 
@@ -206,7 +219,7 @@ The gates are 48 um / 96 um. On the extracted core with 1.25 pF sense capacitors
 
 **Cause.** The integrators' reset gates were 4 um / 8 um, about 25 kOhm near vcm at slow. The DAC still moves its charge into Ci1 every cycle of the reset, and 25 kOhm with 2 pF (50 ns) could not take it away within the 62.5 ns cycle.
 
-**Fix.** 16 um / 32 um reset gates in the first integrator and 8 um / 16 um in the second, about 12 ns with their Ci. x1 is within 2 mV of zero at the end of the reset.
+**Fix.** 16 um / 32 um reset gates in the first integrator and 8 um / 16 um in the second, about 12 ns with their Ci. x1 was then within 2 mV of zero at the end of the reset. That reset has since been replaced ("Common mode at ready").
 
 **Failure.** With both fixes in, the first integrator settled in 30.3 ns at slow against 25 ns. The figures of 19.5 ns and 18.0 ns before had been measured from the wrong common mode and are void.
 
@@ -230,7 +243,35 @@ The gates are 48 um / 96 um. On the extracted core with 1.25 pF sense capacitors
 - The smaller sense capacitors of the next section moved the settled common mode down by about 15 mV at every corner, so with the wider sinks it sat 14 to 19 mV below vcm after ready (18.9, 18.6 and 13.1 mV at slow, typical and fast, `signoff sim signoff/modulator.toml wake --corner slow,typical,fast -j 3`). The sinks went back to the plain ratio of 18 fingers to 4.
 - Refresh gates back at 1/2 um, with the pair given its own 4/8 um phase 1 gates, so that the wider gates' charge injection no longer lands on the refresh capacitors in every cycle: 15.0, 12.8 and 21.2 mV at slow, typical and fast (`signoff sim signoff/modulator.toml wake --corner slow,typical,fast -j 3`, schematic). The row is still missed at fast and stands in signoff/pending.
 
-What is left is not settling but two offsets. In conversion the common mode settles about 12 mV below vcm at slow, 5 mV below at typical and 8 mV above at fast, because the replica's vbcm tracks the sinks' need only to that spread. In reset each integrator's output is tied to its own input, so the input pair sits at about vcm instead of vcmi, and the common mode settles 10 to 15 mV higher than in conversion (23 mV above vcm at fast). The first readings after ready take the reset value. A reset that shorts the two outputs together and the two summing nodes together would keep the inputs at vcmi, and a replica that copies the recycling branches would narrow the spread. Neither was tried in this issue: the first changes the loop bench's reset state, where the differential loop then has no crossing to measure.
+What was left then was not settling but two offsets. In conversion the common mode settled about 12 mV below vcm at slow, 5 mV below at typical and 8 mV above at fast, because the replica's vbcm tracks the sinks' need only to that spread. In reset each integrator's output was tied to its own input, so the input pair sat at about vcm instead of vcmi, and the common mode settled 10 to 15 mV higher than in conversion (23 mV above vcm at fast). The first readings after ready took the reset value. The entry below changes the reset. A replica that copies the recycling branches would narrow the spread, and it has not been tried.
+
+**Failure.** The row still read 26.3 mV at fast, 11.5 mV at slow and 9.2 mV at typical (CI run of d7d9ee0, 2026-12-26, extracted core).
+
+**Cause.** The reset's offset of the entry above: with each output tied to its own summing node, the OTA's input common mode in reset was not the one of conversion.
+
+**Fix.** Reset holds both summing nodes of each integrator at vcmi and joins its two outputs, all through transmission gates on rsti. The OTA then sees its conversion input common mode, and x1 and x2 still end the reset at zero. In reset the OTA runs open loop, and its gain into the join's resistance multiplies Ci onto the summing nodes. The DAC charge that still arrives every reset cycle then decays only as fast as the summing-node gates and the join allow, which set the sizes. Attempts, all on the extracted core, 2026-12-26:
+
+- Summing nodes to vcmi through 32/8 um gates, outputs joined by 16/32 um in the first integrator and 8/16 um in the second. The row read 24.2 mV at fast and 7.4 mV at slow, but x1 and x2 were still 37.3 mV and 20.5 mV off zero when ready rose at slow (`signoff sim signoff/modulator.toml wake --corner C --out build/h/wake-C`). At fast the post step failed for a missing PYTHONPATH and was run by hand on the same run folder as `python3 -m maasigmadelta.measure --folder RUN cm cm.txt`. int1_settle at slow started its step from -0.245 V instead of -0.2 V (`signoff sim signoff/modulator.toml int1_settle --corner slow --out build/h/settle-slow`).
+- Hand runs of that int1_settle deck at slow (`ngspice -b run.sp` in copies of its run folder, with t0 cut to 0.875 us and the gates edited in cells.spice), reading x1 25 ns after the DAC edge of a reset cycle, where the attempt above read -50 mV. The deck's references sit at vcm +- 0.4 V. A 32/8 um gate between the two summing nodes gave -15 mV, joins of 48/96 um and 24/48 um gave -17 mV, and both together -2.2 mV. A 64/16 um gate between the summing nodes with 32/32 um and 16/16 um joins gave -5.2 mV.
+- Both together went in (commit 39aa359). x1 and x2 were within 1 mV of zero when ready rose at every corner. The runs were `signoff sim signoff/modulator.toml B --corner C --out build/h/DIR` for wake (wake2-C), int1_settle (settle2-C) and loop (loop4-C). mod_dc ran as `signoff sim signoff/modulator.toml mod_dc --corner C --out build/h/moddc-C` at slow and fast, where signoff ran all four inputs, with `--at vin_fs=X` for each input at typical, and with `--at vin_fs=0.25 -j 1` at fast_low. Its transfer error stayed at 0.0078 at worst at typical (0.0078, 0 and 0.0078 for -0.5, 0 and +0.5 of full scale), and its power at typical read 0.736 mW.
+
+| Corner | cm_error_mv | x1, x2 at ready (mV) | settle_ns | pm_diff_deg | pm_cm_deg | pm_cm_reset_deg | ones_fraction |
+|---|---|---|---|---|---|---|---|
+| typical | 7.63 | 0.00, 0.01 | 13.26 | 69.87 | 72.23 | 80.62 | 0.625 |
+| slow | 6.85 | 0.92, 0.75 | 18.65 | 69.56 | 74.48 | 87.28 | 0.617 |
+| fast | 23.74 | 0.00, 0.00 | 9.49 | 69.04 | 71.01 | 78.90 | 0.625 |
+| fast_low | 26.93 | 0.00, 0.00 | 7.23 | 69.09 | 71.92 | 79.60 | 0.617 |
+
+The row is now met at slow and typical and still missed at fast and fast_low. What is left there is the common mode of conversion itself, which the reset now copies. The table below gives the first integrator's common mode against vcm at the end of phase 2 (phase 1 in brackets), in reset and after 50 cycles of conversion, from `signoff sim signoff/modulator.toml wake --corner C --at clock_stop=5u -j 1 --out build/h/wake2-C-long`. No reset can bring those corners under 20 mV.
+
+| Corner | In reset (mV) | After 50 cycles (mV) | Second integrator, in reset and after 50 cycles (mV) |
+|---|---|---|---|
+| fast | 24.3 (22.9) | 21.0 (17.7) | 12.5 and 6.9 |
+| fast_low | 27.2 (26.0) | 26.2 (24.1) | 15.3 and 10.6 |
+
+That offset is set by the replica's vbcm against the sinks' need. ota_ac's own transient put the output common mode at 0.577 V at fast and 0.580 V at fast_low (`signoff sim signoff/modulator.toml ota_ac --corner C -j 1 --out build/h/ota_ac-C`), and in the same runs its held output points missed by more than 2 mV, so the gain row has no figure at those corners with the OTA core and ota_ac of f83b563. The 1 to 3 mV that the first integrator's reset value still sits above its conversion value (5 to 6 mV for the second) was not traced.
+
+The loop bench follows the new reset. There the outputs are joined and the summing nodes held, so the differential return ratio has no crossing (its peak is 0.34 at slow and 0.003 to 0.013 at the other corners). In reset the bench measures the common-mode loop alone and prints its margin as pm_cm_reset_deg and the differential peak as reset_diff_peak, and it would measure a differential margin there too if that peak reached one. pm_diff_deg now covers phase 2 and phase 1, and its worst case is the second integrator in phase 1. The first integrator's settling at slow went from 16.6 ns (CI run of d7d9ee0) to 18.65 ns, which we put down to the new gates' junctions on x1 and on the summing nodes. It was not split further.
 
 ## Settling margin
 
@@ -291,7 +332,7 @@ The core first kept 1.0 pF behind 450 Ohm, which met the 21 ns aim with no more 
 
 **Failure.** The model's first integrator, driven open loop with the transistors' input and bits, missed the transistor x1 by 12 mV at the first compared cycle at slow (2.4% of full scale). Run: `signoff sim signoff/modulator.toml model --corner slow`, 2026-12-25, extracted core.
 
-**Cause.** Reset does not leave x1 and x2 at zero. The DAC still pumps both integrators every reset cycle through the reset switches, which left x1 at 8 to 10 mV when reset fell.
+**Cause.** The reset of that time did not leave x1 and x2 at zero. The DAC still pumped both integrators every reset cycle through the reset switches, which left x1 at 8 to 10 mV when reset fell.
 
 **Fix.** The model starts from the transistors' x1 and x2 at the first compared phase 2, read from the same run. The whole difference then stayed under 1.1% at slow.
 

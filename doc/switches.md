@@ -2,9 +2,11 @@
 
 Runs: `signoff sim signoff/modulator.toml tgate_ron --corner slow,typical,fast -j 3`, schematic,
 2026-12-25, after the first integrator's input gates went from 16 um / 32 um (6158 Ohm at slow) to
-48 um / 96 um for the sampler row. The x1 sampling and reset gates stay at 16 um / 32 um, about 6.2 kOhm
-at slow near vcm. The bench `tgate_ron` takes its gates from the integrators' network cells
-(spice/int1_network.spice and spice/int2_network.spice), so that a size changed there reaches it. Each
+48 um / 96 um for the sampler row. The x1 sampling gates stay at 16 um / 32 um, about 6.2 kOhm at slow
+near vcm. The reset's gates are not measured here: its output joins are sized like the input gates
+(48 um / 96 um in the first integrator) and its summing-node gates like the top-plate gates. The bench
+`tgate_ron` takes its gates from the integrators' network cells (spice/int1_network.spice and
+spice/int2_network.spice), so that a size changed there reaches it. Each
 copy of a network has its phase pins held so that one path of gates joins two of its pins, all pins are
 swept together from 0.3 V to 0.8 V with a 1 mV drop to the measured one, and each gate's resistance is
 solved from the paths. For example, the input gate in series with either DAC gate, and the two DAC
