@@ -6,8 +6,10 @@ specification and the plan. The first review found R1 to R11 and the plan was
 changed for each. The second review, again by reading alone, sent three more
 cases (S1 to S3), and each was run here against the first-cut circuits. The
 first cut was then reviewed in turn (C1 to C4 from its netlists, benches and a
-whole-macro waveform, C5 to C9 from the work planned after it). This table
-keeps every case with its fix and the test or run that covers it today.
+whole-macro waveform, C5 to C9 from the work planned after it). The review
+after the model landed found D1 to D9 from a clean-clone run, the netlists
+and a run at ff, 1.08 V, 85 C. This table keeps every case with its fix and
+the test or run that covers it today.
 
 .. list-table::
    :header-rows: 1
@@ -238,3 +240,80 @@ keeps every case with its fix and the test or run that covers it today.
        so the sign-off simulates the merged netlist, which signoff holds
        to the schematic and to Magic's capacitance.
      - The README's run-time section; ``signoff run signoff/ota_core.toml``.
+   * - D1
+     - The OTA core loses its gain inside the specification's range. At
+       ff, 1.08 V, 85 C the extracted core's ota_ac held no point, and the
+       three sign-off corners covered only two diagonals of the range.
+     - Serious
+     - The lock holds a fourth corner, fast_low, in both configurations,
+       and every row that runs at every corner runs there. The core is not
+       mended. ota_ac now holds its points there and reads 54.6 dB at the
+       output common mode and 43.7 dB at ±0.34 V differential, because
+       each device of the output stack needs 0.18 to 0.20 V at 85 C and
+       the PMOS half cannot keep its cascode saturated at +0.17 V a side.
+       Five attempts on the stack reached 52.3 dB at best (design
+       failures, "OTA at fast_low"). A smaller swing at the OTA's outputs,
+       which the analysis points to, changes the plan and goes to its
+       review first.
+     - ota_gain at fast_low in both configurations, open in
+       signoff/pending; `make size` prints the output range at the bias
+       cell's current at each corner.
+   * - D2
+     - The OTA benches ran on a bench current of 10 uA, where the bias cell
+       gives 6.3 uA at slow, 13.4 uA at fast_low and 14.4 uA at fast.
+     - Serious
+     - ota_ac, ota_offset, loop and the model's OTA runs take their current
+       from the bias cell. The drawn core's own configuration leaves the
+       bias cell unlisted and runs ota_ac at each of the four currents at
+       every corner. `make gmid` and `make size` know the four corners and
+       the measured current scale. On the bias cell, ota_ac needed a wider
+       search of cmc's hold source at fast, where the CMFB's switches leak.
+     - ota_ac, ota_offset and loop at every corner; tests/test_sizing.py.
+   * - D3
+     - The second OTA's figures were assumed from the first's.
+     - Minor
+     - The model bench runs the second OTA's core on the bias cell's second
+       output in the second integrator's phase 2 load. Its GBW and slew
+       rate came out at about 0.75 and 0.65 of the first's, not a half.
+     - The model bench at four corners; tests/test_model_bench.py.
+   * - D4
+     - The model took one gain for every output, so it could not show the
+       OTA's distortion, and a curve fitted straight to ota_ac's
+       incremental gains would triple its third-order term.
+     - Minor
+     - Each OTA's static transfer is A0 (1 - a x^2), fitted through the
+       incremental gain that it implies at ota_ac's three held points.
+     - tests/test_model.py (the third harmonic of an integrator with a
+       known static curve against its closed form).
+   * - D5
+     - A ``make layout`` that runs DRC would break the layout fault, whose
+       build then fails and counts as no catch.
+     - Minor
+     - ``make gds`` draws only, for ``all`` and the fault's build.
+       ``make layout`` draws, then runs DRC, LVS and extraction.
+     - The fault ota_core_no_row_ties (fails = "drc").
+   * - D6
+     - The model reads the loop's capacitors by instance name, which a
+       drawn network renames, and its summing-node load from cparasitic,
+       which a drawn block loses.
+     - Serious
+     - Belongs to the work that draws the networks.
+     - Not covered yet.
+   * - D7
+     - A comparator row that allowed a whole period would pass a comparator
+       too slow for the DAC phases of the same cycle.
+     - Serious
+     - Belongs to the work that draws the comparator.
+     - Not covered yet.
+   * - D8
+     - CI at four corners grows past the time aimed at.
+     - Minor
+     - The model's new block runs run beside its transistor run. The run
+       time at four corners is in the README, and in signoff/pending as
+       ci-time while it is over.
+     - The README's run-time section.
+   * - D9
+     - A coefficient row cannot see one small missing capacitor unit.
+     - Minor
+     - Belongs to the work that draws the networks.
+     - Not covered yet.

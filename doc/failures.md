@@ -364,13 +364,13 @@ The core first kept 1.0 pF behind 450 Ohm, which met the 21 ns aim with no more 
 
 **Cause.** The split by block (`signoff sim signoff/modulator.toml pd_split --corner fast`, schematic, each block on its own supply) gives 1.27 uA in each integrator, 1.04 uA in the clock generator, 29 nA in the bias, 29 nA in the comparator, 35 nA in the output buffers and 11 nA in the power-on pulse generator, 3.68 uA in all. In each OTA the NMOS current sources are off only by their gate at vss, and at ff and 85 C a long NMOS leaks about 9 nA for each um of width at zero gate voltage: the 149 um tail carries 1.3 uA and the two 76 um sinks 0.46 uA each (an operating point of one OTA core with ib at 0, ff, 85 C). The clock generator's 176 stdcell transistors leak about 1 uA together.
 
-**Fix.** None yet. A short-channel footer switch under each OTA's NMOS sources, opened by pd as xopen does in the bias, would remove most of the OTAs' share, and the clock generator needs a gated supply that still holds every phase low. Both change the drawn core or the clock generator and were not attempted in this issue.
+**Fix.** None yet. A short-channel footer switch under each OTA's NMOS sources, opened by pd as xopen does in the bias, would remove most of the OTAs' share, and the clock generator needs a gated supply that still holds every phase low. Both change the drawn core or the clock generator and were not attempted then.
 
 **Failure.** With the sequencer's stdcell netlist in place of d_cosim the macro draws 4.17 uA in power-down at fast. Run: `signoff sim signoff/modulator.toml powerdown --corner fast`.
 
 **Cause.** The sequencer's 25 cells take 0.47 uA of it. In a run of the netlist alone at fast (ff, 1.32 V, 85 C, pd high) they leak 0.26 uA with the clock held low or high, and 0.44 uA with the clock running, because the clock gate's internal clock inverters switch on every edge even while the gate is closed.
 
-**Fix.** None yet. This issue only brought the sequencer's netlist into the bench.
+**Fix.** None yet. The sequencer's netlist was only brought into the bench.
 
 **Failure.** The first powerdown run with the stdcell sequencer did not finish in its 10 minutes at fast. A hand run of the same deck had reached 1.3 ns after 3 minutes. Run: `signoff sim signoff/modulator.toml powerdown --corner fast`.
 
@@ -559,5 +559,5 @@ The delay cells and the reset latch stay stdcells. The delay cells set the non-o
 
 **Cause.** The mod_dc runs took 12.3 to 13.4 minutes each against 20 to 21 in the run of e42e966; why they were slower then was not found. The ngspice runs of the spec group, sampled every 30 s from its fifth minute to its end, add up to 163.5 core-minutes, about 7.4 of the 8 cores the whole time, so no other order of the runs would finish it much sooner. The model fault then reruns the model bench at three corners, 4.9 to 5.4 minutes each, after the spec group.
 
-**Fix.** None found in this issue: under 30 minutes needs less simulation, most of it in the six 160-cycle mod_dc runs (the whole-macro cycle cost, open as macro-speed) and the model bench's 77-cycle integrator run. The miss stays open as ci-time.
+**Fix.** None found then: under 30 minutes needs less simulation, most of it in the six 160-cycle mod_dc runs (the whole-macro cycle cost, open as macro-speed) and the model bench's 77-cycle integrator run. The miss stays open as ci-time.
 
