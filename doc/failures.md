@@ -463,6 +463,12 @@ Two rows that depend on the clock's edges were run on the same circuit as well. 
 
 The delay cells and the reset latch stay stdcells. The delay cells set the non-overlap gap, which a header would move. The macro still misses the stretch goal of 1 uA at 3.53 uA, because the two OTA cores take 2.57 uA of it.
 
+**Failure.** In the clean-clone run of c7237a2 the macro drew 5.95 uA in power-down at fast, against 3.53 uA with the gated clock generator before the integrators' new reset (`signoff run signoff/modulator.toml` through `bash .ci/run`, 2026-12-26).
+
+**Cause.** Not traced. The new reset holds each OTA's summing nodes at vcmi while rst is high, which it is in power-down, so the input pairs sit at 0.5 V above tails that are off only by their gates, where the old reset tied each input to its own output. pd_split was not run again to confirm it.
+
+**Fix.** None yet. The stretch row stays missed with 5.95 uA.
+
 ## OTA core layout
 
 **Failure.** The first DRC run of the drawn core found 534 Metal2, 128 Metal3 and 28 Metal4 pieces under the 0.144 um2 minimum area (M2.d, M3.d, M4.d), and two ring contacts 0.18 um apart at a corner (Cnt.b). Run: `signoff run signoff/ota_core.toml --only drc,lvs`.
@@ -561,3 +567,8 @@ The delay cells and the reset latch stay stdcells. The delay cells set the non-o
 
 **Fix.** None found then: under 30 minutes needs less simulation, most of it in the six 160-cycle mod_dc runs (the whole-macro cycle cost, open as macro-speed) and the model bench's 77-cycle integrator run. The miss stays open as ci-time.
 
+**Failure.** With the fourth corner, `bash .ci/run` on a clean clone of c7237a2 took 48 min 54 s on 8 cores and 349 core-minutes of CPU (2026-12-26, `/usr/bin/time -v` around the whole run, with an empty HOME), and it stopped in the faults group before the model fault's runs, which add about 20 minutes more.
+
+**Cause.** The spec group of the modulator took 48 minutes. It now holds seven mod_dc runs, a fourth model, wake and sampler run and the second OTA's runs inside the model bench, and with more runs than cores each mod_dc run took 25 to 30 minutes where it took 12 to 13 beside five others. The drawn core's configuration now runs ota_ac at four bias currents at every corner, 11 minutes beside the modulator's group.
+
+**Fix.** None yet. The miss stays open as ci-time with these figures.
