@@ -465,7 +465,7 @@ The delay cells and the reset latch stay stdcells. The delay cells set the non-o
 
 **Failure.** In the clean-clone run of c7237a2 the macro drew 5.95 uA in power-down at fast, against 3.53 uA with the gated clock generator before the integrators' new reset (`signoff run signoff/modulator.toml` through `bash .ci/run`, 2026-12-26).
 
-**Cause.** Not traced. The new reset holds each OTA's summing nodes at vcmi while rst is high, which it is in power-down, so the input pairs sit at 0.5 V above tails that are off only by their gates, where the old reset tied each input to its own output. pd_split was not run again to confirm it.
+**Cause.** The two integrators. pd_split at fast now gives 2.49 uA in each integrator against 1.27 uA before, 0.40 uA in the clock generator and 5.49 uA in all (`signoff sim signoff/modulator.toml pd_split --corner fast --out build/pd_split_fast`, 2026-12-26, extracted core). The new reset holds each OTA's summing nodes at vcmi while rst is high, which it is in power-down, so the input pairs sit at 0.5 V above tails that are off only by their gates, where the old reset tied each input to its own output. That mechanism was not traced device by device.
 
 **Fix.** None yet. The stretch row stays missed with 5.95 uA.
 
