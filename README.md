@@ -29,7 +29,7 @@ Every switch is an sg13_lv transmission gate, every capacitor a cap_cmim and eve
 
 The analog figures below come from transistor-level netlists in which the OTA core of each integrator is its drawn layout, extracted with capacitance only and with its parallel fingers merged, and every other block is its schematic with the kit's cparasitic as estimated wire loads. The SNDR rows are judged on the behavioural model, whose parameters come from block runs at the same corner on those netlists and whose noise is estimated from .noise. The sequencer's figures come from its RTL benches and from the stock stdcell flow. In the whole-macro benches the sequencer runs as its Verilator model through d_cosim, which draws no supply current, so powerdown runs its synthesised stdcell netlist instead and counts its leakage. Corners: typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V, 85 C; fast_low is ff, 1.08 V, 85 C, the fast devices at the low supply, which the first two diagonals of the range leave out.
 
-The tables below are signoff's own tables of the rows (build/signoff/modulator/spec/table.md and build/signoff/ota_core/spec/table.md), copied unchanged from the run of `bash .ci/run` on a clean clone of commit c7237a2 with an empty HOME, 2026-12-26. That run ended with exit 2, because the planted model fault's patch no longer applied to the network with the wider input gates, the sampler's pending row had nothing left under it, and the rows that fail did not yet stand in signoff/pending. The commits after it bring the fault's patch up to date, write signoff/pending and change documents; their circuits and benches are those of c7237a2. signoff writes "met" where every block in a row's bench is drawn or is the kit's, and "met on the schematic" where any is not. The OTA core is the extracted one in every bench that holds it, so every modulator row judges the extracted core among schematic blocks (the integrators' networks, the clock generator, the bias, the comparator and the power-on pulse are not drawn), and ota_gain there is "missed on the schematic" because its bench now holds the bias cell. "Worst" is the worst corner's figure, and "Least" and "Greatest" span all corners (or the 40 mismatch samples) that the row runs. The model prints four SNDR figures at each corner, one for each tone, so its rows hold 16 values.
+The tables below are signoff's own tables of the rows (build/signoff/modulator/spec/table.md and build/signoff/ota_core/spec/table.md), copied unchanged from the run of `bash .ci/run` on a clean clone of commit c7237a2 with an empty HOME, 2026-12-26. That run ended with exit 2, because the planted model fault's patch no longer applied to the network with the wider input gates, the sampler's pending row had nothing left under it, and the rows that fail did not yet stand in signoff/pending. The commits after it bring the fault's patch up to date, write signoff/pending and change documents; their circuits and benches are those of c7237a2. The updated patch was run with `signoff run signoff/modulator.toml --only faults` on a clone of commit 9a9de0e (2026-12-26): under it the sndr row read 39.4 to 43.0 dB at every corner, so the fault is caught, and that run was stopped during its clean comparison, so its verdict line was not reached. signoff writes "met" where every block in a row's bench is drawn or is the kit's, and "met on the schematic" where any is not. The OTA core is the extracted one in every bench that holds it, so every modulator row judges the extracted core among schematic blocks (the integrators' networks, the clock generator, the bias, the comparator and the power-on pulse are not drawn), and ota_gain there is "missed on the schematic" because its bench now holds the bias cell. "Worst" is the worst corner's figure, and "Least" and "Greatest" span all corners (or the 40 mismatch samples) that the row runs. The model prints four SNDR figures at each corner, one for each tone, so its rows hold 16 values.
 
 The transistor spectrum at slow in doc/datasheet.md comes from `make spectrum CORNER=slow` on commit 3ca4e3f, before the changes of 2026-12-26 to the OTA benches, the reset, the input gates and the clock generator: the whole macro on transistors gave 57.2 dB for a -6 dBFS tone in bin 9 of a 2048-cycle Hann-windowed record, and the model with its noise off 56.2 dB for the same tone, record and window. A 2048-cycle SNDR moves with the tone by 1.9 dB (standard deviation over the odd bins 7 to 29 in the model), so the 1.0 dB between them is within that scatter. doc/datasheet.md was not generated again from the run of c7237a2, so its tables are those of d7d9ee0.
 
