@@ -366,16 +366,21 @@ def _common_mode(arguments):
     print(f"cm_error_mv = {error * 1e3:.4f}")
 
 
-def _distortion(arguments):
-    folder = _folder(arguments)
-    time, (first, second, dac, phase1) = read_wrdata(folder / arguments.file, 4)
+def _sampler_settings(folder):
+    """Supply, record start, tone period and record length (whole cycles) that the sampler decks print."""
     supply = _log_value(folder, "supply_v")
     start = _log_value(folder, "record_start_s")
     period = _log_value(folder, "tone_cycles")
     count = _log_value(folder, "record_cycles")
     if abs(period - round(period)) > 1e-6 or abs(count - round(count)) > 1e-6:
         raise MeasurementError("tone_cycles and record_cycles must be whole numbers")
-    period, count = round(period), round(count)
+    return supply, start, round(period), round(count)
+
+
+def _distortion(arguments):
+    folder = _folder(arguments)
+    time, (first, second, dac, phase1) = read_wrdata(folder / arguments.file, 4)
+    supply, start, period, count = _sampler_settings(folder)
     increments, bits, resonator = sampler_record(time, first, second, dac, phase1, supply / 2, start, count)
 
     # x1 at the start of each cycle is fitted with the bits and x2. An integrator's leak is linear, but x1
@@ -392,16 +397,10 @@ def _distortion(arguments):
 def _sampling(arguments):
     folder = _folder(arguments)
     time, (first, second, dac, phase1, sampled) = read_wrdata(folder / arguments.file, 5)
-    supply = _log_value(folder, "supply_v")
-    start = _log_value(folder, "record_start_s")
-    period = _log_value(folder, "tone_cycles")
-    count = _log_value(folder, "record_cycles")
+    supply, start, period, count = _sampler_settings(folder)
     level = _log_value(folder, "level_fs_used")
     full_scale = _log_value(folder, "full_scale_v")
     tone = _log_value(folder, "tone_hz_used")
-    if abs(period - round(period)) > 1e-6 or abs(count - round(count)) > 1e-6:
-        raise MeasurementError("tone_cycles and record_cycles must be whole numbers")
-    period, count = round(period), round(count)
 
     # Sampling and transfer together, as the row sees them
     increments, bits, resonator = sampler_record(time, first, second, dac, phase1, supply / 2, start, count)
