@@ -523,9 +523,9 @@ parameters of its own bench at that corner, gives {spectrum["model_sndr_db"]:.1f
 (`{runs["spectrum"].model_command}`; `make spectrum` ends with this command on its own model run). The two differ by
 {abs(spectrum["model_sndr_db"] - spectrum["sndr_db"]):.1f} dB, where a 2048-point SNDR scatters by 1 to 2 dB."""
     else:
-        spectrum_text = ("The whole macro's transistor spectrum at slow (`make spectrum CORNER=slow`) had not finished when "
-                         "this datasheet was generated, so it is left out here and stands in signoff/pending as "
-                         "transistor-spectrum.")
+        spectrum_text = ("The whole macro's transistor spectrum at slow (`make spectrum CORNER=slow`, about three hours) "
+                         "was not run on the circuits of the runs above, so it is left out here and stands in "
+                         "signoff/pending as transistor-spectrum.")
     folders = ", ".join(str(run.folder) for run in runs.values())
     modulator, core = runs["modulator"], runs["core"]
     area_run = modulator if area_from == "modulator" else core
