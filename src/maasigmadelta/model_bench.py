@@ -375,8 +375,9 @@ def drive_include(bits, supply):
 def transistor_states(time, x1, x2, phase2, threshold, before=0.2e-9):
     """x1 and x2 as the first compared phase 2 begins, and x1 just before each compared phase 2 ends.
 
-    Reset releases 5 ns into the first compared cycle. The states that it leaves are not zero, because
-    the DAC still pumps both integrators through the reset switches, so the model starts from them.
+    Reset releases 5 ns into the first compared cycle. The states that it leaves need not be zero, because
+    the DAC still moves charge into both integrators in every cycle of the reset, so the model starts
+    from them.
     """
     release = RESET_CYCLES * PERIOD_S + 5e-9
     rises = measure.edges(time, phase2, threshold)
