@@ -31,9 +31,6 @@ COMPARED_CYCLES = 64
 COMPARED_TONE_HZ = 250e3
 PERIOD_S = 1 / model.CLOCK_HZ
 
-# Differential output at which the printed swing gain is read, ota_ac's outer held points
-HELD_SWING_V = 0.34
-
 
 class BenchError(RuntimeError):
     """A block run failed or printed something the model can't use."""
@@ -433,10 +430,12 @@ def main():
             states = states.result()
         found.save(folder / "params.json")
         found = model.Parameters.load(folder / "params.json")
+        # the swing gain is printed at ota_ac's own outer held point, as the fit read it
+        swing = held_outputs((ROOT / "bench/ota_ac.inc").read_text())[1]
         for index in (1, 2):
             curve = model.StaticGain(getattr(found, f"gain{index}"), getattr(found, f"curvature{index}_v2"))
             print(f"gain{index}_db = {20 * math.log10(curve.gain):.2f}")
-            print(f"gain{index}_swing_db = {20 * math.log10(curve.incremental(HELD_SWING_V)):.2f}")
+            print(f"gain{index}_swing_db = {20 * math.log10(curve.incremental(swing)):.2f}")
             print(f"curvature{index}_v2 = {curve.curvature:.4f}")
             print(f"gbw{index}_mhz = {getattr(found, f'gbw{index}_hz') * 1e-6:.1f}")
             print(f"slew{index}_v_us = {getattr(found, f'slew{index}_v_s') * 1e-6:.1f}")
