@@ -152,8 +152,8 @@ let const.points[1] = 2 * const.half
 let const.points[2] = -2 * const.half
 repeat 3
   let const.target = const.points[index]
-  * cmc's source is searched 150 mV either side: at fast the bias cell's 14.4 uA puts the DC balance more
-  * than 50 mV away from the clocked CMFB's value.
+  * cmc's source is searched 150 mV either side of the one that reproduces the clocked value. An earlier
+  * search, centred on cmc's node voltage, needed that width at fast on the bias cell's 14.4 uA.
   let const.lo = const.vc - 0.15
   let const.hi = const.vc + 0.15
   repeat 26
