@@ -164,11 +164,12 @@ the test or run that covers it today.
        each CMFB refresh capacitor, so the common mode has settled when
        ready rises. Reset holds the summing nodes at vcmi and joins the
        outputs, so the OTA's input common mode in reset is the one of
-       conversion. What remains is the conversion common mode itself,
-       which the replica's vbcm sets 21 mV above vcm at fast and 26 mV
-       above it at fast_low (extracted core).
-     - The project's row cm_after_ready from ``wake`` at every corner, met
-       at slow and typical and pending at fast and fast_low
+       conversion. The replica's current copies the sinks' (the recycled
+       current less a share of the tail), so vbcm follows the sinks' need
+       within 3.4 mV at every corner, where a copy of the bias branch left
+       the conversion common mode 21 to 26 mV above vcm at fast and
+       fast_low.
+     - The project's row cm_after_ready from ``wake`` at every corner
        (doc/failures.md, "Common mode at ready").
    * - C2
      - Settling had no room left for extraction (23.0 ns at slow against
@@ -247,14 +248,16 @@ the test or run that covers it today.
      - Serious
      - The lock holds a fourth corner, fast_low, in both configurations,
        and every row that runs at every corner runs there. The core is not
-       mended. ota_ac now holds its points there and reads 54.6 dB at the
-       output common mode and 43.7 dB at ±0.34 V differential, because
-       each device of the output stack needs 0.18 to 0.20 V at 85 C and
-       the PMOS half cannot keep its cascode saturated at +0.17 V a side.
-       Five attempts on the stack reached 52.3 dB at best (design
-       failures, "OTA at fast_low"). A smaller swing at the OTA's outputs,
-       which the analysis points to, changes the plan and goes to its
-       review first.
+       mended at the swing's ends. With the new replica (C1) ota_ac reads
+       55.2 dB at the output common mode and 47.6 dB at ±0.34 V
+       differential there, because each device of the output stack needs
+       0.18 to 0.20 V at 85 C and the PMOS half cannot keep its cascode
+       saturated at +0.17 V a side. Six attempts reached 54.0 dB at best
+       on the schematic, and the settling row's 0.4 V step keeps the
+       first integrator's states from being scaled below 0.8 of today's,
+       where about 50 dB would remain (design failures, "OTA at
+       fast_low"). A gain-boosted cascode in each output branch would lift
+       the row, and it changes the plan, so it goes to its review first.
      - ota_gain at fast_low in both configurations, open in
        signoff/pending; `make size` prints the output range at the bias
        cell's current at each corner.

@@ -38,7 +38,10 @@ OTA = {
     "pbias": ("p", "vbpc", "vbpc", "vdd", "pbias"),
     "source_nbias": ("p", "vbnc", "vbpc", "vdd", "bias_source"),
     "nbias": ("n", "vbnc", "vbnc", "vss", "nbias"),
-    "source_replica": ("p", "vbcm", "vbpc", "vdd", "bias_source"),
+    "recycle_copy_p": ("p", "copy", "diodep", "vdd", "recycle_copy"),
+    "recycle_copy_n": ("p", "copy", "dioden", "vdd", "recycle_copy"),
+    "copy_cascode": ("p", "vbcm", "vbpc", "copy", "copy_cascode"),
+    "tail_copy": ("n", "vbcm", "ib", "vss", "tail_copy"),
     "replica_cascode": ("n", "vbcm", "vbnc", "replica", "replica_cascode"),
     "replica_sink": ("n", "replica", "vbcm", "vss", "replica_sink"),
 }
@@ -81,11 +84,11 @@ ROWS = [
     "sense_p sense_n sense_n sense_p",
     "refresh_p refresh_n refresh_n refresh_p boost_p boost_n boost_n boost_p",
     "zero_p zero_n d nbias d",
-    "d ncascode_p ncascode_n ncascode_p ncascode_n replica_cascode ncascode_n ncascode_p ncascode_n ncascode_p d",
+    "d ncascode_p ncascode_n ncascode_p ncascode_n replica_cascode replica_cascode ncascode_n ncascode_p ncascode_n ncascode_p d",
     "d sink_p sink_n sink_p sink_n sink_p replica_sink sink_n sink_p sink_n sink_p sink_n d",
-    "d sink_n sink_p sink_n sink_p replica_sink sink_n sink_p sink_n sink_p d",
-    "d tail tail tail tail tail reference tail tail tail tail tail tail d",
-    "d tail tail tail tail tail tail reference_mirror tail tail tail tail tail d",
+    "d sink_n sink_p sink_n sink_p replica_sink replica_sink sink_n sink_p sink_n sink_p d",
+    "d tail tail tail tail tail tail_copy reference tail_copy tail tail tail tail tail tail d",
+    "d tail tail tail tail tail tail reference_mirror tail_copy tail tail tail tail tail d",
     "d input_pa input_na input_pb input_nb d",
     "d input_nb input_pb input_na input_pa d",
     "s1_tpn s1_bpn s1_tnn s1_bnn s2_tpn s2_tpn s2_bpn s2_tnn s2_tnn s2_bnn"
@@ -95,11 +98,11 @@ ROWS = [
     " hold_tpp hold_bpp hold_tnp hold_bnp",
     "d pcascode_p pcascode_n pcascode_p pcascode_n load_cp load_cn load_cp load_cn load_cn load_cp load_cn load_cp"
     " pcascode_n pcascode_p pcascode_n pcascode_p d",
-    "d pcascode_n pcascode_p pcascode_n pcascode_p load_cp load_cn load_cn load_cp pcascode_p pcascode_n pcascode_p"
-    " pcascode_n d",
-    "d load_mp load_mn load_dp load_mp load_mn load_mp load_dn load_dp load_mn load_mp load_mn load_dn load_mp"
-    " load_mn d",
-    "d pbias source_nbias source_replica d",
+    "d copy_cascode pcascode_n pcascode_p pcascode_n pcascode_p load_cp load_cn load_cn load_cp pcascode_p pcascode_n"
+    " pcascode_p pcascode_n copy_cascode d",
+    "d recycle_copy_p load_mp load_mn load_dp load_mp load_mn load_mp load_dn load_dp load_mn load_mp load_mn load_dn"
+    " load_mp load_mn recycle_copy_n d",
+    "d pbias source_nbias d",
 ]
 
 PORTS = "inp inn outp outn sensep sensen vcm ib ph1 ph1b ph2 ph2b rst rstb vdd vss".split()

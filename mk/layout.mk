@@ -15,10 +15,11 @@ gds: $(LAYOUT_DIR)/ota_core.gds
 $(LAYOUT_DIR)/ota_core.gds doc/ota_core_layout.png &: layout/ota_core.py spice/ota_params.spice
 	$(KLAYOUT_PYTHON) layout/ota_core.py $(LAYOUT_DIR)/ota_core.gds --png doc/ota_core_layout.png
 
-# Drawing, the kit's DRC deck, netgen LVS and Magic's extraction with the fingers merged
+# Drawing, Magic's extraction with the fingers merged, the kit's DRC deck and netgen LVS
+# The extraction comes first, since the pex check compares the merged netlist with the drawing.
 layout: gds
-	signoff run signoff/ota_core.toml --only drc,lvs,pex
 	$(MAKE) --no-print-directory extract
+	signoff run signoff/ota_core.toml --only drc,lvs,pex
 
 # Magic's extraction, then its parallel fingers merged for simulation
 .PHONY: extract

@@ -35,7 +35,13 @@ Xsource_nbias vbnc vbpc vdd vdd sg13_lv_pmos w={w_bias_source} l={l_bias_source}
 Xnbias vbnc vbnc vss vss sg13_lv_nmos w={w_nbias} l={l_nbias} ng={ng_nbias} as={as_nbias} ad={ad_nbias} ps={ps_nbias} pd={pd_nbias}
 
 * sink replica, whose gate voltage is the CMFB's nominal vbcm; cascoded so that it sits where the sinks do
-Xsource_replica vbcm vbpc vdd vdd sg13_lv_pmos w={w_bias_source} l={l_bias_source} ng={ng_bias_source} as={as_bias_source} ad={ad_bias_source} ps={ps_bias_source} pd={pd_bias_source}
+* Its current copies the sinks': the recycled current less a share of the tail. A copy of the bias
+* branch alone missed the sinks' need by 21 to 24 mV at fast and fast_low, where the recycled half
+* gains on the direct half. Each copy device takes half its width from one diode, so that the signal cancels.
+Xrecycle_copy_p copy diodep vdd vdd sg13_lv_pmos w={w_recycle_copy} l={l_recycle_copy} ng={ng_recycle_copy} as={as_recycle_copy} ad={ad_recycle_copy} ps={ps_recycle_copy} pd={pd_recycle_copy}
+Xrecycle_copy_n copy dioden vdd vdd sg13_lv_pmos w={w_recycle_copy} l={l_recycle_copy} ng={ng_recycle_copy} as={as_recycle_copy} ad={ad_recycle_copy} ps={ps_recycle_copy} pd={pd_recycle_copy}
+Xcopy_cascode vbcm vbpc copy vdd sg13_lv_pmos w={w_copy_cascode} l={l_copy_cascode} ng={ng_copy_cascode} as={as_copy_cascode} ad={ad_copy_cascode} ps={ps_copy_cascode} pd={pd_copy_cascode}
+Xtail_copy vbcm ib vss vss sg13_lv_nmos w={w_tail_copy} l={l_tail_copy} ng={ng_tail_copy} as={as_tail_copy} ad={ad_tail_copy} ps={ps_tail_copy} pd={pd_tail_copy}
 Xreplica_cascode vbcm vbnc replica vss sg13_lv_nmos w={w_replica_cascode} l={l_replica_cascode} ng={ng_replica_cascode} as={as_replica_cascode} ad={ad_replica_cascode} ps={ps_replica_cascode} pd={pd_replica_cascode}
 Xreplica_sink replica vbcm vss vss sg13_lv_nmos w={w_replica_sink} l={l_replica_sink} ng={ng_replica_sink} as={as_replica_sink} ad={ad_replica_sink} ps={ps_replica_sink} pd={pd_replica_sink}
 

@@ -32,7 +32,14 @@ VDS_LOW = 0.2  # the lower drain voltage of the tables
 RECYCLE = 2.5  # drawn as 2 diode units to 5 mirror units
 REFERENCE = 10e-6  # current into ib of the first OTA
 BIAS_BRANCH = 10e-6  # each internal bias branch
-REPLICA_FINGERS = 4
+BRANCH_FINGERS = 4  # sink fingers that carry one bias branch at the output branch's density
+REPLICA_FINGERS = 6
+# The replica's current is the recycled current's copy less a share of the tail, as the sinks' is.
+# In proportion a seventh would do, but the copy's tail device drains at vbcm, 0.1 to 0.2 V above the
+# tail, and this share put vbcm within 3.3 mV of the sinks' need at the four corners on the bias cell's
+# currents (hand deck of the schematic OTA). Four fingers of 4 um let slow drift 8 mV off the others.
+TAIL_COPY = 0.1076
+TAIL_COPY_FINGERS = 6
 
 # slew: each side moves the step plus the kick through Ci1 back, with half the tail as a floor
 SLEW_LOAD = 0.9e-12
@@ -412,24 +419,32 @@ def layout(devices, predicted):
     finger = um["load"] / (5 * per_unit)
     out.append(drawn("load_diode", finger, 2 * per_unit, length["load"]))
     out.append(drawn("load_mirror", finger, 5 * per_unit, length["load"]))
+    load_finger = finger
     count = fingers(um["pcascode"])
     finger = um["pcascode"] / count
     out.append(drawn("pcascode", finger, count, length["pcascode"]))
-    out.append(drawn("load_cascode", finger, 2 * max(1, round(count * predicted["recycled"] / branch / 2)), length["pcascode"]))
+    load_cascode_count = 2 * max(1, round(count * predicted["recycled"] / branch / 2))
+    out.append(drawn("load_cascode", finger, load_cascode_count, length["pcascode"]))
+    pcascode_finger = finger
 
-    # NMOS cascodes, and the replica that carries one bias branch at the output branch's density
+    # NMOS cascodes
     count = fingers(um["ncascode"])
     finger = um["ncascode"] / count
     out.append(drawn("ncascode", finger, count, length["ncascode"]))
-    replica = um["ncascode"] * predicted["bias_current"] / branch
-    count = fingers(replica)
-    out.append(drawn("replica_cascode", replica / count, count, length["ncascode"]))
 
-    # sinks and their replica, whose gate is vbcm
-    count = 2 * max(1, round(REPLICA_FINGERS * branch / predicted["bias_current"] / 2))
+    # sinks, and the replica whose gate is vbcm, at the sinks' density and cascoded as they are
+    count = 2 * max(1, round(BRANCH_FINGERS * branch / predicted["bias_current"] / 2))
     finger = um["sink"] / count
     out.append(drawn("sink", finger, count, length["sink"]))
     out.append(drawn("replica_sink", finger, REPLICA_FINGERS, length["sink"]))
+    replica = um["ncascode"] * REPLICA_FINGERS / count
+    cascode_count = fingers(replica)
+    out.append(drawn("replica_cascode", replica / cascode_count, cascode_count, length["ncascode"]))
+
+    # the replica's current: a copy of the recycled current, half on each diode, less a share of the tail
+    out.append(drawn("recycle_copy", load_finger, per_unit, length["load"]))
+    out.append(drawn("copy_cascode", pcascode_finger, max(2, 2 * round(load_cascode_count / 3 / 2)), length["pcascode"]))
+    out.append(drawn("tail_copy", TAIL_COPY * um["tail"] / TAIL_COPY_FINGERS, TAIL_COPY_FINGERS, length["tail"]))
 
     # cascode bias diodes and the PMOS sources that mirror pbias
     for name in ("pbias", "nbias"):

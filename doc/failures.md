@@ -141,6 +141,12 @@ and these gains at 0 and ±0.34 V differential output: 55.0, 48.0 and 47.6 dB at
 
 `make size` now predicts the gain and output range at the bias cell's current at each corner (spice/ota_params.spice, header): 54.7 dB and a range of 0.36 V to 0.62 V at fast_low (body effect left out), against the 0.38 V to 0.72 V that the held points need. A search with the sizing's own functions over every length of the four stack devices (0.13 to 2 um), each at gm/ID 12 to 22 at typical, found no stack that leaves more than 7 mV for both PMOS devices together at fast_low with the outputs at 0.55 ± 0.17 V, taking 50 mV for the PMOS cascode's body effect (the difference between the tables and the operating points above). A lower current does not change this at a fixed gm/ID, since vdsat follows the current density. The weak-inversion floor of about 0.125 V a device leaves at most 0.11 V for both PMOS devices there before body effect. The fix that the analysis points to is a smaller swing at the OTA's outputs (the first integrator's states scaled further, so that x1 peaks at about ±0.13 V a side), or a supply floor above 1.08 V. Both change the plan and go to its review first. ota_gain stays open at fast_low.
 
+**Failure.** With the replica of the next entries in place ("Common mode at ready"), which brings the output common mode to within 1 mV of vcm at fast_low, ota_gain still reads 55.2 dB at the output common mode and 47.6 dB at ±0.34 V differential output at fast_low (`signoff sim signoff/modulator.toml ota_ac --corner typical,slow,fast,fast_low -j 4`, 2026-12-26, extracted core, 58.3 and 56.3 dB at fast, 60.3 and 59.4 dB at typical, 62.9 and 61.6 dB at slow).
+
+**Cause.** The two limits of the entry above meet. The output stack's saturation voltages add up to about 0.73 V at fast_low, and ±0.17 V a side takes 0.34 V more out of 1.08 V. The swing can shrink only a little, because the settling row asks a 0.4 V differential step of the first integrator. With its coefficient scaled by k, that step needs 1.6/k V of differential input less reference, and with the input and the references at most ±0.5 V a side around vcm the difference reaches 2 V, so k can fall no lower than 0.8. x1 would then peak at 0.27 V differential at -6 dBFS, where the same run's gain curve (quadratic in the output through 55.2 and 47.6 dB) gives about 50 dB.
+
+**Fix.** None within the plan's OTA. One more attempt on the schematic: a hand deck of the OTA alone at the bias cell's current at each corner, its output common mode held by a servo and its incremental gain taken from two operating points 2 mV apart, reproduces ota_ac's figures of the entry above within 0.4 dB. In it the output common mode was moved to the centre of the window at 1.08 V (0.51 V), with the stack of the fourth attempt above at 0.8 of the bias cell's current: 58.0 dB at the output common mode and 54.0 dB at ±0.34 V at fast_low, the best figure yet, while fast fell to 55.2 dB at ±0.34 V, since 0.51 V lies near the bottom of its window at 1.32 V. The same stack at the full current gave 57.4 and 51.1 dB at fast_low. So six attempts and the analysis leave the row out of reach for a folded cascode without gain boosting at this swing. A gain-boosted cascode in each output branch would let its current source run at its saturation voltage and its cascode near triode. That is a change of the OTA's topology and of the plan, which goes to its review first. Until then ota_gain stands in signoff/pending in both configurations with its best figure.
+
 ## Integrator benches
 
 **Failure.** Once tgate_ron took its gates from the network cells, every point of its DC sweep fell back to a transient operating point, and the run at slow took 62 s instead of 4 s. Run: `signoff sim signoff/modulator.toml tgate_ron --corner slow`.
@@ -343,6 +349,12 @@ That offset is set by the replica's vbcm against the sinks' need. ota_ac's own t
 
 The loop bench follows the new reset. There the outputs are joined and the summing nodes held, so the differential return ratio has no crossing (its peak is 0.34 at slow and 0.003 to 0.013 at the other corners). In reset the bench measures the common-mode loop alone and prints its margin as pm_cm_reset_deg and the differential peak as reset_diff_peak, and it would measure a differential margin there too if that peak reached one. pm_diff_deg now covers phase 2 and phase 1, and its worst case is the second integrator in phase 1. The first integrator's settling at slow went from 16.6 ns (CI run of d7d9ee0) to 18.65 ns, which we put down to the new gates' junctions on x1 and on the summing nodes. It was not split further.
 
+**Failure.** The offset of conversion itself: the output common mode sat 21 to 26 mV above vcm at fast and fast_low (entry above).
+
+**Cause.** The replica branch copied the bias branch, while the sinks carry the recycled current times 3.5 less half the tail. The recycled half's share of the tail rises from 45% at typical to 47% at fast_low, and the subtraction turns that into 14% more sink current than the bias branch's scaling gives. vbcm then sits 21 to 24 mV below the cmc that the sinks need at fast and fast_low and 5 mV above it at slow (hand deck of the schematic OTA, the entry "OTA at fast_low").
+
+**Fix.** The replica's current now copies the sinks'. Two PMOS devices, each of half the diode's width on one of the two diodes and cascoded as the diodes are, copy the recycled current, and an NMOS device on ib takes a share of the tail from it. The rest flows into the replica sink, six fingers of the sink's width. A seventh of the tail would match in proportion, but the share device drains at vbcm, well above the tail's drain, and the share that centred vbcm on the sinks' need at the four corners in the hand deck was 0.108 of the tail's width, in six fingers. Four wider fingers left slow 8 mV away from the other corners. With the new replica the hand deck puts vbcm within 3.4 mV of the sinks' need at every corner (against -5 to +24 mV before), and the copy costs about 33 uA more per OTA at typical. `make size` writes the new devices and the core was redrawn (DRC clean, LVS match). On the extracted core, ota_ac's transient now holds the output common mode at 0.551, 0.558, 0.549 and 0.551 V at typical, slow, fast and fast_low (0.574 V at fast_low before), and the row reads 7.6, 5.9, 12.1 and 11.0 mV at typical, slow, fast and fast_low (`signoff sim signoff/modulator.toml wake --corner typical,slow,fast,fast_low -j 4` and the same with ota_ac, 2026-12-26, extracted core, the transmission gates still without junction areas). The row is met at every corner.
+
 ## Settling margin
 
 **Failure.** The first integrator settled in 23.0 ns at slow against 25 ns on the schematic, with extraction still to come.
@@ -357,6 +369,12 @@ The loop bench follows the new reset. There the outputs are joined and the summi
 - 1.25 pF behind 375 Ohm: 21.4 ns. With the first OTA's bias at 12.5 uA as well: 19.4 ns.
 
 The core first kept 1.0 pF behind 450 Ohm, which met the 21 ns aim with no more supply current. On the extracted core, whose routing puts about 110 fF on each folding and diode node where 5 to 8 fF had been estimated, the differential margin then fell to 58.0 degrees at fast and 59.9 degrees at typical (`signoff sim signoff/modulator.toml loop --corner fast,typical -j 2`). Runs of `loop --corner fast` on the extracted core, each with the layout redrawn: 1.0 pF behind 700 Ohm gave 60.8 degrees, 1.25 pF behind 375 Ohm 64.4 degrees and 1.5 pF behind 300 Ohm 68.3 degrees. The core keeps 1.25 pF behind 375 Ohm.
+
+**Failure.** Every transmission gate in the integrators' networks was simulated with zero junction areas, because spice/tgate.spice gave its devices no as, ad, ps or pd, so the settling figure left out the gates' diffusion on x1 and on the summing nodes.
+
+**Cause.** The gate's subcircuit sized its fingers from wn and wp but not their diffusions, and ngspice defaults them to zero.
+
+**Fix.** spice/tgate.spice now gives each device the areas and perimeters of fingers of about 2 um, with each end taking half of the diffusions. The first integrator then settles in 19.98 ns at slow against 18.53 ns in the CI run of c7237a2, and the sampler's distortion at slow stays at -68.1 dB (`signoff sim signoff/modulator.toml int1_settle --corner slow` and `sampler --corner slow,fast_low --at level_fs=0.5`, 2026-12-26, extracted core). The margin against 25 ns is 5 ns.
 
 ## Power-down current
 
