@@ -487,6 +487,8 @@ The delay cells and the reset latch stay stdcells. The delay cells set the non-o
 
 **Fix.** None yet. The stretch row stays missed with 5.95 uA.
 
+The mechanism was then traced on the core with the new replica. pd_split at fast gave 2.66 uA in each integrator and 5.83 uA in all (`signoff sim signoff/modulator.toml pd_split --corner fast --out build/h/pd_split_rep`, 2026-12-26, extracted core). A copy of that run's deck, with the drain current of every device of the first OTA core printed at its end, shows that the OTA simply runs on its tail's off-current. With ib at 0 V the 149 um tail still passes 1.31 uA at ff and 85 C, the input pairs at vcmi carry it, the PMOS diodes take their share and mirror it 2.5 times, so each mirror carries 0.79 uA and each output branch 0.47 uA, and the bias diodes and the replica's copy run at 0.09 to 0.26 uA. Before the new reset the inputs were tied to the outputs, which let the pairs turn off. Cutting it needs the PMOS gate lines (the two diodes and vbpc) pulled to vdd in power-down, which needs pd as a port of the OTA core and a redraw of it. That was not done, since the row is a stretch, and it stays missed with 5.83 uA on the schematic run above.
+
 ## OTA core layout
 
 **Failure.** The first DRC run of the drawn core found 534 Metal2, 128 Metal3 and 28 Metal4 pieces under the 0.144 um2 minimum area (M2.d, M3.d, M4.d), and two ring contacts 0.18 um apart at a corner (Cnt.b). Run: `signoff run signoff/ota_core.toml --only drc,lvs`.
