@@ -4,9 +4,10 @@
 * KLU and a 10 GOhm shunt on every node give the operating point, as in the sampler bench.
 .option klu rshunt=1e10
 .include ../macro_tran.inc
-* A tighter reltol than the whole-macro benches: at 1e-4 the run at slow stopped with 'timestep too
-* small' in the 43rd cycle, and at 5e-5 it ran through, and faster.
-.option reltol=5e-5
+* A tighter reltol than the whole-macro benches. Both stopped with 'timestep too small' at slow once:
+* 1e-4 in the 43rd cycle, and 5e-5 in the 62nd with the model fault's tenth of Cs1 and the gates'
+* junctions. 3e-5 ran through both and costs about a fifth more time.
+.option reltol=3e-5
 .include ../../spice/modulator.spice
 
 .param vcm=0.55 vcmi=0.5 vref=0.5

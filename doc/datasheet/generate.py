@@ -421,7 +421,9 @@ input at 16 MHz and converts a 250 kHz band (oversampling ratio 32) into a bitst
 switched-capacitor integrators in the Boser-Wooley arrangement, with a small resonator feedback that moves the
 noise-transfer zeros into the band, drive a StrongARM comparator with an SR latch. Both integrators use the same
 fully differential recycling folded-cascode OTA with a switched-capacitor common-mode feedback, and the second
-runs at half the bias current. A beta-multiplier bias, a two-phase non-overlapping clock generator and a wake-up
+runs at half the bias current. The feedback's reference comes from a replica of the output branch whose current
+copies the recycled current less a share of the tail, as the output branch's does, so the output common mode
+follows vcm at every corner. A beta-multiplier bias, a two-phase non-overlapping clock generator and a wake-up
 sequencer complete the macro. The clock, the references and the common-mode levels come from outside, and pd
 stops every block.
 

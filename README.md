@@ -173,7 +173,7 @@ Two commands set everything up on a fresh machine with the design tools installe
 | `make seq-netlist` | synthesises the sequencer with the stock flow's synthesis step and writes it as a SPICE subcircuit on the kit's stdcells, build/synth/wakeup.spice, for the powerdown bench |
 | `make sim CORNER=slow` | runs the block and whole-macro benches at one corner |
 | `make gds` | draws the OTA core from the kit's PCells into build/layout/ota_core.gds, with its picture doc/ota_core_layout.png |
-| `make layout` | draws the OTA core, then runs the kit's DRC deck, netgen LVS and Magic's extraction through `signoff run signoff/ota_core.toml --only drc,lvs,pex`, and merges the extraction's fingers (`make extract`) |
+| `make layout` | draws the OTA core, extracts it with Magic and merges its fingers (`make extract`), then runs the kit's DRC deck, netgen LVS and the check of that extraction through `signoff run signoff/ota_core.toml --only drc,lvs,pex` |
 | `make extract` | extracts the drawn core with Magic and merges its parallel fingers into build/extracted/ota_core_merged.spice |
 | `make crossings` | each block's shortest bench at the crossings of the ranges that the sign-off corners leave out, and the whole macro at two of them (doc/crossings.md), outside CI |
 | `make mismatch` | the whole macro at +0.25 of full scale with 5 fixed-seed mismatch samples at typical, outside CI |
@@ -190,7 +190,7 @@ The project needs the `signoff` command, which is installed on the design machin
 
 ## Layout
 
-The drawn block is the OTA core, the OTA with its switched-capacitor CMFB (doc/ota_core_layout.png). layout/ota_core.py places the kit's sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd PCells in rows, each device split into two-finger units, and routes them on Metal2 channels to Metal4 trunks that carry the ports. The four input devices form a common-centroid array with dummies (ABCD over DCBA), the PMOS 2:5 mirrors, the sinks with their replica and the tail with its reference are interdigitated with dummies, and the CMFB capacitors are unit pairs placed P N N P. Tie strips run under every row, inside a substrate ring. Every port is labelled on Metal4 in the top cell, and so are cmc and vbcm, which the OTA benches hold. The CMFB senses on its own pins (sensep, sensen), which the integrator networks join to the outputs, so the loop bench can still break both loops on the extracted core.
+The drawn block is the OTA core, the OTA with its switched-capacitor CMFB (doc/ota_core_layout.png). layout/ota_core.py places the kit's sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd PCells in rows, each device split into two-finger units, and routes them on Metal2 channels to Metal4 trunks that carry the ports. The four input devices form a common-centroid array with dummies (ABCD over DCBA), the PMOS 2:5 mirrors with the replica's two copy devices at their ends, the sinks with their replica and the tail with its reference and the replica's share of it are interdigitated with dummies, and the CMFB capacitors are unit pairs placed P N N P. Tie strips run under every row, inside a substrate ring. Every port is labelled on Metal4 in the top cell, and so are cmc and vbcm, which the OTA benches hold. The CMFB senses on its own pins (sensep, sensen), which the integrator networks join to the outputs, so the loop bench can still break both loops on the extracted core.
 
 The kit's DRC deck, Magic and netgen judge the layout through `signoff run signoff/ota_core.toml`, which also runs ota_ac on the extracted core. That configuration leaves the bias cell out, so its ota_ac (bench/ota_core_ac.sp) feeds the core from a current source at each of the four currents that the bias cell gives the first OTA at the sign-off corners (6.3, 10.0, 13.4 and 14.4 uA) and judges every one of them at every corner. The modulator's ota_ac (bench/ota_ac.sp) feeds it from the bias cell, as the macro does. Both share the circuit and control block in bench/ota_ac.inc. Magic extracts one transistor a finger. The benches simulate that netlist with its parallel fingers merged back into multi-finger devices, every wiring capacitor kept (src/maasigmadelta/merge_fingers.py), because Magic's own netlist ran three times slower in the whole macro and lost the OTA benches' operating point at slow.
 

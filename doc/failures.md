@@ -567,6 +567,12 @@ The mechanism was then traced on the core with the new replica. pd_split at fast
 
 **Fix.** The linear transfer adds its terms in the old order, and the test passes as before.
 
+**Failure.** In the clean-clone CI run of b7b6bd5 the planted model fault (Cs1 at a tenth) was not caught: its transistor integrator run at slow stopped with 'timestep too small' at 3.878 us, trouble with node vrefp, so the sndr row had one run without a value (2026-12-26).
+
+**Cause.** A solver accident, not the circuit. A copy of that run's deck, changing only the tolerance or the step limit, ran through at reltol 1e-4, at 3e-5 and at 5e-5 with a 0.25 ns step limit, and stopped at the same instant at 5e-5 with 0.5 ns (hand runs of the fault's integrator deck, 2026-12-26). The same deck at 1e-4 had stopped in the 43rd cycle at slow before, on the first cut's networks.
+
+**Fix.** The deck runs at reltol 3e-5. The model bench then ran through at all four corners without the fault (worst agreement 1.20% at typical, worst SNDR 58.07 dB at fast_low) and with it (sndr 39.3 to 43.2 dB, so the fault is caught), `signoff sim signoff/modulator.toml model --corner typical,slow,fast,fast_low -j 4` on the main tree and on a clone with the fault's patch applied, 2026-12-26, extracted core. Each corner's integrator run takes about a fifth longer.
+
 ## CI time
 
 **Failure.** `bash .ci/run` on a clean clone of e42e966 took 48 min 38 s on 8 cores against the 30 minutes aimed at (2026-12-26, one whole-macro spectrum run beside it). The run of 8bd28e6, with up to five other runs beside it, took 57 min 38 s.
