@@ -598,3 +598,9 @@ The mechanism was then traced on the core with the new replica. pd_split at fast
 **Cause.** The spec group of the modulator took 48 minutes. It now holds seven mod_dc runs, a fourth model, wake and sampler run and the second OTA's runs inside the model bench, and with more runs than cores each mod_dc run took 25 to 30 minutes where it took 12 to 13 beside five others. The drawn core's configuration now runs ota_ac at four bias currents at every corner, 11 minutes beside the modulator's group.
 
 **Fix.** None yet. The miss stays open as ci-time with these figures.
+
+**Failure.** `bash .ci/run` on a clean clone of 350f9c1 took 1 h 5 min 51 s on 8 cores and 390 core-minutes (2026-12-26, one spectrum run beside it), against 48 min 54 s and 349 core-minutes for c7237a2, whose run stopped before its model fault's runs.
+
+**Cause.** Mostly the model fault's four model benches, which that run never reached (16 minutes after the spec group), and a little more simulation in every run: four more devices in each OTA core, the gates' junction capacitance, and the integrator deck's tighter tolerance in the model bench.
+
+**Fix.** None. The miss stays open as ci-time with these figures.
