@@ -36,7 +36,7 @@ BRANCH_FINGERS = 4  # sink fingers that carry one bias branch at the output bran
 REPLICA_FINGERS = 6
 # The replica's current is the recycled current's copy less a share of the tail, as the sinks' is.
 # In proportion a seventh would do, but the copy's tail device drains at vbcm, 0.1 to 0.2 V above the
-# tail, and this share put vbcm within 3.3 mV of the sinks' need at the four corners on the bias cell's
+# tail, and this share put vbcm within 3.4 mV of the sinks' need at the four corners on the bias cell's
 # currents (hand deck of the schematic OTA). Four fingers of 4 um let slow drift 8 mV off the others.
 TAIL_COPY = 0.1076
 TAIL_COPY_FINGERS = 6
