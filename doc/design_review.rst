@@ -300,14 +300,24 @@ the test or run that covers it today.
        drawn network renames, and its summing-node load from cparasitic,
        which a drawn block loses.
      - Serious
-     - Belongs to the work that draws the networks.
-     - Not covered yet.
+     - Each role is the sum of the cap_cmim units between its two nets, and
+       the summing-node load is the extracted wiring capacitance on suma and
+       sumb. The plates' nets are labelled in the drawings, so a faulty
+       drawing's netlist still names them. The model fault cs1_one_unit
+       cuts Cs1 to one unit a side in the drawing and the schematic and is
+       simulated on the extraction.
+     - tests/test_model_bench.py (a unit array, and Magic's renamed netlist
+       with dummies and an unjoined unit); the fault cs1_one_unit
+       (fails = "spec:sndr"), 47.6 dB at slow in a hand run.
    * - D7
      - A comparator row that allowed a whole period would pass a comparator
        too slow for the DAC phases of the same cycle.
      - Serious
-     - Belongs to the work that draws the comparator.
-     - Not covered yet.
+     - signoff/comparator.toml judges the drawn comparator's decision time
+       for ±1 mV, strobe to the bit settled at q, against 20 ns, under two
+       thirds of the 31.7 ns from the strobe to the rise of the delayed
+       phase 2 at fast (the strobe_window bench at four corners).
+     - The row decision_time in signoff/comparator.toml.
    * - D8
      - CI at four corners grows past the time aimed at.
      - Minor
@@ -318,5 +328,7 @@ the test or run that covers it today.
    * - D9
      - A coefficient row cannot see one small missing capacitor unit.
      - Minor
-     - Belongs to the work that draws the networks.
-     - Not covered yet.
+     - The networks are drawn from 125 fF units, so one missing unit of
+       Ci1's sixteen moves Cs1/Ci1 by 6.7%, against the 1% row.
+     - The fault int1_network_open_unit, caught both by the row
+       coefficients (fails = "spec:coefficients") and by LVS.

@@ -2,17 +2,10 @@
 
 import argparse
 import math
-import os
 import re
-import sys
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-KIT_PYTHON = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
-sys.path += [str(KIT_PYTHON), str(KIT_PYTHON / "pycell4klayout-api/source/python")]
-
-import pya  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+import pya
+from kit import ROOT, Canvas, picture
 
 # OTA devices: drain, gate, source and the size key in spice/ota_params.spice
 OTA = {
@@ -120,14 +113,6 @@ TRUNK_GAP = 1.0
 RING_MARGIN = 2.0
 RING_WIDTH = 0.6
 
-LAYERS = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "psd": (14, 0), "nwell": (31, 0),
-    "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0), "via3": (49, 0),
-    "metal4": (50, 0), "metal4_pin": (50, 2), "metal4_text": (50, 25), "via4": (66, 0), "metal5": (67, 0),
-    "topvia1": (125, 0), "topmetal1": (126, 0),
-}
-
-
 def read_params(path):
     values = {}
     for line in path.read_text().splitlines():
@@ -148,45 +133,22 @@ def sizes():
     return devices
 
 
-class Core:
+class Core(Canvas):
+    """The core's canvas, drawn row by row: base is the current row's origin."""
+
     def __init__(self):
-        self.layout = pya.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("ota_core")
-        self.layers = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
-        self.pcells = {}
+        super().__init__("ota_core")
         self.base = 0.0
         self.stubs = []
 
     def box(self, layer, x1, y1, x2, y2):
-        y1, y2 = y1 + self.base, y2 + self.base
-        box = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-        self.top.shapes(self.layers[layer]).insert(box)
-
-    def square(self, layer, x, y, half):
-        self.box(layer, x - half, y - half, x + half, y + half)
-
-    def stack(self, x, y, lower, upper):
-        # Pads between two vias are drawn long to meet the 0.144 um2 minimum area.
-        for level in range(lower, upper + 1):
-            reach = 0.26 if lower < level < upper else 0.145
-            self.box(f"metal{level}", x - 0.145, y - reach, x + 0.145, y + reach)
-            if level < upper:
-                self.square(f"via{level}", x, y, 0.095)
+        super().box(layer, x1, y1 + self.base, x2, y2 + self.base)
 
     def stub(self, x, y, net):
         self.stubs.append((x, y + self.base, net))
 
     def pcell(self, name, x, **params):
-        key = (name, tuple(sorted(params.items())))
-        if key not in self.pcells:
-            self.pcells[key] = self.layout.create_cell(name, "SG13_dev", params)
-        cell = self.pcells[key]
-        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, self.base)))
-        return cell
-
-    def boxes(self, cell, layer):
-        return sorted((shape.dbbox() for shape in cell.shapes(self.layers[layer]).each()), key=lambda box: box.left)
+        return super().pcell(name, x, self.base, **params)
 
     # Units: two fingers with sources outside, or one passive
 
@@ -194,9 +156,9 @@ class Core:
         finger = round(finger, 2)
         cell = self.pcell("nmos" if polarity == "n" else "pmos", x,
                           w=f"{2 * finger:.2f}u", l=f"{length:.2f}u", ng="2")
-        strips = sorted({(round(box.left, 3), round(box.right, 3)) for box in self.boxes(cell, "metal1")})
+        strips = sorted({(round(box.left, 3), round(box.right, 3)) for box in self.shapes_of(cell, "metal1")})
         centres = [x + (left + right) / 2 for left, right in strips]
-        active = max(self.boxes(cell, "activ"), key=lambda box: box.width())
+        active = max(self.shapes_of(cell, "activ"), key=lambda box: box.width())
         left, right, height = x + active.left, x + active.right, active.height()
 
         # source bar below the active
@@ -406,23 +368,9 @@ def main(argv=None):
     # Rows are drawn once to measure them, then again flush right against the trunks.
     widths = draw().widths
     core = draw([max(widths) - width for width in widths])
-    options = pya.SaveLayoutOptions()
-    options.write_context_info = False
-    Path(arguments.gds).parent.mkdir(parents=True, exist_ok=True)
-    core.layout.write(arguments.gds, options)
+    core.write(arguments.gds)
     if arguments.png:
         picture(arguments.gds, arguments.png)
-
-
-def picture(gds, png):
-    import klayout.lay as lay
-
-    view = lay.LayoutView()
-    view.load_layout(gds, False)
-    view.load_layer_props(str(KIT_PYTHON.parent / "tech/sg13g2.lyp"))
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(png, 1200, 900)
 
 
 if __name__ == "__main__":

@@ -13,11 +13,12 @@ POWER_COMMAND ?= signoff sim signoff/modulator.toml power_split --corner typical
 MODEL_RUNS ?=
 MODEL_COMMAND ?= signoff sim signoff/modulator.toml model --corner {corner} --out {folder}
 GMID_TABLES ?= $(GMID_DIR)
-LAYOUT_PICTURE ?= doc/ota_core_layout.png
+BLOCK_RUNS ?= int1_network=build/signoff/int1_network int2_network=build/signoff/int2_network comparator=build/signoff/comparator
 
 # MODEL_RUNS lists model bench run folders (spaces between them) that hold the model's parameters at
 # every corner; when it is empty the model's curves take them from RUN.
-# Every run is cited at this commit unless its own variable (RUN_COMMIT, CORE_COMMIT, SPECTRUM_COMMIT,
+# BLOCK_RUNS gives the run folders of the drawn blocks other than the OTA core, as NAME=FOLDER.
+# Every run is cited at this commit unless its own variable (RUN_COMMIT, CORE_COMMIT, BLOCK_COMMIT, SPECTRUM_COMMIT,
 # POWER_COMMIT, GMID_COMMIT, MODEL_COMMIT) gives another.
 COMMIT ?= $(shell git rev-parse --short HEAD 2>/dev/null)
 
@@ -32,4 +33,4 @@ datasheet:
 		--power-run '$(POWER_RUN)' --power-command '$(POWER_COMMAND)' --power-commit '$(POWER_COMMIT)' \
 		--gmid '$(GMID_TABLES)' --gmid-commit '$(GMID_COMMIT)' \
 		--model-runs '$(MODEL_RUNS)' --model-command '$(MODEL_COMMAND)' --model-commit '$(MODEL_COMMIT)' \
-		--layout-picture '$(LAYOUT_PICTURE)' --commit '$(COMMIT)'
+		$(foreach run,$(BLOCK_RUNS),--block-run '$(run)') --block-commit '$(BLOCK_COMMIT)' --commit '$(COMMIT)'

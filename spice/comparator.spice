@@ -3,8 +3,10 @@
 .subckt comparator inp inn clk rst q qb vdd vss
 
 * input pair and tail
-xm1 dp inp tail vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ 2 um2 for about 4 mV offset sigma, 20 fF input
-xm2 dn inn tail vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ matches xm1
+* Each side is two units of two 1 um fingers with a shared drain, one unit in each row of a
+* cross-coupled quad. Drain and source areas are those of the drawn units.
+xm1 dp inp tail vss sg13_lv_nmos w=4u l=0.5u ng=4 ad=0.76p as=1.36p pd=5.52u ps=10.72u $ 2 um2 for about 4 mV offset sigma, 20 fF input
+xm2 dn inn tail vss sg13_lv_nmos w=4u l=0.5u ng=4 ad=0.76p as=1.36p pd=5.52u ps=10.72u $ matches xm1
 xm0 tail clk vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ short, so the pair fires fast at slow
 
 * cross-coupled pair
@@ -49,14 +51,5 @@ xm30 qz rstn vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u
 xm31 qb clrb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xm32 qb q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xm33 qb rstn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-
-* wire loads
-xw1 outn vss cparasitic c=2f
-xw2 outp vss cparasitic c=2f
-xw3 dp vss cparasitic c=1f
-xw4 dn vss cparasitic c=1f
-xw5 tail vss cparasitic c=1f
-xw6 q vss cparasitic c=2f
-xw7 qb vss cparasitic c=2f
 
 .ends comparator

@@ -6,44 +6,62 @@ import pytest
 from maasigmadelta import model
 from maasigmadelta import model_bench as bench
 
-NETLIST = """* two networks
-.subckt int1_network inp inn suma sumb x1p x1n vdd vss
-XCsa ta ba cap_cmim w=18.2u l=18.2u
-XSina ba inp ph1d ph1db vdd vss tgate wn=48u wp=96u
-XCra tra bra cap_cmim w=2.8u l=2.8u
-XCia suma x1p cap_cmim w=36.46u
-+ l=36.46u
-XCsb tb bb cap_cmim w=18.0u l=18.0u
-XCrb trb brb cap_cmim w=2.8u l=2.8u
-XCib sumb x1n cap_cmim w=36.46u l=36.46u
-XWsa suma vss cparasitic c=15f
-XWsb sumb vss cparasitic c=15f
-XWoa x1p vss cparasitic c=25f
-.ends int1_network
-.subckt int2_network x1p x1n suma sumb x2p x2n vdd vss
-XCsxa ta ba cap_cmim w=18.2u l=18.2u
-XCsxb tb bb cap_cmim w=18.2u l=18.2u
-XCsda ta da cap_cmim w=12.86u l=12.86u
-XCsdb tb db cap_cmim w=12.86u l=12.86u
-XCia suma x2p cap_cmim w=25.77u l=25.77u
-XCib sumb x2n cap_cmim w=25.77u l=25.77u
-XWsa suma vss cparasitic c=10f
-.ends int2_network
-"""
+def units(name, top, bottom, count, side="9.1u"):
+    return "".join(f"{name}{index} {top} {bottom} cap_cmim w={side} l={side}\n" for index in range(1, count + 1))
 
 
-def test_network_capacitors_by_role():
+# Two networks drawn in units, as the schematic writes them
+NETLIST = (
+    "* two networks\n.subckt int1_network inp inn suma sumb x1p x1n vdd vss\n"
+    + units("XCsa", "ta", "ba", 4) + units("XCsb", "tb", "bb", 4)
+    + "XCra tra bra cap_cmim w=2.8u l=2.8u\nXCrb trb brb cap_cmim w=2.8u\n+ l=2.8u\n"
+    + units("XCia", "suma", "x1p", 16) + units("XCib", "sumb", "x1n", 16)
+    + "XSina ba inp ph1d ph1db vdd vss tgate wn=96u wp=192u\n.ends int1_network\n"
+    + ".subckt int2_network x1p x1n suma sumb x2p x2n vdd vss\n"
+    + units("XCsxa", "ta", "ba", 4) + units("XCsxb", "tb", "bb", 4)
+    + units("XCsda", "ta", "da", 2) + units("XCsdb", "tb", "db", 2)
+    + units("XCia", "suma", "x2p", 8) + units("XCib", "sumb", "x2n", 8)
+    + ".ends int2_network\n")
+
+# The first network as Magic writes it: devices renumbered, plates in either order, wiring as C lines,
+# a ring of shorted dummies and one unit of Ci1 left with its top plate on a net of its own
+EXTRACTED = (
+    "* int1_network, extracted by Magic\n.subckt int1_network inp inn suma sumb x1p x1n vdd vss\n"
+    + "".join(f"X{index} ta ba cap_cmim l=9.1u w=9.1u\n" for index in range(4))
+    + "".join(f"X{index} bb tb cap_cmim l=9.1u w=9.1u\n" for index in range(4, 8))
+    + "X8 tra bra cap_cmim l=2.8u w=2.8u\nX9 trb brb cap_cmim l=2.8u w=2.8u\n"
+    + "".join(f"X{index} suma x1p cap_cmim l=9.1u w=9.1u\n" for index in range(10, 25))
+    + "X25 a_120_34# x1p cap_cmim l=9.1u w=9.1u\n"
+    + "".join(f"X{index} sumb x1n cap_cmim l=9.1u w=9.1u\n" for index in range(26, 42))
+    + "".join(f"X{index} vss vss cap_cmim l=9.1u w=9.1u\n" for index in range(42, 60))
+    + "X60 ba inp ph1d vss sg13_lv_nmos w=96u l=0.13u ng=48\n"
+    + "Cw0 suma vss 1.5e-15\nCw1 x1p suma 2.5e-16\nCw2 sumb vss 1.75f\nCw3 ta vss 3e-15\n"
+    + ".ends int1_network\n")
+
+
+def test_network_units_by_role():
     sizes, wires = bench.network_capacitors(NETLIST)
-    assert np.allclose(sizes["sampling1"], [(18.2e-6, 18.2e-6), (18.0e-6, 18.0e-6)], rtol=1e-12, atol=0)
-    assert np.allclose(sizes["integrating1"], [(36.46e-6, 36.46e-6)] * 2, rtol=1e-12, atol=0)
-    assert np.allclose(sizes["sampling2b"], [(12.86e-6, 12.86e-6)] * 2, rtol=1e-12, atol=0)
-    assert np.allclose(wires["parasitic1"], [15e-15, 15e-15], rtol=1e-12, atol=0)
-    assert np.allclose(wires["parasitic2"], [10e-15], rtol=1e-12, atol=0)
+    unit, small = (9.1e-6, 9.1e-6), (2.8e-6, 2.8e-6)
+    assert [len(side) for side in sizes["sampling1"]] == [4, 4]
+    assert [len(side) for side in sizes["integrating1"]] == [16, 16]
+    assert sizes["resonator"] == ([small], [small])
+    assert [len(side) for side in sizes["sampling2b"]] == [2, 2]
+    assert [len(side) for side in sizes["integrating2"]] == [8, 8]
+    assert all(size == pytest.approx(unit) for side in sizes["integrating2"] for size in side)
+    assert wires == {"parasitic1": [0.0, 0.0], "parasitic2": [0.0, 0.0]}
 
 
-def test_network_without_a_capacitor_fails():
-    with pytest.raises(bench.BenchError, match="XCrb"):
-        bench.network_capacitors(NETLIST.replace("XCrb trb brb cap_cmim w=2.8u l=2.8u\n", ""))
+def test_renamed_network_read_by_its_nets():
+    sizes, wiring, stray = bench.cell_capacitors(EXTRACTED, "int1_network")
+    assert [len(side) for side in sizes["sampling1"]] == [4, 4]
+    assert [len(side) for side in sizes["integrating1"]] == [15, 16]
+    assert wiring["suma"] == pytest.approx(1.75e-15) and wiring["sumb"] == pytest.approx(1.75e-15)
+    assert stray == 1
+
+
+def test_network_without_a_role_fails():
+    with pytest.raises(bench.BenchError, match="no cap_cmim between trb and brb"):
+        bench.cell_capacitors(NETLIST.replace("XCrb trb brb", "XCrb trb x1n"), "int1_network")
     with pytest.raises(bench.BenchError, match="no subcircuit int2_network"):
         bench.network_capacitors(NETLIST.split(".subckt int2_network")[0])
     with pytest.raises(bench.BenchError, match="no .ends"):
@@ -154,7 +172,7 @@ def test_drive_decks_take_the_bias_cell_outputs():
 def test_second_ota_gets_its_own_load():
     sizes, _ = bench.network_capacitors(NETLIST)
     line = bench.second_load(sizes)
-    assert line == ".param side_integrating=25.77u side_sampling=18.2u side_resonator=12.86u side_load=2.8u"
+    assert line == ".param side_integrating=25.74u side_sampling=18.2u side_resonator=12.87u side_load=2.8u"
     body = (bench.ROOT / "bench/ota_ac.inc").read_text()
     old = bench.load_line(body)
     text = bench.deck(bench.SECOND_OTA[0], "h", "n", [(old + "\n", line + "\n")])
@@ -165,15 +183,15 @@ def test_second_ota_gets_its_own_load():
         bench.load_line(body.replace(".param side_", "* "))
 
 
-def test_square_sides_of_a_role():
+def test_equivalent_side_of_a_role():
     sizes, _ = bench.network_capacitors(NETLIST)
-    assert bench.square_side(sizes, "integrating1") == pytest.approx(36.46e-6)
-    with pytest.raises(bench.BenchError, match="2 different"):
-        bench.square_side(sizes, "sampling1")
-    with pytest.raises(bench.BenchError, match="not square"):
-        bench.square_side({"resonator": [(2.8e-6, 3.0e-6)]}, "resonator")
-    with pytest.raises(bench.BenchError, match="0 different"):
-        bench.square_side(sizes, "absent")
+    assert bench.equivalent_side(sizes, "integrating1") == pytest.approx(36.4e-6)
+    uneven = {"sampling1": ([(9.1e-6, 9.1e-6)] * 4, [(9.1e-6, 9.1e-6)] * 2)}
+    assert bench.equivalent_side(uneven, "sampling1") == pytest.approx(9.1e-6 * math.sqrt(3))
+    with pytest.raises(bench.BenchError, match="no units"):
+        bench.equivalent_side(sizes, "absent")
+    with pytest.raises(bench.BenchError, match="no units"):
+        bench.equivalent_side({"resonator": ([(2.8e-6, 2.8e-6)], [])}, "resonator")
 
 
 def test_held_outputs_of_the_ota_deck():

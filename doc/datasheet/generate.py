@@ -24,6 +24,18 @@ ROOT = Path(__file__).resolve().parents[2]
 CONFIG = ROOT / "signoff/modulator.toml"
 CORE_CONFIG = ROOT / "signoff/ota_core.toml"
 
+# Drawn blocks: name, what it holds and what its picture shows
+DRAWN = [
+    ("ota_core", "OTA core", "the OTA with its switched-capacitor CMFB, the four input devices in a common-centroid "
+     "array and the CMFB capacitors interleaved"),
+    ("int1_network", "First integrator's network",
+     "Cs1 and Ci1 as 125 fF units interleaved between the sides inside a ring of dummies, Cr as a twin pair, and "
+     "the switches mirrored about the centre line"),
+    ("int2_network", "Second integrator's network",
+     "Cs2a, Cs2b and Ci2 as 125 fF units, every capacitor centred on the array, inside a ring of dummies"),
+    ("comparator", "Comparator", "the StrongARM latch and its SR latch, mirrored about the differential axis"),
+]
+
 CLOCK_HZ = 16e6
 BAND_HZ = 250e3
 SPECTRUM_CORNER = "slow"
@@ -345,16 +357,37 @@ def corners_table(limits):
     return "\n".join(lines)
 
 
-def area(values, core_run):
-    chosen = [value for value in values if value.row == "core_area"]
-    if chosen:
-        return chosen[0].value, "modulator"
-    report = _require(Path(core_run.folder) / "report.json", "report of the core run")
+def drawn_areas(modulator_run):
+    """Each drawn block's area, its bounding box in the layout, from the modulator run's LVS figures."""
+    report = _require(Path(modulator_run.folder) / "report.json", "report of the modulator run")
     try:
         figures = json.loads(report.read_text())["figures"]
-        return float(figures["ota_core.area_um2"]), "core"
-    except (ValueError, KeyError, TypeError):
-        raise DatasheetError(f"{report}: no figure ota_core.area_um2") from None
+        return {name: float(figures[f"{name}.area_um2"]) for name, _, _ in DRAWN}
+    except (ValueError, KeyError, TypeError) as error:
+        raise DatasheetError(f"{report}: no area figure {error}") from None
+
+
+def drawn_section(block_runs, areas, pictures, picture_link):
+    lines = ["| Block | Area (um2) | Sign-off run |", "|---|---|---|"]
+    for name, title, _ in DRAWN:
+        lines.append(f"| {title} | {areas[name]:.0f} | {block_runs[name].cite()} |")
+    lines.append(f"| All four | {sum(areas.values()):.0f} | |")
+    parts = ["\n".join(lines)]
+    for name, title, shows in DRAWN:
+        run = block_runs[name]
+        config = ROOT / f"signoff/{name}.toml"
+        limits = datasheet.load_limits(config)
+        values = datasheet.read_values(Path(run.folder) / "spec/values.csv", limits)
+        status = datasheet.read_table(Path(run.folder) / "spec/table.md", limits)
+        datasheet.check_run(values, status)
+        parts.append(f"""### {title}
+
+{core_table(limits, values, status)}
+
+![Layout of the {title[0].lower() + title[1:]}]({picture_link(pictures[name])})
+
+The layout as drawn by `make gds`: {shows}.""")
+    return "\n\n".join(parts)
 
 
 def power_section(run, values, limits):
@@ -477,12 +510,25 @@ def write(arguments):
         del runs["spectrum"]
     for run in runs.values():
         _require(run.folder, "run folder")
-    picture = _require(arguments.layout_picture, "layout picture; run make layout")
+    block_runs = {"ota_core": runs["core"]}
+    for entry in arguments.block_run:
+        name, _, folder = entry.partition("=")
+        if name not in {block for block, _, _ in DRAWN} or not folder:
+            raise DatasheetError(f"--block-run {entry!r}: not NAME=FOLDER of a drawn block")
+        block_runs[name] = Run(_require(folder, "run folder"), arguments.block_command.format(name=name),
+                               arguments.block_commit or arguments.commit)
+    missing = [name for name, _, _ in DRAWN if name not in block_runs]
+    if missing:
+        raise DatasheetError(f"no run of {', '.join(missing)}; give --block-run NAME=FOLDER")
+    pictures = {name: _require(Path(arguments.layout_pictures) / f"{name}_layout.png", "layout picture; run make gds")
+                for name, _, _ in DRAWN}
     output = Path(arguments.output)
     figures = Path(arguments.figures)
     figures.mkdir(parents=True, exist_ok=True)
     relative = figures.relative_to(output.parent) if figures.is_relative_to(output.parent) else figures.resolve()
-    picture_link = picture.relative_to(output.parent) if picture.is_relative_to(output.parent) else picture.resolve()
+
+    def picture_link(picture):
+        return picture.relative_to(output.parent) if picture.is_relative_to(output.parent) else picture.resolve()
 
     limits = datasheet.load_limits(CONFIG)
     values = datasheet.read_values(Path(runs["modulator"].folder) / "spec/values.csv", limits)
@@ -492,7 +538,7 @@ def write(arguments):
     core_values = datasheet.read_values(Path(runs["core"].folder) / "spec/values.csv", core_limits)
     core_status = datasheet.read_table(Path(runs["core"].folder) / "spec/table.md", core_limits)
     datasheet.check_run(core_values, core_status)
-    core_area, area_from = area(values, runs["core"])
+    areas = drawn_areas(runs["modulator"])
 
     gmid_path, gain_path = gmid_figures(runs["gmid"].folder, figures)
     open_loop_path, open_loop = open_loop_figure(runs["modulator"], limits.corners, figures)
@@ -529,8 +575,7 @@ parameters of its own bench at that corner, gives {spectrum["model_sndr_db"]:.1f
                          "was not run on the circuits of the runs above, so it is left out here and stands in "
                          "signoff/pending as transistor-spectrum.")
     folders = ", ".join(str(run.folder) for run in runs.values())
-    modulator, core = runs["modulator"], runs["core"]
-    area_run = modulator if area_from == "modulator" else core
+    modulator = runs["modulator"]
     text = f"""\
 {DESCRIPTION}
 
@@ -556,12 +601,7 @@ run at, and "not measured" is a figure that the run does not hold.
 
 {results_table(limits, values, status)}
 
-The drawn OTA core on its own, from {core.cite()}, is judged on its extracted layout:
-
-{core_table(core_limits, core_values, core_status)}
-
-The drawn core (the OTA with its common-mode feedback) takes {core_area:.0f} um2, its bounding box in the
-layout, from {area_run.cite()}.
+The drawn blocks on their own are in the section "Drawn blocks" below.
 
 ## Power
 
@@ -617,12 +657,13 @@ SNDR in 250 kHz against the tone's level, from the behavioural model at each of 
 {NUMBERS.get(len(limits.corners), len(limits.corners))} corners with the parameters that its bench wrote there
 (params.json) and its noise, {MODEL_LENGTH} cycles a point. The parameters come from {model_sources}. The dashed line is the {limits.rows["sndr"].minimum:g} dB row, which holds at -6 dBFS (dotted).
 
-### Drawn core
+## Drawn blocks
 
-{f"![Layout of the OTA core]({picture_link})"}
+Four blocks are drawn, each judged on its own extracted layout by its own configuration. The bias, the clock
+generator, the power-on pulse and the sequencer are still schematics. The areas are the bounding boxes in the
+layout, from {modulator.cite()}.
 
-The OTA core's layout as drawn by `make layout`, with the four input devices in a common-centroid array and the
-common-mode feedback capacitors interleaved.
+{drawn_section(block_runs, areas, pictures, picture_link)}
 """
     heading = f"# maasigmadelta datasheet\n\nGenerated by `make datasheet` from {folders}.\n\n"
     output.write_text(heading + _wrap(text))
@@ -652,9 +693,13 @@ def main(argv=None):
                              "parameters; the modulator's run when empty")
     parser.add_argument("--model-command", default="signoff sim signoff/modulator.toml model --corner {corner} --out {folder}",
                         help="the command of each model run, with {corner} and {folder}")
-    parser.add_argument("--layout-picture", required=True)
+    parser.add_argument("--block-run", action="append", default=[],
+                        help="NAME=FOLDER: the sign-off run folder of another drawn block, once for each")
+    parser.add_argument("--block-command", default="signoff run signoff/{name}.toml",
+                        help="the command of each block's run, with {name}")
+    parser.add_argument("--layout-pictures", default=str(ROOT / "doc"), help="the folder of BLOCK_layout.png")
     parser.add_argument("--commit", default="", help="commit of every run, unless one of its own is given")
-    for name in ("run", "core", "spectrum", "power", "gmid", "model"):
+    for name in ("run", "core", "block", "spectrum", "power", "gmid", "model"):
         parser.add_argument(f"--{name}-commit", default="")
     parser.add_argument("--output", required=True, help="the Markdown file")
     parser.add_argument("--figures", required=True, help="the folder of the plots")

@@ -38,13 +38,16 @@ class BenchError(RuntimeError):
 
 # Capacitors of the integrator networks
 
+# Each role joins one pair of nets on each side, top plate first. Magic renames every device and a
+# capacitor is drawn as many units, so a role is every cap_cmim between its nets, whatever its name.
 CAPACITOR_ROLES = {
-    "int1_network": {"XCsa": "sampling1", "XCsb": "sampling1", "XCra": "resonator", "XCrb": "resonator",
-                     "XCia": "integrating1", "XCib": "integrating1"},
-    "int2_network": {"XCsxa": "sampling2a", "XCsxb": "sampling2a", "XCsda": "sampling2b", "XCsdb": "sampling2b",
-                     "XCia": "integrating2", "XCib": "integrating2"},
+    "int1_network": {"sampling1": (("ta", "ba"), ("tb", "bb")), "resonator": (("tra", "bra"), ("trb", "brb")),
+                     "integrating1": (("suma", "x1p"), ("sumb", "x1n"))},
+    "int2_network": {"sampling2a": (("ta", "ba"), ("tb", "bb")), "sampling2b": (("ta", "da"), ("tb", "db")),
+                     "integrating2": (("suma", "x2p"), ("sumb", "x2n"))},
 }
 SUMMING_NODES = ("suma", "sumb")
+WIRE_LOADS = {"int1_network": "parasitic1", "int2_network": "parasitic2"}
 
 
 def _value(word):
@@ -81,26 +84,50 @@ def subcircuit(netlist_text, name):
     return body
 
 
+def cell_capacitors(netlist_text, cell):
+    """One network's units of each role as (w, l) pairs, side by side, its summing nodes' wiring
+    capacitance, and the count of units that join no role's nets (shorted dummies aside).
+
+    The wiring is every capacitor element (Magic's C lines, or a cparasitic) on a summing node, whatever
+    its other end.
+    """
+    roles = CAPACITOR_ROLES[cell]
+    units = {role: ([], []) for role in roles}
+    wiring = dict.fromkeys(SUMMING_NODES, 0.0)
+    stray = 0
+    for words in subcircuit(netlist_text, cell):
+        parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+        nets = [word.lower() for word in words[1:] if "=" not in word]
+        if "cap_cmim" in nets:
+            plates = tuple(nets[:2])
+            if "w" not in parameters or "l" not in parameters:
+                raise BenchError(f"{cell}: {words[0]} gives no w and l")
+            size = (_value(parameters["w"]), _value(parameters["l"]))
+            found = [(role, side) for role, pairs in roles.items() for side, pair in enumerate(pairs)
+                     if plates in (pair, pair[::-1])]
+            for role, side in found:
+                units[role][side].append(size)
+            if not found and plates[0] != plates[1]:
+                stray += 1
+        elif (words[0][0].lower() == "c" and len(nets) >= 3) or "cparasitic" in nets:
+            value = _value(parameters["c"]) if "cparasitic" in nets else _value(nets[2])
+            for node in SUMMING_NODES:
+                if node in nets[:2] and nets[0] != nets[1]:
+                    wiring[node] += value
+    for role, sides in units.items():
+        for pair, found in zip(roles[role], sides):
+            if not found:
+                raise BenchError(f"{cell}: no cap_cmim between {pair[0]} and {pair[1]}")
+    return units, wiring, stray
+
+
 def network_capacitors(netlist_text):
-    """Each role's capacitors as (w, l) pairs, and the wire loads on the summing nodes, from the network cells."""
-    sizes = {}
-    wires = {"parasitic1": [], "parasitic2": []}
-    for cell, roles in CAPACITOR_ROLES.items():
-        found = set()
-        for words in subcircuit(netlist_text, cell):
-            name = words[0]
-            parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
-            model_name = next((word for word in words[1:] if "=" not in word and word.lower().startswith(("cap_", "cpar"))), None)
-            if model_name == "cap_cmim" and name in roles:
-                if "w" not in parameters or "l" not in parameters:
-                    raise BenchError(f"{cell}: {name} gives no w and l")
-                sizes.setdefault(roles[name], []).append((_value(parameters["w"]), _value(parameters["l"])))
-                found.add(name)
-            elif model_name == "cparasitic" and any(node in SUMMING_NODES for node in words[1:3]):
-                wires["parasitic1" if cell == "int1_network" else "parasitic2"].append(_value(parameters["c"]))
-        missing = sorted(set(roles) - found)
-        if missing:
-            raise BenchError(f"{cell}: no cap_cmim named {', '.join(missing)}")
+    """Each role's units, side by side, and the summing-node wiring of each network, side by side."""
+    sizes, wires = {}, {}
+    for cell in CAPACITOR_ROLES:
+        units, wiring, _ = cell_capacitors(netlist_text, cell)
+        sizes.update(units)
+        wires[WIRE_LOADS[cell]] = [wiring[node] for node in SUMMING_NODES]
     return sizes, wires
 
 
@@ -172,8 +199,9 @@ def printed(log, name):
 # Figures from the block runs
 
 def capacitances(folder, header, netlist, sizes):
-    """Each distinct cap_cmim size measured at 1 MHz at the corner."""
-    distinct = sorted({size for pairs in sizes.values() for size in pairs})
+    """Each role's capacitance at the corner, the sum of a side's units and the mean of the sides, from each
+    distinct cap_cmim size measured at 1 MHz."""
+    distinct = sorted({size for sides in sizes.values() for side in sides for size in side})
     lines = ["* cap_cmim sizes of the integrator networks", f".include {header}"]
     for index, (width, length) in enumerate(distinct):
         lines += [f"V{index} n{index} 0 dc 0 ac 1", f"X{index} n{index} 0 cap_cmim w={width:.4g} l={length:.4g}"]
@@ -183,7 +211,8 @@ def capacitances(folder, header, netlist, sizes):
     lines += ["quit", ".endc", ".end"]
     _, log = run(folder, "capacitors", "\n".join(lines) + "\n")
     measured = {size: printed(log, f"c{index}")[-1] for index, size in enumerate(distinct)}
-    return {role: float(np.mean([measured[size] for size in pairs])) for role, pairs in sizes.items()}
+    return {role: float(np.mean([sum(measured[size] for size in side) for side in sides]))
+            for role, sides in sizes.items()}
 
 
 def drive_figures(table):
@@ -247,22 +276,22 @@ def gain_curve(outputs, gains_db):
     return model.fit_static_gain(outputs, [10 ** (gain / 20) for gain in gains_db])
 
 
-def square_side(sizes, role):
-    """The side of a role's cap_cmim, each of which must be the same square."""
-    pairs = set(sizes.get(role, ()))
-    if len(pairs) != 1:
-        raise BenchError(f"{role}: {len(pairs)} different capacitor sizes where one was expected")
-    (width, length), = pairs
-    if not math.isclose(width, length, rel_tol=1e-9):
-        raise BenchError(f"{role}: {width:.4g} by {length:.4g} is not square")
-    return width
+def equivalent_side(sizes, role):
+    """The side of one square cap_cmim with the area of a role's units on one side (the mean of the sides).
+
+    The OTA deck draws each load as one square. Against the units it leaves out their extra edges only.
+    """
+    sides = sizes.get(role)
+    if not sides or not all(sides):
+        raise BenchError(f"{role}: no units on one side or both")
+    return math.sqrt(np.mean([sum(width * length for width, length in side) for side in sides]))
 
 
 def second_load(sizes):
     """ota_ac's load sides for the second OTA: Ci2, Cs2a, Cs2b in the place of Cr, and Cr as the load."""
     slots = (("integrating", "integrating2"), ("sampling", "sampling2a"), ("resonator", "sampling2b"),
              ("load", "resonator"))
-    return ".param " + " ".join(f"side_{slot}={square_side(sizes, role) * 1e6:.6g}u" for slot, role in slots)
+    return ".param " + " ".join(f"side_{slot}={equivalent_side(sizes, role) * 1e6:.4g}u" for slot, role in slots)
 
 
 def load_line(text):

@@ -180,15 +180,23 @@ def check(path, cell_name=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m maasigmadelta.rules")
-    parser.add_argument("gds", help="layout to check")
-    parser.add_argument("--cell", help="top cell (default the only top cell)")
+    parser.add_argument("gds", nargs="+", help="layouts to check, each block's own")
+    parser.add_argument("--cell", help="top cell of a single layout (default its only top cell)")
     arguments = parser.parse_args(argv)
+    if arguments.cell and len(arguments.gds) > 1:
+        parser.error("--cell needs a single layout")
+    totals = {}
     try:
-        figures = check(arguments.gds, arguments.cell)
+        for path in arguments.gds:
+            figures = check(path, arguments.cell)
+            for name, value in figures.items():
+                if len(arguments.gds) > 1:
+                    print(f"{Path(path).stem}_{name} = {value}")
+                totals[name] = totals.get(name, 0) + value
     except RuleError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
+    for name, value in totals.items():
         print(f"{name} = {value}")
     return 0
 

@@ -509,6 +509,38 @@ The mechanism was then traced on the core with the new replica. pd_split at fast
 
 **Fix.** Both changed. ota_ac starts every operating point from a nodeset of the summing nodes at vcmi and the outputs at vcm, and the sign-off simulates Magic's netlist with its parallel fingers merged (`make extract`, src/maasigmadelta/merge_fingers.py), set as the core's `extracted` netlist. `signoff run signoff/ota_core.toml` then passed whole, with 57.9 dB at fast as the lowest gain and ota_ac taking about a minute for the three corners (2026-12-25, extracted).
 
+## Integrator network layouts
+
+**Failure.** The first routing of the first integrator's network put 30.6 fF between ta and ba, 80 fF between suma and x1p, 19.8 fF between tra and bra (more than Cr's own 12 fF) and 63 fF between suma and sumb. That would have moved Cs1/Ci1 by about 2% and more than doubled Cr. Run: `signoff extract layout/extract.toml int1_network` on the first cut.
+
+**Cause.** Top-plate and bottom-plate tracks shared each channel over the array, and their trunks ran side by side.
+
+**Fix.** Each unit's bottom-plate tab sits below it, and every other array row is flipped, so that each channel carries only top plates or only bottom plates. The quiet nets (suma, ta, tra) run between vss shields, apart from the driven ones, and the trunks go quiet, vss, then driven. A flipped unit is turned round by 180 degrees, because with a plain flip its tab stubs landed at the same x as the facing row's and shorted suma to sumb and x1p to x1n (LVS). The extraction now gives 14.6 fF between suma and x1p and 3.6 fF between ta and ba, almost all of it the units' own plate-to-plate edge (0.88 fF a unit), which scales with the unit count and leaves the ratios alone.
+
+**Failure.** In the second integrator's network the ta and da trunks ran side by side in the spine, with 6.3 fF between them (about 4 fF of it wiring, a 1.7% error in Cs2b/Ci2), and suma, sumb, ta and tb ran side by side across the capacitor channel (20 fF suma to sumb, 11 fF ta to tb). Run: `signoff extract layout/extract.toml int2_network` on the first cut.
+
+**Cause.** The spine and the channel were ordered by net, not by what each net couples into.
+
+**Fix.** A grounded shield trunk runs between ta and da (2.4 fF left, nearly all the units' own edge), each side's top-plate pair is kept together with shields and a 2.7 um gap between the sides (10 fF and 0.3 fF left), and XSjoin was moved out past the summing-node switches.
+
+**Failure.** Both networks' first DRC runs flagged Metal2 under the 0.144 um2 minimum area (M2.d) on switches of one or two fingers. Run: `signoff run signoff/int1_network.toml --only drc,lvs`, and the same for int2_network.
+
+**Cause.** The Metal2 strap on a single drain strip is one via pad, 0.29 um square (0.084 um2).
+
+**Fix.** Such straps are drawn 0.5 um tall.
+
+**Failure.** A planted fault on the first network's drawing (one unit of Ci1 left unjoined) was not caught by its coefficient row: the bench still read sixteen units on each side. Run: `signoff run` of a copy of signoff/int1_network.toml with the fault given twice, once with fails = "spec:coefficients" and once with fails = "lvs" (2026-12-27). LVS caught it.
+
+**Cause.** With an `extracted` key, signoff simulates that file under a fault too, and the fault's build (`make gds`) draws but does not remake it, so the row ran on the unfaulted netlist. `signoff extract` cannot remake it either, since it writes no netlist for a layout that LVS rejects.
+
+**Fix.** The networks' and the comparator's own configurations simulate Magic's netlist directly, without the key. Their benches are short, so one device a finger costs little there, and under the fault the row then read 15 units and caught it (6.8% at every corner). The modulator keeps the merged netlists for speed, so its model fault (cs1_one_unit) cuts Cs1 in the schematic with the drawing, LVS still matches, and its build remakes the merged netlist (`make gds extract`). At slow the model bench then read 47.6 to 49.2 dB against 58.1 to 58.5 dB unfaulted (`signoff sim signoff/modulator.toml model --corner slow` on a copy with the patch applied and on the unpatched checkout, 2026-12-27).
+
+**Failure.** In the same fault run, the build of the fault that expected LVS failed with FileNotFoundError on /tmp/rfnmos_code_pre.py, which signoff counts as no catch.
+
+**Cause.** The kit's PCell library writes and deletes files of fixed names in the temporary folder while it loads, and the two faults' builds loaded it at the same time.
+
+**Fix.** layout/kit.py loads the library with a temporary folder of its own for each process. Four drawings started at once then all finished.
+
 ## Behavioural model against the transistors
 
 **Failure.** The model's first integrator, driven open loop with the transistors' input and bits, missed the transistor x1 by 12 mV at the first compared cycle at slow (2.4% of full scale). Run: `signoff sim signoff/modulator.toml model --corner slow`, 2026-12-25, extracted core.
