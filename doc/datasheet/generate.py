@@ -372,6 +372,7 @@ def drawn_section(block_runs, areas, pictures, picture_link):
     for name, title, _ in DRAWN:
         lines.append(f"| {title} | {areas[name]:.0f} | {block_runs[name].cite()} |")
     lines.append(f"| All four | {sum(areas.values()):.0f} | |")
+    lines.append(f"| The macro's drawn blocks, with the OTA core twice | {sum(areas.values()) + areas['ota_core']:.0f} | |")
     parts = ["\n".join(lines)]
     for name, title, shows in DRAWN:
         run = block_runs[name]

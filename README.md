@@ -177,33 +177,74 @@ Two commands set everything up on a fresh machine with the design tools installe
 | `make cosim` | builds the sequencer's Verilator library for ngspice's d_cosim |
 | `make seq-netlist` | synthesises the sequencer with the stock flow's synthesis step and writes it as a SPICE subcircuit on the kit's stdcells, build/synth/wakeup.spice, for the powerdown bench |
 | `make sim CORNER=slow` | runs the block and whole-macro benches at one corner |
-| `make gds` | draws the OTA core from the kit's PCells into build/layout/ota_core.gds, with its picture doc/ota_core_layout.png |
-| `make layout` | draws the OTA core, extracts it with Magic and merges its fingers (`make extract`), then runs the kit's DRC deck, netgen LVS and the check of that extraction through `signoff run signoff/ota_core.toml --only drc,lvs,pex` |
-| `make extract` | extracts the drawn core with Magic and merges its parallel fingers into build/extracted/ota_core_merged.spice |
+| `make gds` | draws the four drawn blocks from the kit's PCells into build/layout/BLOCK.gds, with their pictures doc/BLOCK_layout.png |
+| `make layout` | draws the four drawn blocks (`make gds`), extracts each with Magic and merges its fingers (`make extract`), then runs the kit's DRC deck, netgen LVS and the check of that extraction through `signoff run signoff/BLOCK.toml --only drc,lvs,pex` for each |
+| `make extract` | extracts each drawn block with Magic and merges its parallel fingers into build/extracted/BLOCK_merged.spice |
 | `make crossings` | each block's shortest bench at the crossings of the ranges that the sign-off corners leave out, and the whole macro at two of them (doc/crossings.md), outside CI |
 | `make mismatch` | the whole macro at +0.25 of full scale with 5 fixed-seed mismatch samples at typical, outside CI |
 | `make convert` | the whole macro converting four DC inputs at typical |
 | `make model CORNER=slow` | the model bench at one corner: block runs, the model's parameters (build/model/CORNER/spec/model/CORNER/params.json), its SNDR and its agreement with the transistor first integrator |
 | `make spectrum CORNER=slow` | the whole macro on transistors converting a coherent -6 dBFS tone for 2048 cycles after ready (about three hours at slow), then the model for the same tone with its noise off, outside CI |
-| `make datasheet` | writes doc/datasheet.md and its plots in doc/datasheet/ from finished runs (RUN, CORE_RUN, SPECTRUM and POWER_RUN, see mk/datasheet.mk) |
+| `make datasheet` | writes doc/datasheet.md and its plots in doc/datasheet/ from finished runs (RUN, CORE_RUN, BLOCK_RUNS, SPECTRUM and POWER_RUN, see mk/datasheet.mk) |
 | `make test` | the Python unit tests |
 | `make check` | everything that CI runs |
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the design machines. It runs every bench at the typical, slow, fast and fast_low corners, with fixed-seed mismatch where a row asks for it, and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints.
+The project needs the `signoff` command, which is installed on the design machines. It runs every bench at the typical, slow, fast and fast_low corners, with fixed-seed mismatch where a row asks for it, and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints. `make check` runs the five configurations side by side: signoff/modulator.toml for the whole macro, and one for each drawn block (ota_core, int1_network, int2_network, comparator).
+
+Planted faults are patches that signoff applies to a copy of the project, each of which must turn a passing check into a failing one:
+
+| Fault | Configuration | Patch | Caught by |
+|---|---|---|---|
+| wakeup_short_count | modulator | ready rises one clock edge early | the logic bench row |
+| bias_no_startup | modulator | the start-up injector of the bias cell clamps the wrong node | the startup row |
+| cs1_one_unit | modulator | Cs1 is one unit a side in the drawing and the schematic | the model's SNDR |
+| ota_core_no_row_ties | ota_core | the NMOS rows lose their tie strips | DRC |
+| int1_network_open_unit, int1_network_open_unit_lvs | int1_network | one unit of Ci1 has its top plate unjoined | the coefficient row (6.8%), and LVS |
+| comparator_swapped_gates | comparator | one input unit of each device in the quad takes the other input | LVS |
+
+The model fault cuts the schematic with the drawing because the macro simulates the merged netlists that `make extract` writes, signoff simulates that file under a fault too, and `signoff extract` writes none for a drawing that LVS rejects. A fault on the drawing alone, built with the draw-only `make gds`, would leave the old netlist in place and could not be seen by the model.
 
 ## Layout
 
-The drawn block is the OTA core, the OTA with its switched-capacitor CMFB (doc/ota_core_layout.png). layout/ota_core.py places the kit's sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd PCells in rows, each device split into two-finger units, and routes them on Metal2 channels to Metal4 trunks that carry the ports. The four input devices form a common-centroid array with dummies (ABCD over DCBA), the PMOS 2:5 mirrors with the replica's two copy devices at their ends, the sinks with their replica and the tail with its reference and the replica's share of it are interdigitated with dummies, and the CMFB capacitors are unit pairs placed P N N P. Tie strips run under every row, inside a substrate ring. Every port is labelled on Metal4 in the top cell, and so are cmc and vbcm, which the OTA benches hold. The CMFB senses on its own pins (sensep, sensen), which the integrator networks join to the outputs, so the loop bench can still break both loops on the extracted core.
+Four leaf blocks are drawn: the OTA core (twice in the macro, once in each integrator), the two integrators' switched-capacitor networks and the comparator. The bias, the clock generator, the power-on pulse and the sequencer are still schematics with estimated wire loads. Each drawn block has its own script in layout/, in KLayout Python on the kit's PCells, with the kit plumbing (PCell library, layers, via stacks, port labels, pictures) in layout/kit.py. `make gds` draws them all, and `make layout` draws, extracts and runs DRC, LVS and extraction through each block's own configuration.
 
-The kit's DRC deck, Magic and netgen judge the layout through `signoff run signoff/ota_core.toml`, which also runs ota_ac on the extracted core. That configuration leaves the bias cell out, so its ota_ac (bench/ota_core_ac.sp) feeds the core from a current source at each of the four currents that the bias cell gives the first OTA at the sign-off corners (6.3, 10.0, 13.4 and 14.4 uA) and judges every one of them at every corner. The modulator's ota_ac (bench/ota_ac.sp) feeds it from the bias cell, as the macro does. Both share the circuit and control block in bench/ota_ac.inc. Magic extracts one transistor a finger. The benches simulate that netlist with its parallel fingers merged back into multi-finger devices, every wiring capacitor kept (src/maasigmadelta/merge_fingers.py), because Magic's own netlist ran three times slower in the whole macro and lost the OTA benches' operating point at slow.
+| Block | Script | Picture | Area (um2) |
+|---|---|---|---|
+| OTA core | layout/ota_core.py | doc/ota_core_layout.png | 38667 |
+| First integrator's network | layout/int1_network.py | doc/int1_network_layout.png | 39370 |
+| Second integrator's network | layout/int2_network.py | doc/int2_network_layout.png | 18683 |
+| Comparator | layout/comparator.py | doc/comparator_layout.png | 1759 |
+
+The areas are the bounding boxes that signoff's LVS prints (`signoff run signoff/BLOCK.toml --only drc,lvs` on commit 8162c34). Together they take 98479 um2, and with the OTA core placed twice the macro's drawn blocks take 137146 um2.
+
+The OTA core places the kit's sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd PCells in rows, each device split into two-finger units, and routes them on Metal2 channels to Metal4 trunks that carry the ports. The four input devices form a common-centroid array with dummies (ABCD over DCBA), the PMOS 2:5 mirrors with the replica's two copy devices at their ends, the sinks with their replica and the tail with its reference and the replica's share of it are interdigitated with dummies, and the CMFB capacitors are unit pairs placed P N N P. Tie strips run under every row, inside a substrate ring. Every port is labelled on Metal4 in the top cell, and so are cmc and vbcm, which the OTA benches hold. The CMFB senses on its own pins (sensep, sensen), which the integrator networks join to the outputs, so the loop bench can still break both loops on the extracted core.
+
+Each network draws every capacitor but Cr as a whole number of one 9.1 um cap_cmim unit (about 125 fF): Cs1 is 4 units a side and Ci1 16, and in the second network Cs2a is 4, Cs2b 2 and Ci2 8. The schematics use the same units, so the ratios 0.25, 0.5 and 0.25 are exact before wiring. The squares that the schematics had before gave 0.24991 for Cs1/Ci1 at typical and 0.49936 for Cs2a/Ci2 at slow, through their edges (the coefficient benches below on the schematics of e591b00). The a and b units are interleaved in one array, and each capacitor of each side is centred on it, so a linear gradient moves each ratio and not the difference between the sides. A ring of dummy units, plates tied together and to vss, surrounds each array. Cr is one 2.8 um unit a side, the two drawn side by side. The switches of the b side mirror those of the a side about the centre line. Top-plate and bottom-plate tracks never share a channel, the nets at the virtual ground (suma, ta, tra) run between vss shields, and the clocks run on the far side of the switch rows. The plates' own nets (ta, ba and so on) are labelled as well as the ports, so that the netlist of a faulty drawing still names them.
+
+The comparator's input pair is a cross-coupled quad in two rows with dummies at the row ends, over its tail. Every net of the dp side and the dn side is the mirror image of its partner, through tracks split or twisted at the axis with vss shields round the twists, so that dp and dn couple to every other net within 0.005 fF. The first cut, an ABBA row, gave a systematic offset of 1.3 mV at typical from 0.06 fF more clock coupling on dp (doc/failures.md, "Comparator layout").
+
+Magic extracts one transistor a finger. The macro's benches simulate that netlist with its parallel fingers merged back into multi-finger devices, every wiring capacitor kept (src/maasigmadelta/merge_fingers.py, `make extract`), because Magic's own netlist of the OTA core ran three times slower in the whole macro and lost the OTA benches' operating point at slow. The three later blocks' own configurations simulate Magic's netlist directly: their benches are short, and a planted fault in a drawing reaches only that netlist.
+
+Each drawn block is judged on its own by one configuration with one row, at the four corners:
+
+| Configuration | Row | Limit | Bench |
+|---|---|---|---|
+| signoff/ota_core.toml | ota_gain, the OTA's DC gain at the four currents that the bias cell gives it (locked) | at least 55 dB | bench/ota_core_ac.sp |
+| signoff/int1_network.toml | coefficients, the largest error of Cs1/Ci1 against 0.25 on either side | at most 1% | python3 -m maasigmadelta.network_bench int1_network, with bench/int1_coefficients.sp |
+| signoff/int2_network.toml | coefficients, the largest error of Cs2a/Ci2 against 0.5 and Cs2b/Ci2 against 0.25 | at most 1% | python3 -m maasigmadelta.network_bench int2_network, with bench/int2_coefficients.sp |
+| signoff/comparator.toml | decision_time, strobe rising to q settled (10% or 90% of the supply) for ±1 mV | at most 20 ns | bench/comp_decision.sp |
+
+The coefficient benches hold every switch at its phase-2 level, drive the extracted network from ideal sources, hold each summing node at vcmi with an ideal amplifier, and read each path's gain at 1 MHz. They also print Cr/Ci1 (0.006 planned, no limit, since the model reads Cr from the netlist), the units found for each capacitor, and each summing node's extracted wiring capacitance. The comparator's limit is two thirds of the time from the clock generator's strobe to the rise of the delayed phase 2, 31.7 ns at fast and up to 32.1 ns at slow (`signoff sim signoff/modulator.toml strobe_window --corner typical,slow,fast,fast_low`, schematic clock generator), since the bit gates the DAC phases in phase 2 of the same cycle. The only limits locked are the OTA core's. The others are the project's own (signoff/BLOCK.limits.toml).
 
 ## Layout rules
 
 Besides the kit's DRC deck, the project measures LU.b and the wide-metal spacing rules with its own script, which flattens the top cell and prints one count of violations for each rule:
 
-    python3 -m maasigmadelta.rules build/layout/ota_core.gds --cell ota_core
+    python3 -m maasigmadelta.rules build/layout/ota_core.gds build/layout/int1_network.gds build/layout/int2_network.gds build/layout/comparator.gds
+
+Given several layouts, it prints each block's counts under the block's name and then the sums, which the rows judge.
 
 | Figure | What it counts |
 |---|---|
@@ -220,11 +261,11 @@ The script departs from the kit deck in four places. Every part of an N+ area mu
 | Folder | Contents |
 |---|---|
 | spice/ | one SPICE file a block (the integrators' switched-capacitor networks and the sequencer's d_cosim wrapper among them), the macro and the OTA parameter file |
-| layout/ | the OTA core's layout script, and the configuration that extracts it with Magic |
+| layout/ | one layout script a drawn block, their shared kit plumbing (kit.py), and the configuration that extracts them with Magic |
 | crossings/ | the configurations of the crossing and mismatch runs, kept out of signoff/ because CI runs every configuration there |
 | bench/ | ngspice testbenches |
 | rtl/ | the wake-up sequencer and its d_cosim wrapper |
 | src/maasigmadelta/ | sizing, measurements, the behavioural model and its bench, the layout rule script, the finger merger, the writer of the sequencer's stdcell netlist and the datasheet's run reader |
-| signoff/ | the sign-off configurations (the modulator and the drawn OTA core), the locked limits and the open items |
+| signoff/ | the sign-off configurations (the modulator and the four drawn blocks), the locked limits, the drawn blocks' own limits and the open items |
 | tests/ | unit tests, logic benches, planted faults, the generator of the rule-check layouts (tests/cases/) |
-| doc/ | the design review's findings and their tests (design_review.rst), design failures (failures.md), switch on-resistance at slow (switches.md), the crossing runs (crossings.md), the layout's picture, the datasheet's generator and plots (datasheet/) |
+| doc/ | the design review's findings and their tests (design_review.rst), design failures (failures.md), switch on-resistance at slow (switches.md), the crossing runs (crossings.md), the pictures of the drawn blocks, the datasheet's generator and plots (datasheet/) |

@@ -541,6 +541,32 @@ The mechanism was then traced on the core with the new replica. pd_split at fast
 
 **Fix.** layout/kit.py loads the library with a temporary folder of its own for each process. Four drawings started at once then all finished.
 
+**Failure.** On the drawn networks the sampler row at slow moved from -68.15 dB (CI run of 350f9c1, schematic networks with 10 fF estimated on each bottom plate) to -66.60 dB, and int1_settle from 19.98 to 20.45 ns. Both are still met. Run: `signoff sim signoff/modulator.toml int1_settle loop sampler --corner slow --samples 0` on 8162c34.
+
+**Cause.** The wiring on Cs1's bottom plates. The sampler at slow and -6 dBFS read -68.17 dB with the first network as its schematic in units (no wiring) and -68.48 dB with the extraction less every capacitor on ba and bb, against -66.60 dB with all of it (hand runs of copies of the configuration, 2026-12-27). ba carries 183 fF of wiring: 53 fF to inp, which the input gate bridges while it samples, and about 130 fF to nets that hold still. That lengthens the input gate's tracking time constant by about a quarter against Cs1's 0.5 pF, and the tracking error follows the gate's signal-dependent resistance. It is not the 43 fF between ba and x1p, which x1 could have kicked while the DAC gate drives ba: with a vss shield between their tracks that coupling fell to 2.8 fF and the row read -66.59 dB, so the shield was not kept. The summing nodes' 185 fF of wiring (15 fF estimated) slows the settling a little.
+
+**Fix.** None needed for the rows, which keep 2.6 dB and 4.5 ns of margin at slow. Shorter bottom-plate tracks over the array would win back part of the 1.5 dB.
+
+## Comparator layout
+
+**Failure.** The first cut of the drawn comparator, its input pair an ABBA row with dummies, shorted clk to outn, outp, set, clr and other nets in LVS. Run: `signoff extract layout/extract.toml comparator`.
+
+**Cause.** The lower row's stubs went up and the upper row's went down, both on Metal3, and overlapped wherever two terminals lined up in x.
+
+**Fix.** The tracks are on Metal3, the lower row's stubs on Metal2 and the upper row's on Metal4.
+
+**Failure.** The extracted comparator had a systematic offset of +1.15 mV at typical, +0.65 mV at slow and +1.65 mV at fast and fast_low (`signoff sim signoff/modulator.toml comp_offset --corner typical,slow,fast,fast_low --samples 0`, 0.5 mV steps, 2026-12-27), where its schematic reads about zero. A 1 mV input was then decided wrongly at typical, fast and fast_low, so the decision-time bench found no flip at all.
+
+**Cause.** Mirrored about the differential axis, the ABBA row maps xm1 onto xm1 and not onto xm2, so dp's wiring and dn's were not mirror images. The StrongARM is very sensitive to imbalance on the nodes that its pair discharges. With the extracted capacitors removed group by group (hand runs of comp_offset at typical with 0.1 mV steps), the offset went from 1.33 mV with all of them to 0.03 mV with none, 0.73 mV without clk to dp and dn (2.566 against 2.505 fF), 0.73 mV without dp and dn to vss (4.65 against 4.55 fF), and 1.03 mV without clk to outp and outn (1.433 against 1.460 fF).
+
+**Fix.** The input pair is a cross-coupled quad in two rows (xm1 xm2 over xm2 xm1, dummies at the row ends), so that the mirror maps every xm1 unit onto an xm2 unit, and every dp/dn, outn/outp and inp/inn track is split or twisted at the axis, with vss shields round each twist. Two twists were needed before the couplings matched: a crossing all on Metal4 passed 0.37 um from the tail stubs and left dn 0.22 fF more on tail, and stacked twists faced each other across the axis. Every dp/dn coupling now matches within 0.005 fF and every outn/outp one within 0.009 fF, and the offset reads 0.03 mV at all four corners (0.1 mV steps). The decision time for 1 mV is 0.93 to 2.23 ns (`signoff sim signoff/comparator.toml decision --corner typical,slow,fast,fast_low`, 2026-12-27, extracted).
+
+**Failure.** The rst track of the SR latch's gating shrank to a single via pad, under the Metal3 minimum area (M3.d).
+
+**Cause.** The rst gates of xm15 and xm16 sit at the same x.
+
+**Fix.** A track shorter than 0.3 um is drawn longer.
+
 ## Behavioural model against the transistors
 
 **Failure.** The model's first integrator, driven open loop with the transistors' input and bits, missed the transistor x1 by 12 mV at the first compared cycle at slow (2.4% of full scale). Run: `signoff sim signoff/modulator.toml model --corner slow`, 2026-12-25, extracted core.
