@@ -30,7 +30,23 @@ check: all
 		pids="$$pids $$!"; done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/check/$$(basename $$config .toml).log; done; \
+	$(MAKE) --no-print-directory drawn-figures || status=1; \
 	echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | grep -v '^$$'; exit $$status
+
+# What the drawn blocks' own benches printed at each corner, from the runs of make check
+.PHONY: drawn-figures
+drawn-figures:
+	@echo "Drawn blocks' own benches (coefficients and summing-node wiring in fF, decision time in ns):"
+	@status=0; for block in int1_network int2_network comparator; do \
+		bench=coefficients; [ $$block = comparator ] && bench=decision; \
+		for corner in typical slow fast fast_low; do \
+			folder=build/signoff/$$block/spec/$$bench/$$corner; \
+			if [ $$bench = decision ]; then log=$$folder/run.log; names='time_ns'; \
+			else log=$$folder/command.log; names='sampling_a|sampling_b|dac_a|dac_b|resonator_a|resonator_b|suma_ff|sumb_ff|error_pct'; fi; \
+			if [ -f $$log ] && grep -qE "^($$names) *=" $$log; then \
+				echo "  $$block $$corner: $$(grep -E "^($$names) *=" $$log | tr -s ' ' | tr '\n' ' ')"; \
+			else echo "  $$block $$corner: no figures in $$log"; status=1; fi; \
+		done; done; exit $$status
 
 test:
 	$(PYTHON) -m pytest -q tests

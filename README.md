@@ -142,6 +142,7 @@ The bench runs the second OTA's two runs first, then the first OTA's, the clock 
 ## Run time
 
 - Ten whole-macro cycles at slow cost 51.8 s with the extracted OTA cores (fingers merged), 48.9 s with their schematics and 153.5 s with Magic's own extraction of one device a finger, so Magic's netlist costs three times as much and the sign-off simulates the merged one. Each figure is the difference between runs of `signoff sim signoff/modulator.toml mod_dc --corner slow -j 1 --at vin_fs=0.25 --at count_to=T` with T = 0.725e-6 and T = 0.1e-6 (`--schematic` for the schematics, and a copy of the configuration without the `extracted` key for Magic's netlist), 2026-12-25, with three to seven other runs on the machine. On an otherwise idle machine the schematic had taken 37.2 s (3.7 s a cycle) before the core was drawn. The plan's 3 s a cycle is missed and stays open as macro-speed.
+- With all four blocks drawn, ten whole-macro cycles at slow cost 85.2 s, against 79.9 s with only the OTA cores drawn and the networks and the comparator as schematics, both pairs of runs side by side with seven runs on the machine (the same method, on 8162c34, 2026-12-27). The drawn networks and comparator cost about 7%, and the 51.8 s above was measured on a quieter machine.
 - `bash .ci/run` on a clean clone of commit 350f9c1 with an empty HOME took 1 h 5 min 51 s of wall time on 8 cores and ended with exit 0 (2026-12-26, one whole-macro spectrum run on one core beside it throughout). Its processes used 390 core-minutes of CPU (user and system time of the whole process tree from `/usr/bin/time -v`). The modulator's spec group took 49 minutes (2949 s), and its faults group 16 minutes (964 s) after it, most of that the model fault's four model benches. The drawn core's configuration ran beside them (890 s for its spec group). Added up over the spec group's run folders, the seven mod_dc runs took 130 minutes, the eight sampler runs 61, int1_settle 37, wake 28, the 40 runs each of ota_offset and comp_offset 23 and 21, loop 13 and ota_ac 10, and the model bench 11 to 13 minutes a corner. The run of b7b6bd5 before it, with the model bench's integrator at the older tolerance, took 1 h 0 min 33 s and 372 core-minutes and exited 2 (doc/failures.md, "Behavioural model against the transistors"). The 30 minutes that CI aims at, the 60 minutes on 8 cores and the 200 core-minutes are missed and stand in signoff/pending as ci-time. A machine with 2 cores would need about three hours for the same work.
 - New parts and what they cost: the replica's copy devices add four devices to each OTA core, and the transmission gates' junctions add capacitance on every switch node; neither was timed on its own. The model bench's integrator at reltol 3e-5 takes about a fifth longer than at 5e-5.
 - sampler took 4.0 to 4.6 minutes a corner and its design deck sampler_split, which saves the plates of Cs1 as well, 4.3 to 5.7 minutes, each run with `-j 1` beside three to six other runs on the machine (2026-12-26). sampler_split is not in CI.
@@ -186,6 +187,7 @@ Two commands set everything up on a fresh machine with the design tools installe
 | `make model CORNER=slow` | the model bench at one corner: block runs, the model's parameters (build/model/CORNER/spec/model/CORNER/params.json), its SNDR and its agreement with the transistor first integrator |
 | `make spectrum CORNER=slow` | the whole macro on transistors converting a coherent -6 dBFS tone for 2048 cycles after ready (about three hours at slow), then the model for the same tone with its noise off, outside CI |
 | `make datasheet` | writes doc/datasheet.md and its plots in doc/datasheet/ from finished runs (RUN, CORE_RUN, BLOCK_RUNS, SPECTRUM and POWER_RUN, see mk/datasheet.mk) |
+| `make drawn-figures` | prints what the drawn blocks' own benches printed at each corner in the last `make check` (each network's coefficients and summing-node wiring, the comparator's decision time); `make check` ends with it |
 | `make test` | the Python unit tests |
 | `make check` | everything that CI runs |
 
