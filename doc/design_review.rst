@@ -308,7 +308,8 @@ the test or run that covers it today.
        simulated on the extraction.
      - tests/test_model_bench.py (a unit array, and Magic's renamed netlist
        with dummies and an unjoined unit); the fault cs1_one_unit
-       (fails = "spec:sndr"), 47.6 dB at slow in a hand run.
+       (fails = "spec:sndr"), caught at every corner in the clean-clone CI
+       run of b87d9e1 (47.4 to 49.3 dB against 54 dB).
    * - D7
      - A comparator row that allowed a whole period would pass a comparator
        too slow for the DAC phases of the same cycle.
@@ -317,7 +318,8 @@ the test or run that covers it today.
        for ±1 mV, strobe to the bit settled at q, against 20 ns, under two
        thirds of the 31.7 ns from the strobe to the rise of the delayed
        phase 2 at fast (the strobe_window bench at four corners).
-     - The row decision_time in signoff/comparator.toml.
+     - The row decision_time in signoff/comparator.toml: 0.93 to 2.23 ns
+       at the four corners in the clean-clone CI run of b87d9e1, extracted.
    * - D8
      - CI at four corners grows past the time aimed at.
      - Minor
@@ -330,5 +332,6 @@ the test or run that covers it today.
      - Minor
      - The networks are drawn from 125 fF units, so one missing unit of
        Ci1's sixteen moves Cs1/Ci1 by 6.7%, against the 1% row.
-     - The fault int1_network_open_unit, caught both by the row
-       coefficients (fails = "spec:coefficients") and by LVS.
+     - The faults int1_network_open_unit (fails = "spec:coefficients",
+       6.78 to 6.80% at the four corners) and int1_network_open_unit_lvs
+       (fails = "lvs"), both caught in the clean-clone CI run of b87d9e1.

@@ -357,14 +357,16 @@ def corners_table(limits):
     return "\n".join(lines)
 
 
-def drawn_areas(modulator_run):
-    """Each drawn block's area, its bounding box in the layout, from the modulator run's LVS figures."""
-    report = _require(Path(modulator_run.folder) / "report.json", "report of the modulator run")
-    try:
-        figures = json.loads(report.read_text())["figures"]
-        return {name: float(figures[f"{name}.area_um2"]) for name, _, _ in DRAWN}
-    except (ValueError, KeyError, TypeError) as error:
-        raise DatasheetError(f"{report}: no area figure {error}") from None
+def drawn_areas(block_runs):
+    """Each drawn block's area, its bounding box in the layout, from its own run's LVS figure."""
+    areas = {}
+    for name, _, _ in DRAWN:
+        report = _require(Path(block_runs[name].folder) / "report.json", f"report of the {name} run")
+        try:
+            areas[name] = float(json.loads(report.read_text())["figures"][f"{name}.area_um2"])
+        except (ValueError, KeyError, TypeError):
+            raise DatasheetError(f"{report}: no figure {name}.area_um2") from None
+    return areas
 
 
 def drawn_section(block_runs, areas, pictures, picture_link):
@@ -539,7 +541,7 @@ def write(arguments):
     core_values = datasheet.read_values(Path(runs["core"].folder) / "spec/values.csv", core_limits)
     core_status = datasheet.read_table(Path(runs["core"].folder) / "spec/table.md", core_limits)
     datasheet.check_run(core_values, core_status)
-    areas = drawn_areas(runs["modulator"])
+    areas = drawn_areas(block_runs)
 
     gmid_path, gain_path = gmid_figures(runs["gmid"].folder, figures)
     open_loop_path, open_loop = open_loop_figure(runs["modulator"], limits.corners, figures)
@@ -662,7 +664,7 @@ SNDR in 250 kHz against the tone's level, from the behavioural model at each of 
 
 Four blocks are drawn, each judged on its own extracted layout by its own configuration. The bias, the clock
 generator, the power-on pulse and the sequencer are still schematics. The areas are the bounding boxes in the
-layout, from {modulator.cite()}.
+layout, from each block's own run.
 
 {drawn_section(block_runs, areas, pictures, picture_link)}
 """

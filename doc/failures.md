@@ -567,6 +567,28 @@ The mechanism was then traced on the core with the new replica. pd_split at fast
 
 **Fix.** A track shorter than 0.3 um is drawn longer.
 
+## Rows on the drawn blocks
+
+Four rows moved by more than their noise when the networks and the comparator were drawn, between the clean-clone CI runs of 350f9c1 (schematics with estimated wire loads) and b87d9e1 (all four blocks extracted). All stay met. Settling and the sampler are in "Integrator network layouts".
+
+**Failure.** The differential phase margin rose from 67.7 degrees (fast) to 69.8 degrees (slow), and the power at typical from 0.796 to 0.809 mW.
+
+**Cause.** The summing nodes now carry 185 fF of wiring in the first network and 82 fF in the second, where 15 fF was estimated. That lowers each integrator's feedback factor and so its loop bandwidth, which buys phase. The clock and DAC lines inside the two networks carry 1.15 pF of extracted wiring between them (sum of the C elements on the 14 clock nets of both extractions), where the networks had none of their own and the modulator's 60 fF a phase stood for the wiring between blocks. About 0.8 pF of it toggles every cycle, some 18 uW at 1.2 V and 16 MHz, close to the 12 uW seen.
+
+**Fix.** None needed. The clock lines between the blocks keep their estimate until the top cell is drawn.
+
+**Failure.** The model's agreement with the transistor first integrator moved from 1.20% (typical) to 0.73% (fast).
+
+**Cause.** Not traced. Both sides changed together: the model now reads the drawn units and the summing nodes' 187 fF of wiring from the same netlist that the transistor run simulates.
+
+**Fix.** None needed; the row's limit is 2%.
+
+**Failure.** The comparator's offset sigma over 40 samples (a stretch row with no limit) rose from 3.62 to 4.52 mV.
+
+**Cause.** The sample draw, not the layout. Mismatch is drawn device by device in netlist order, and Magic's netlist lists the devices in another order, so the 40 samples are another set. The schematic in its own order reads 3.75 mV, and the same schematic with its devices in the extraction's order reads 4.90 mV (`signoff sim` of comp_offset at typical with 40 samples on copies of the configuration, 2026-12-27). A 40-sample sigma of this comparator spreads by at least that much.
+
+**Fix.** None.
+
 ## Behavioural model against the transistors
 
 **Failure.** The model's first integrator, driven open loop with the transistors' input and bits, missed the transistor x1 by 12 mV at the first compared cycle at slow (2.4% of full scale). Run: `signoff sim signoff/modulator.toml model --corner slow`, 2026-12-25, extracted core.
@@ -660,5 +682,11 @@ The mechanism was then traced on the core with the new replica. pd_split at fast
 **Failure.** `bash .ci/run` on a clean clone of 350f9c1 took 1 h 5 min 51 s on 8 cores and 390 core-minutes (2026-12-26, one spectrum run beside it), against 48 min 54 s and 349 core-minutes for c7237a2, whose run stopped before its model fault's runs.
 
 **Cause.** Mostly the model fault's four model benches, which that run never reached (16 minutes after the spec group), and a little more simulation in every run: four more devices in each OTA core, the gates' junction capacitance, and the integrator deck's tighter tolerance in the model bench.
+
+**Fix.** None. The miss stays open as ci-time with these figures.
+
+**Failure.** With the networks and the comparator drawn, `bash .ci/run` on a clean clone of b87d9e1 took 1 h 18 min 39 s on 8 cores and 512 core-minutes (2026-12-27, nothing else on the machine), against 1 h 5 min 51 s and 390 core-minutes for 350f9c1.
+
+**Cause.** Three more configurations run beside the modulator's (about 15 core-minutes with their DRC, benches and faults), the model fault's build now extracts the first network, and every macro run carries the drawn blocks' wiring: ten cycles at slow cost about 7% more with them than with only the cores drawn (README, "Run time"). Added up over the run folders, mod_dc took 154 core-minutes against 130, int1_settle 49 against 37, ota_offset 41 against 23 and ota_ac 21 against 10, with five configurations competing for the cores where there had been two.
 
 **Fix.** None. The miss stays open as ci-time with these figures.
