@@ -387,7 +387,7 @@ def drawn_section(block_runs, areas, pictures, picture_link):
 
 {core_table(limits, values, status)}
 
-![Layout of the {title[0].lower() + title[1:]}]({picture_link(pictures[name])})
+![{title}, layout]({picture_link(pictures[name])})
 
 The layout as drawn by `make gds`: {shows}.""")
     return "\n\n".join(parts)
@@ -577,7 +577,7 @@ parameters of its own bench at that corner, gives {spectrum["model_sndr_db"]:.1f
         spectrum_text = ("The whole macro's transistor spectrum at slow (`make spectrum CORNER=slow`, about three hours) "
                          "was not run on the circuits of the runs above, so it is left out here and stands in "
                          "signoff/pending as transistor-spectrum.")
-    folders = ", ".join(str(run.folder) for run in runs.values())
+    folders = ", ".join(str(run.folder) for run in [*runs.values(), *(block_runs[name] for name, _, _ in DRAWN[1:])])
     modulator = runs["modulator"]
     text = f"""\
 {DESCRIPTION}
@@ -700,7 +700,7 @@ def main(argv=None):
                         help="NAME=FOLDER: the sign-off run folder of another drawn block, once for each")
     parser.add_argument("--block-command", default="signoff run signoff/{name}.toml",
                         help="the command of each block's run, with {name}")
-    parser.add_argument("--layout-pictures", default=str(ROOT / "doc"), help="the folder of BLOCK_layout.png")
+    parser.add_argument("--layout-pictures", default="doc", help="the folder of BLOCK_layout.png")
     parser.add_argument("--commit", default="", help="commit of every run, unless one of its own is given")
     for name in ("run", "core", "block", "spectrum", "power", "gmid", "model"):
         parser.add_argument(f"--{name}-commit", default="")

@@ -589,6 +589,12 @@ Four rows moved by more than their noise when the networks and the comparator we
 
 **Fix.** None.
 
+**Failure.** The stretch row sampler_distortion_full_scale (no limit) has no figure in the clean-clone CI run of b87d9e1: the sampler's run at slow and full scale stopped with 'timestep too small' at 4.8 us, on node vrefp, and signoff keeps no value of a row with a failed run. Typical, fast and fast_low read -75.2, -84.6 and -79.7 dB in their run folders.
+
+**Cause.** A solver accident on these netlists, not a circuit fault: a rerun by hand (`signoff sim signoff/modulator.toml sampler --corner slow --at level_fs=1.0 --samples 0` in the CI clone) stopped at the same time point, while the same bench ran through at -68.08 dB on the first-cut comparator and at -68.07 dB with a shield added in the first network.
+
+**Fix.** None yet. It stands in signoff/pending as sampler-full-scale-slow.
+
 ## Behavioural model against the transistors
 
 **Failure.** The model's first integrator, driven open loop with the transistors' input and bits, missed the transistor x1 by 12 mV at the first compared cycle at slow (2.4% of full scale). Run: `signoff sim signoff/modulator.toml model --corner slow`, 2026-12-25, extracted core.
