@@ -418,7 +418,7 @@ def power_section(run, values, limits):
         "\n".join(lines),
         "",
         f"The bitstream's ones-fraction after ready was {ones:.4g} against the ideal 0.625, so the loop was converting. "
-        f"Figures from {run.cite()} (schematic blocks with the extracted OTA cores).",
+        f"Figures from {run.cite()} (the drawn blocks extracted among schematic ones).",
     ]
     mod_dc = datasheet.corner_figures(values, limits.rows["power"], limits.corners).get(POWER_CORNER)
     if mod_dc:
@@ -567,7 +567,7 @@ def write(arguments):
 The bitstream of the whole macro on transistors at {SPECTRUM_CORNER}, converting a {spectrum["level_dbfs"]:.0f} dBFS
 tone at {spectrum["tone_hz"] / 1e3:.1f} kHz (bin {spectrum["tone_bin"]} of {spectrum["length"]}) after ready. The
 record is short, so its SNDR of {spectrum["sndr_db"]:.1f} dB is a check of the circuit and not the row's figure.
-From {runs["spectrum"].cite()} (extracted OTA cores among schematic blocks).
+From {runs["spectrum"].cite()} (the drawn blocks extracted among schematic ones).
 
 The model, given the same tone, record length and Hann window at {SPECTRUM_CORNER} with its noise off and the
 parameters of its own bench at that corner, gives {spectrum["model_sndr_db"]:.1f} dB
@@ -640,7 +640,7 @@ At {open_loop[limits.corners[0]]["low_hz"] / 1e3:g} kHz the gain is {", ".join(f
 
 The first integrator's 0.4 V differential output step at {SETTLE_CORNER}, and its error against the value at the
 end of the stretched phase, with the ±0.4 mV band (0.1%). It settles in {settle_ns:.1f} ns against the {limits.rows["settling"].maximum:g} ns row.
-From the int1_settle testbench in {modulator.cite()} (extracted OTA core among schematic blocks).
+From the int1_settle testbench in {modulator.cite()} (the drawn blocks extracted among schematic ones).
 
 ### Output spectrum
 

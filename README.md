@@ -118,14 +118,14 @@ The model bench (`make model CORNER=slow`, src/maasigmadelta/model_bench.py) run
 
 | Parameter | Block run |
 |---|---|
-| Cs1, Cr, Ci1, Cs2a, Cs2b, Ci2 and the summing-node wire loads | the cap_cmim and cparasitic instances of int1_network and int2_network in the netlist, each size measured in an AC run at the corner |
+| Cs1, Cr, Ci1, Cs2a, Cs2b, Ci2 and the summing-node wire loads | every cap_cmim unit between each capacitor's two nets in int1_network and int2_network, whatever its name, each unit size measured in an AC run at the corner and a side's units summed; the summing-node load is all wiring capacitance on suma and sumb in the extracted netlist (187 fF in the first network, 82 fF in the second) |
 | first OTA: A0, a, GBW, DC offset, noise density | ota_ac (bench/ota_ac.sp) on the first OTA core, fed by ib1, in the first integrator's phase 2 load: A0 and a from its three held points, and .noise (without KLU) fitted to K/f + W below GBW/10 |
 | second OTA: A0, a, GBW, DC offset | the same deck body (bench/model/ota2_ac.sp) on the second OTA core, fed by ib2, in the second integrator's phase 2 load: Ci2, Cs2a and Cs2b on its summing nodes, and the first integrator's Cr and the comparator (strobe low) on its outputs |
 | slew rate of each OTA | each core's output current against a large differential input with its outputs held at vcm, on its own bias current: 2 pi GBW times the largest current over the transconductance |
 | transfer window | the clock generator driving both networks: DAC edge to the end of phase 2 |
 | comparator offset and noise | comp_offset, and .noise at the comparator's balance point integrated up to 8 MHz |
 
-The model bench at each corner gave these parameters and figures in the clean-clone CI run of 350f9c1 (2026-12-26, extracted OTA cores among schematic blocks):
+The model bench at each corner gave these parameters and figures in the clean-clone CI run of b87d9e1 (2026-12-27, the four drawn blocks extracted among schematic ones):
 
 | Figure | typical | slow | fast | fast_low |
 |---|---|---|---|---|
@@ -136,11 +136,11 @@ The model bench at each corner gave these parameters and figures in the clean-cl
 | First OTA: slew rate (V/us) | 141.1 | 80.6 | 229.9 | 190.8 |
 | Second OTA: A0 (dB) | 61.89 | 65.60 | 59.14 | 56.91 |
 | Second OTA: slope at ±0.34 V (dB) | 61.28 | 64.69 | 58.40 | 54.70 |
-| Second OTA: a (1/V^2) | 0.2006 | 0.3020 | 0.2449 | 0.7222 |
-| Second OTA: GBW (MHz) | 108.2 | 80.7 | 143.3 | 130.0 |
-| Second OTA: slew rate (V/us) | 90.9 | 51.2 | 150.6 | 127.9 |
-| SNDR of the four tones (dB) | 58.33, 58.54, 58.34, 58.51 | 58.33, 58.34, 58.51, 58.39 | 58.10, 58.41, 58.22, 58.46 | 58.08, 58.07, 58.42, 58.19 |
-| model.error_pct (% FS) | 1.204 | 0.283 | 1.204 | 0.644 |
+| Second OTA: a (1/V^2) | 0.2005 | 0.3015 | 0.2450 | 0.7222 |
+| Second OTA: GBW (MHz) | 108.0 | 80.6 | 143.0 | 129.7 |
+| Second OTA: slew rate (V/us) | 90.8 | 51.1 | 150.3 | 127.6 |
+| SNDR of the four tones (dB) | 58.14, 58.28, 58.38, 58.48 | 58.44, 58.51, 58.63, 58.35 | 58.25, 58.17, 58.23, 58.41 | 58.34, 58.26, 58.15, 58.34 |
+| model.error_pct (% FS) | 0.591 | 0.584 | 0.733 | 0.303 |
 
 The run times below come from `signoff sim signoff/modulator.toml model --corner C --samples 0 --out build/h/model-C` on commit 0a6b302 (2026-12-26), before the replica and the integrator deck's tighter reltol, which makes its transistor run about a fifth longer:
 

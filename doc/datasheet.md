@@ -125,7 +125,7 @@ here. Only the buffers that it drives are counted.
 
 The bitstream's ones-fraction after ready was 0.625 against the ideal 0.625, so the loop was converting.
 Figures from `signoff sim signoff/modulator.toml power_split --corner typical --out build/power_split` on
-commit b87d9e1, run folder build/power_split (schematic blocks with the extracted OTA cores).
+commit b87d9e1, run folder build/power_split (the drawn blocks extracted among schematic ones).
 
 The power row's own figure at typical, from the whole macro on one supply over 128 cycles, is 0.8087 mW, and
 the sum above is 0.8085 mW.
@@ -175,7 +175,7 @@ typical, 62.9 dB at slow, 58.3 dB at fast, 55.2 dB at fast_low.
 The first integrator's 0.4 V differential output step at slow, and its error against the value at the end of
 the stretched phase, with the ±0.4 mV band (0.1%). It settles in 20.4 ns against the 25 ns row. From the
 int1_settle testbench in `signoff run signoff/modulator.toml` on commit b87d9e1, run folder
-build/signoff/modulator (extracted OTA core among schematic blocks).
+build/signoff/modulator (the drawn blocks extracted among schematic ones).
 
 ### Output spectrum
 
