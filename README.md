@@ -243,7 +243,7 @@ The areas are the bounding boxes that signoff's LVS prints for each block's own 
 
 The OTA core places the kit's sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd PCells in rows, each device split into two-finger units, and routes them on Metal2 channels to Metal4 trunks that carry the ports. The four input devices form a common-centroid array with dummies (ABCD over DCBA), the PMOS 2:5 mirrors with the replica's two copy devices at their ends, the sinks with their replica and the tail with its reference and the replica's share of it are interdigitated with dummies, and the CMFB capacitors are unit pairs placed P N N P. Tie strips run under every row, inside a substrate ring. Every port is labelled on Metal4 in the top cell, and so are cmc and vbcm, which the OTA benches hold. The CMFB senses on its own pins (sensep, sensen), which the integrator networks join to the outputs, so the loop bench can still break both loops on the extracted core.
 
-Each network draws every capacitor but Cr as a whole number of one 9.1 um cap_cmim unit (about 125 fF): Cs1 is 4 units a side and Ci1 16, and in the second network Cs2a is 4, Cs2b 2 and Ci2 8. The schematics use the same units, so the ratios 0.25, 0.5 and 0.25 are exact before wiring. The squares that the schematics had before gave 0.24991 for Cs1/Ci1 at typical and 0.49936 for Cs2a/Ci2 at slow, through their edges (the coefficient benches below on the schematics of e591b00). The a and b units are interleaved in one array, and each capacitor of each side is centred on it, so a linear gradient moves each ratio and not the difference between the sides. A ring of dummy units, plates tied together and to vss, surrounds each array. Cr is one 2.8 um unit a side, the two drawn side by side. The switches of the b side mirror those of the a side about the centre line. Top-plate and bottom-plate tracks never share a channel, the nets at the virtual ground (suma, ta, tra) run between vss shields, and the clocks run on the far side of the switch rows. The plates' own nets (ta, ba and so on) are labelled as well as the ports, so that the netlist of a faulty drawing still names them.
+Each network draws every capacitor but Cr as a whole number of one 9.1 um cap_cmim unit (about 125 fF): Cs1 is 4 units a side and Ci1 16, and in the second network Cs2a is 4, Cs2b 2 and Ci2 8. The schematics use the same units, so the ratios 0.25, 0.5 and 0.25 are exact before wiring. The squares that the schematics had before gave 0.24991 for Cs1/Ci1 at typical and 0.49936 for Cs2a/Ci2 at slow, through their edges (the coefficient benches below on the schematics of e591b00). The a and b units are interleaved in one array, and each capacitor of each side is centred on it, so a linear gradient moves each ratio and not the difference between the sides. A ring of dummy units, plates tied together and to vss, surrounds each array. Cr is one 2.8 um unit a side, the two drawn side by side. The switches of the b side mirror those of the a side about the centre line. In the first network top-plate and bottom-plate tracks never share a channel, and in the second they share one with vss shields between them. The nets at the virtual ground (suma, ta, tra) run between vss shields, and the clocks run on the far side of the switch rows. The plates' own nets (ta, ba and so on) are labelled as well as the ports, so that the netlist of a faulty drawing still names them.
 
 The comparator's input pair is a cross-coupled quad in two rows with dummies at the row ends, over its tail. Every net of the dp side and the dn side is the mirror image of its partner, through tracks split or twisted at the axis with vss shields round the twists, so that dp and dn couple to every other net within 0.005 fF. The first cut, an ABBA row, gave a systematic offset of 1.3 mV at typical from 0.06 fF more clock coupling on dp (doc/failures.md, "Comparator layout").
 
