@@ -298,19 +298,8 @@ def draw():
     ring_right = max(right_edge, row_right) + RING_MARGIN + RING_WIDTH
     ring_bottom = min(clock_level.values()) - 0.15 - RING_MARGIN - RING_WIDTH
     ring_top = dummy_high + SIDE + 2.9 + RING_MARGIN + RING_WIDTH
-    for layer, grow in (("activ", 0.0), ("metal1", -0.05), ("psd", 0.1)):
-        outer = pya.DBox(ring_left - grow, ring_bottom - grow, ring_right + grow, ring_top + grow)
-        inner = pya.DBox(ring_left + RING_WIDTH + grow, ring_bottom + RING_WIDTH + grow,
-                         ring_right - RING_WIDTH - grow, ring_top - RING_WIDTH - grow)
-        ring = pya.Region(outer.to_itype(network.layout.dbu)) - pya.Region(inner.to_itype(network.layout.dbu))
-        network.top.shapes(network.layers[layer]).insert(ring)
+    network.substrate_ring(ring_left, ring_bottom, ring_right, ring_top, RING_WIDTH)
     middle = RING_WIDTH / 2
-    for index in range(int((ring_top - ring_bottom - 1.0) / 0.34)):
-        for x in (ring_left + middle, ring_right - middle):
-            network.square("cont", x, ring_bottom + 0.5 + index * 0.34, 0.08)
-    for index in range(int((ring_right - ring_left - 2.0) / 0.34)):
-        for y in (ring_bottom + middle, ring_top - middle):
-            network.square("cont", ring_left + 1.0 + index * 0.34, y, 0.08)
 
     # Dummies and the shield track down to the ring
     for x in (ring_left + middle, ring_right - middle):

@@ -73,6 +73,21 @@ class Canvas:
         """A PCell's boxes on one layer, left to right."""
         return sorted((shape.dbbox() for shape in cell.shapes(self.layers[layer]).each()), key=lambda b: b.left)
 
+    def substrate_ring(self, left, bottom, right, top, width):
+        """A contacted p+ ring on the substrate, its outer edge on the given box."""
+        for layer, grow in (("activ", 0.0), ("metal1", -0.05), ("psd", 0.1)):
+            outer = pya.DBox(left - grow, bottom - grow, right + grow, top + grow)
+            inner = pya.DBox(left + width + grow, bottom + width + grow, right - width - grow, top - width - grow)
+            ring = pya.Region(outer.to_itype(self.layout.dbu)) - pya.Region(inner.to_itype(self.layout.dbu))
+            self.top.shapes(self.layers[layer]).insert(ring)
+        middle = width / 2
+        for index in range(int((top - bottom - 1.0) / 0.34)):
+            for x in (left + middle, right - middle):
+                self.square("cont", x, bottom + 0.5 + index * 0.34, 0.08)
+        for index in range(int((right - left - 2.0) / 0.34)):
+            for y in (bottom + middle, top - middle):
+                self.square("cont", left + 1.0 + index * 0.34, y, 0.08)
+
     def port(self, layer, net, x1, y1, x2, y2):
         """A port: a pin shape and its label on metal, in the top cell."""
         self.box(layer, x1, y1, x2, y2)

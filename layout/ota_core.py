@@ -332,19 +332,7 @@ def draw(offsets=None):
     bottom = min(row["bottom"] for row in rows) - RING_MARGIN
     top = max(max(row["tracks"].values()) for row in rows) + RING_MARGIN
     left, right = -RING_MARGIN - 1.5, right_edge + RING_MARGIN
-    for layer, grow in (("activ", 0.0), ("metal1", -0.05), ("psd", 0.1)):
-        outer = pya.DBox(left - grow, bottom - grow, right + grow, top + grow)
-        inner = pya.DBox(left + RING_WIDTH + grow, bottom + RING_WIDTH + grow,
-                         right - RING_WIDTH - grow, top - RING_WIDTH - grow)
-        ring = pya.Region(outer.to_itype(core.layout.dbu)) - pya.Region(inner.to_itype(core.layout.dbu))
-        core.top.shapes(core.layers[layer]).insert(ring)
-    middle = RING_WIDTH / 2
-    for index in range(int((top - bottom - 1.0) / 0.34)):
-        for x in (left + middle, right - middle):
-            core.square("cont", x, bottom + 0.5 + index * 0.34, 0.08)
-    for index in range(int((right - left - 2.0) / 0.34)):
-        for y in (bottom + middle, top - middle):
-            core.square("cont", left + 1.0 + index * 0.34, y, 0.08)
+    core.substrate_ring(left, bottom, right, top, RING_WIDTH)
 
     # Trunks, the ground trunk down to the ring, and the labels
     for net, (x, width) in trunks.items():
